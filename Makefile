@@ -1,0 +1,34 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CELLS := $(basename $(notdir $(wildcard thorn_timer/cells/*.toml)))
+SOURCES := $(wildcard thorn_timer/*.py thorn_timer/*/*.py thorn_timer/cells/*.toml)
+VIEWS := $(foreach cell,$(CELLS),build/spice/$(cell).spice build/gds/$(cell).gds build/lef/$(cell).lef)
+
+.PHONY: all views check test signoff clean
+
+all: views
+
+$(VENV)/ready: requirements.txt pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+views: $(VIEWS)
+
+$(VIEWS) &: $(VENV)/ready $(SOURCES)
+	$(PY) -m thorn_timer build --out build $(CELLS)
+
+test: views
+	$(PY) -m pytest -q
+
+signoff: views
+	signoff run signoff/wta16.toml
+
+# Tests first, then the whole sign-off, then the list of what is still open
+check: test signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,94 @@
+Design review of the WTA16 plan
+===============================
+
+This table follows the findings of the first design review of the WTA16 plan (findings R1 to R9) and the cases of
+the second review. Each row gives the failing case, its severity, what the design does about it and the test or run
+that covers it. Where that test is not built yet, the row says so and names the cell whose issue builds it, and
+signoff/pending holds an open row for it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An open-loop native follower cannot drive the ramp bus over 0.10 V to 0.90 V. Its offset moves by 0.3 V over
+       the corners and its gain is 0.79 to 0.86, so a pair at 0.100 V fires at clamp release and a pair at 0.900 V
+       never fires.
+     - high
+     - The ramp is a Miller integrator whose class-AB output stage has the native device as its pull-up inside the
+       loop, with an lvt pull-down.
+     - Not built yet. The ramp bench of ramp_gen prints the bus level at clamp release and at the end of the window,
+       and the search bench measures search.ramp_ns. Open as wta16:spec:ramp_time.
+   * - R2
+     - Inverter stages biased only by their trip point draw 14 nA at ss, -40 C, 1.0 V. Auto-zero then needs 100 ns
+       to 135 ns for one time constant and leaves 25 mV to 30 mV after a 0.4 V input change, and the trip current
+       mismatches by about 8 mV rms per channel.
+     - high
+     - Stages 1 and 2 are biased from copies of ibias, about 1 uA each. The engine models settling as C/gm plus
+       R_on C.
+     - Not built yet. The vtc bench of vtc (settling after a 0.8 V step, mismatch at ss and sf at -40 C, 1.0 V)
+       and search.wrong. Open as wta16:spec:resolution. The second review found that 1 uA is itself too little for
+       a full-span step (case 1 below).
+   * - R3
+     - For vin = 0.90 V at sf, -40 C, 1.0 V node 1 starts the ramp near -0.31 V. An NMOS auto-zero switch with its
+       gate at vss then leaks and moves the crossing of a top-of-span input by up to 0.2 V.
+     - high
+     - Node 1 carries no n+ junction. S_az1 is an lvt PMOS in an n-well at vdd, with its gate taken below vss
+       during auto-zero.
+     - Not built yet. The vtc bench prints the minimum of node 1 and the charge lost before the crossing. Open as
+       wta16:spec:resolution until vtc adds its own rows.
+   * - R4
+     - The leaf latch and the OR foot were armed when az fell, while stage 2 still sat at its trip point, so the
+       injection of S_az2 could set hit before the ramp and the tree saw a wide tie.
+     - high
+     - The leaf latch clear and the OR foot enable are released at clamp release, and stage 3 is skewed toward the
+       not-crossed side. or_node has its own evaluate input (eval), apart from its precharge (preb), so the tile can
+       release the foot at the start of the ramp.
+     - The or_node tests drive eval apart from preb (tests/test_or_node.py). The release at clamp release and the
+       count of early hits as wrong searches come with wta16 and the search bench. Open as wta16:spec:resolution.
+   * - R5
+     - A strobe that pulls every node toward a reports leaf 0 with valid high when no comparator fired, and a leaf
+       that arrives 1 ns before the strobe loses the root to an empty half.
+     - high
+     - The pull toward a acts only while the node's own y is high (two series nMOS, gated by strobe and y), and it
+       is weaker than a decided latch. A dummy pair on the other latch node keeps the latch symmetric.
+     - For or_node: tests/test_or_node.py at tt and at ss, -40 C, 1.0 V (a tie resolves toward a, a node decided
+       for b is not flipped, a node no input reached keeps both grants low). For the tile: the tie bench with all
+       inputs above the span, not built yet. Open as wta16:spec:tie_winner.
+   * - R6
+     - With one search a sample in one order, a sample whose earlier input trips 3.5 mV early passes, though it
+       fails with the inputs swapped.
+     - medium
+     - The pair bench runs two searches a sample, one in each order.
+     - Not built yet (pair bench with wta16). Open as wta16:spec:resolution_mc.
+   * - R7
+     - If az is high while vdd comes up, the boosted switches start the first auto-zero unboosted, the plate reaches
+       18% of vin and the first winner is arbitrary.
+     - medium
+     - The plan held az high for 1 us after power-up. The second review (case 4 below) showed that this does not
+       charge the boost capacitors either, and the sequence is now az and ramp_en low for 1 us, then az high for
+       1 us, then the first ramp.
+     - Not built yet. The first search from a vdd ramp runs in ``make characterise`` with vtc. Open as
+       wta16:spec:resolution.
+   * - R8
+     - The bench forms needed about 376 tile searches a run, over 71 minutes on two cores for the searches alone.
+     - high
+     - Six close-pair searches and one spread search per corner in CI, every channel winning in turn in
+       ``make characterise``, transients that stop once valid has risen, and Monte Carlo at tt in CI.
+     - Each issue times .ci/run under ``taskset -c 0,1`` and reports it in its closing note. The first tile issue
+       times one extracted search before anything else.
+   * - R9
+     - The budget had no line for sampled noise. kT/C on 100 fF at 125 C is 0.33 mV rms for a pair, and the plate
+       lag line was undercounted, so 10% to 17% of 3.125 mV pairs would be decided wrongly on silicon.
+     - medium
+     - C1 is 400 fF and the budget carries a noise line at 3 sigma. S_ramp is sized for about 1 kohm. The second
+       review (case 2 below) adds the comparator's own noise.
+     - Not built yet. The vtc issue sizes C1 and S_ramp and states the error rate. Open as wta16:spec:resolution.

@@ -1,0 +1,56 @@
+import math
+
+import pytest
+
+from thorn_timer import ngspice
+
+RC = """* RC step for the runner
+v1 in 0 pwl(0 0 1n 0 1.001n 1)
+r1 in out 10k
+c1 out 0 100f
+.control
+set num_threads=1
+tran 1p 10n
+meas tran t63 when v(out)=0.6321 rise=1
+let tau_ps = (t63 - 1.001n) * 1e12
+echo "tau_ps = $&tau_ps"
+.endc
+.end
+"""
+
+
+def test_a_time_constant_matches_the_hand_calculation(tmp_path):
+    figures = ngspice.run(RC, tmp_path, wanted=("tau_ps",))
+    assert figures["tau_ps"] == pytest.approx(10e3 * 100e-15 * 1e12, rel=0.02)
+
+
+def test_a_failed_measure_fails_the_run(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="ngspice reported"):
+        ngspice.run(RC.replace("v(out)=0.6321", "v(out)=1.5"), tmp_path, wanted=("tau_ps",))
+
+
+def test_a_deck_without_one_thread_is_refused(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="num_threads=1"):
+        ngspice.run(RC.replace("set num_threads=1\n", ""), tmp_path)
+
+
+def test_a_bad_model_fails_the_run(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(RC.replace("c1 out 0 100f", "x1 out 0 0 0 nomodel w=1 l=1"), tmp_path, wanted=("tau_ps",))
+
+
+@pytest.mark.parametrize("text, wanted, words", [
+    ("delay_ps = 12.5\n", ("delay_ps", "skew_ps"), "no figure for skew_ps"),
+    ("delay_ps = twelve\n", ("delay_ps",), "no figure for delay_ps"),
+    ("Error: measure delay_ps failed\ndelay_ps = 1\n", ("delay_ps",), "Error: measure"),
+    ("", ("delay_ps",), "no figure for delay_ps"),
+    ("Warning: singular matrix\n", (), "singular matrix"),
+])
+def test_garbled_or_missing_output_fails(text, wanted, words):
+    with pytest.raises(ngspice.SimulationError, match=words):
+        ngspice.figures(text, wanted)
+
+
+def test_figures_are_read_in_any_case():
+    assert ngspice.figures("Delay_PS = 1.5e+01\nnoise\n", ("delay_ps",)) == {"delay_ps": 15.0}
+    assert math.isclose(ngspice.figures("x = -.5\n")["x"], -0.5)

@@ -1,0 +1,73 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from thorn_timer import kit as kits
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FAILURES = (
+    re.compile(r"^\s*Error\b.*", re.I | re.M),
+    re.compile(r"^.*\bmeasure\b.*\bfailed\b.*$", re.I | re.M),
+    re.compile(r"^.*could not find a valid modelname.*$", re.I | re.M),
+    re.compile(r"^.*\b(timestep too small|singular matrix|no convergence)\b.*$", re.I | re.M),
+    re.compile(r"^.*\bunknown subckt\b.*$", re.I | re.M),
+)
+DEFAULT_MINUTES = 10
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    def header(self, kit="sky130A"):
+        return (f'.lib "{kits.kit_path(kit, "lib")}" {self.process}\n'
+                f".temp {self.temp:g}\n.param vdd={self.vdd:g}\n")
+
+
+def figures(text, wanted=()):
+    """{name: value} of every 'name = number' line; a wanted name that is missing, or an ngspice error, raises."""
+    for pattern in FAILURES:
+        found = pattern.search(text)
+        if found:
+            raise SimulationError(f"ngspice reported: {found.group(0).strip()}")
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in wanted if name.lower() not in values]
+    if missing:
+        raise SimulationError(f"ngspice printed no figure for {', '.join(missing)}")
+    return values
+
+
+def run(deck, folder, wanted=(), minutes=DEFAULT_MINUTES):
+    """Run one deck in batch mode, one thread, in its own folder; return its figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if "set num_threads=1" not in deck:
+        raise SimulationError("a deck must set num_threads=1 in its control block")
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60, env=environment)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice ran past {minutes} minutes on {path}") from None
+    output = done.stdout + done.stderr
+    (folder / "run.log").write_text(output)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
+    return figures(output, wanted)

@@ -1,0 +1,56 @@
+from pathlib import Path
+
+import gdstk
+
+from thorn_timer.layout.layers import LAYERS, LEF_NAMES, PIN_LAYERS
+
+DBU = 1e-9
+
+
+def write_gds(name, shapes, path):
+    library = gdstk.Library("thorn_timer", unit=1e-6, precision=DBU)
+    cell = library.new_cell(name)
+    for layer, boxes in shapes.rects.items():
+        if layer.endswith(".pin"):
+            number, datatype = PIN_LAYERS[layer[:-4]]
+        else:
+            number, datatype = LAYERS[layer]
+        for x0, y0, x1, y1 in boxes:
+            cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=number, datatype=datatype))
+    for layer, text, x, y in shapes.labels:
+        number, datatype = PIN_LAYERS[layer]
+        cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=datatype))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+
+
+def _um(value):
+    return f"{value / 1000:.3f}"
+
+
+def _rect(box):
+    return "RECT " + " ".join(_um(v) for v in box) + " ;"
+
+
+def lef(cell, drawn):
+    """A LEF abstract: every port's pin on its own metal, and every other metal shape under OBS."""
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', f"MACRO {cell.name}", "  CLASS BLOCK ;",
+             f"  FOREIGN {cell.name} 0 0 ;", "  ORIGIN 0 0 ;", f"  SIZE {_um(drawn.width)} BY {_um(drawn.height)} ;"]
+    pinned = {}
+    for port in cell.ports:
+        layer, box = ("met1", drawn.rails[port.name]) if port.name in drawn.rails else ("met2", drawn.tracks[port.name])
+        pinned.setdefault(layer, []).append(box)
+        direction = {"power": "INOUT", "ground": "INOUT"}.get(port.direction, port.direction.upper())
+        use = {"power": "POWER", "ground": "GROUND"}.get(port.direction, "SIGNAL")
+        lines += [f"  PIN {port.name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use != "SIGNAL":
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT", f"      LAYER {LEF_NAMES[layer]} ;", f"        {_rect(box)}", "    END", f"  END {port.name}"]
+    lines.append("  OBS")
+    for layer in ("li", "met1", "met2", "met3", "met4"):
+        boxes = [box for box in drawn.shapes.rects.get(layer, []) if box not in pinned.get(layer, [])]
+        if boxes:
+            lines.append(f"    LAYER {LEF_NAMES[layer]} ;")
+            lines += [f"      {_rect(box)}" for box in boxes]
+    lines += ["  END", f"END {cell.name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)

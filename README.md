@@ -1,0 +1,38 @@
+# thorn-timer
+
+thorn-timer sizes and draws SKY130 time-domain blocks (arbiters, dynamic ORs, comparators and starved delay cells) for the worst corner of a 1.0 V to 1.4 V supply and a -40 C to 125 C range, not for the typical corner alone. Its proof is WTA16, a 16-input voltage-to-time winner-take-all tile with an OR-tree and a latch beside each node. The specification of WTA16 is the locked limits file, signoff/wta16.limits.toml.
+
+Each cell is one description in thorn_timer/cells/ (ports, devices and their order in the layout). From it the generator writes the schematic as a SPICE subcircuit, the layout as GDS drawn with the project's own primitives, and a LEF abstract. Device sizes are checked against the kit's model bins when the description is read, so a size with no model is refused before any simulation.
+
+## Use
+
+```
+make          # builds build/spice, build/gds and build/lef for every cell
+make check    # runs the tests, then signoff on what was just built, then prints signoff/pending
+```
+
+`make` sets up its own virtual environment in .venv with the pinned packages of requirements.txt. Nothing under build/ is committed.
+
+## What the machine must have
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off; required |
+| ngspice | every simulation, with the kit's models |
+| Magic, Netgen, KLayout | called by `signoff` for DRC, LVS and extraction |
+| sky130A under `$PDK_ROOT` | models and rules |
+| Python 3.11 | the generator and the tests |
+
+`signoff` is a tool of the machine, not of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, which is the expected state while cells are still being built.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| thorn_timer/ | devices, cell descriptions, layout primitives and the generator |
+| benches/ | ngspice decks |
+| signoff/ | sign-off configuration, the copy of the locked limits, pending items |
+| tests/ | pytest; tests/cases holds the project's own inputs, tests/faults the planted faults |
+| doc/ | design review table, cell notes and studies |
+
+The locked limits are copied with `rsync -rl --exclude pending ../shared/lock/ .` and must stay equal to the lock.
