@@ -92,3 +92,76 @@ First review
      - C1 is 400 fF and the budget carries a noise line at 3 sigma. S_ramp is sized for about 1 kohm. The second
        review (case 2 below) adds the comparator's own noise.
      - Not built yet. The vtc issue sizes C1 and S_ramp and states the error rate. Open as wta16:spec:resolution.
+
+Second review
+-------------
+
+The second review read the plan and the specification and simulated nothing. None of the cells that its cases
+concern is built yet, so each case was checked with a stand-in or by calculation (the study "Second review, cases 1
+to 5" in doc/studies/second_review, run with ``doc/studies/second_review/run.sh``). The stand-in for stage 1 is one
+current-biased lvt inverter with an ideal bias current, an ideal auto-zero switch and an ideal plate drive, so its
+figures are for the stand-in and not for the real vtc cell. Each rule below binds the cell whose issue builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule for the design
+     - Covered by
+   * - 1
+     - After search 1 at 0.90 V, auto-zero of search 2 at 0.10 V leaves node 1 far below its trip point, and the
+       1 uA load recovers only about 0.25 V of plate voltage in 100 ns. The stand-in leaves 478 mV to 525 mV after
+       100 ns at ss -40 C 1.0 V, ff 125 C 1.4 V and sf -40 C 1.0 V, and needs 420 ns to 442 ns to settle within
+       0.1 mV. The rising step also misses 0.1 mV (0.26 mV to 0.91 mV left), because C/gm at the trip point is
+       19 ns to 23 ns with 1 uA, not under 10 ns as the plan states. At 10 uA both steps settle within 54 ns.
+     - high
+     - Stage 1 must auto-zero a 0.8 V step in both directions to 0.1 mV within the 100 ns phase with 30% to spare,
+       so about 10 uA. The engine's settling model adds the slewing time C1 times 0.8 V over the stage current to
+       C/gm. 32 stages at 10 uA add about 130 pJ to the plan's 80 pJ, within the 0.5 nJ limit.
+     - Not built yet (vtc). The search bench must run back-to-back searches with full-span input steps in both
+       directions. Open as wta16:spec:resolution.
+   * - 2
+     - The budget carried only the sampled kT/C noise. The kit's noise model gives 47 nV/rtHz to 50 nV/rtHz at the
+       input of a 1 uA stage at 125 C, and a 300-search transient of the stand-in at ss, 125 C, 1.0 V gives 1.85 mV
+       at 3 sigma for a pair at 1 uA and 1.36 mV at 10 uA, against 0.5 mV budgeted. The 3.125 mV budget does not
+       close at either current.
+     - high
+     - The noise line combines the noise sampled at the end of auto-zero with the decision noise of both stages,
+       taken from a transient-noise run of the real comparator at ss and ff, 125 C. The stage currents and C1 are
+       then set so that the total fits, or the shortfall is reported as unmet.
+     - Not built yet (vtc). Open as wta16:spec:resolution.
+   * - 3
+     - The ramp bus is fed from the middle of the row, but every close pair is of neighbours ((0,1), (7,8),
+       (14,15)), so the lag between an end channel and a centre channel is never tested. A 0.5 ns lag would break
+       the resolution row on silicon and pass every bench.
+     - medium
+     - The mid-span pair of the search and pair benches is leaves 0 and 8, in both orders, in place of (7,8). It
+       still crosses the root and adds no run time. Channel i sits at row position i.
+     - Not built yet (search and pair benches of wta16). Open as wta16:spec:resolution and
+       wta16:spec:resolution_mc.
+   * - 4
+     - A bootstrap capacitor charges only while its switch is off, so holding az high after power-up charges only
+       the capacitor of S_ramp. S_in, S_az1 and S_az2 start the first auto-zero unboosted, and the plan's answer to
+       R7 does not cure R7.
+     - high
+     - Every boosted switch of vtc is open while az and ramp_en are both low, power-up included. After vdd is
+       stable the controller holds az and ramp_en low for 1 us, then az high for 1 us, then starts the first ramp.
+       Every bench follows this sequence without preset capacitor voltages.
+     - Not built yet (vtc and every tile bench). Open as wta16:spec:resolution.
+   * - 5
+     - The DLL fixes I/C of its own stages, which are loaded by gates and wiring, while the ramp slope is I/C_f with
+       a MIM C_f. The kit's MIM model moves a 2 pF C_f from 1.769 pF to 2.243 pF between the cap corners, so the
+       slope spans 4.46 mV/ns to 5.65 mV/ns at 10 uA, a spread of 23.9%, about twice the 11.5% of the plan.
+     - medium
+     - C_f and the loads of the dll16 stages are built from one MIM unit, with at least 90% of each stage load in
+       MIM, and the stage swing varies less than 2% from 1.0 V to 1.4 V. The study reports the capacitor ratio,
+       swing and mirror terms apart.
+     - Not built yet (dll16, next release). Open as thorn:dll16.
+
+The same study found that the tt, ss, ff, sf and fs sections of the kit's combined library all load the nominal MIM
+values. Cap corners come only with the ll, hh, hl and lh sections, which use typical transistors. signoff swaps in the cap
+corner of each locked corner in place for its own runs, but the project's own ngspice runs (the engine and the
+characterisation outside CI) must load it apart. The signoff part was read in its source and not simulated here. This is recorded for the ramp_gen issue.
