@@ -6,7 +6,9 @@ from pathlib import Path
 
 from thorn_timer import kit as kits
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# "name = value", with the trig, targ, at, from and to fields that meas adds
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+                    r"(?:\s+(?:targ|trig|at|from|to)\s*=\s*\S+)*\s*$")
 FAILURES = (
     re.compile(r"^\s*Error\b.*", re.I | re.M),
     re.compile(r"^.*\bmeasure\b.*\bfailed\b.*$", re.I | re.M),

@@ -1,0 +1,76 @@
+import pytest
+
+from thorn_timer import description, ngspice
+from conftest import ROOT
+
+CORNERS = [ngspice.Corner("tt", "tt", 1.2, 27), ngspice.Corner("ss_1v0_m40", "ss", 1.0, -40)]
+CASES = ("a", "b", "both", "held", "alead", "blead", "bfirst", "none")
+
+
+@pytest.fixture(scope="module", params=CORNERS, ids=lambda corner: corner.name)
+def run(request, tmp_path_factory, pdk_root):
+    corner = request.param
+    folder = tmp_path_factory.mktemp(corner.name)
+    cell = description.load(ROOT / "thorn_timer" / "cells" / "or_node.toml")
+    (folder / "or_node.spice").write_text(description.spice(cell))
+    bench = (ROOT / "benches" / "or_node.sp").read_text()
+    title, body = bench.split("\n", 1)
+    deck = f"{title}\n{corner.header()}.include \"{folder / 'or_node.spice'}\"\n{body}"
+    wanted = ["supply", "a_to_y", "b_to_y", "both_to_y", "a_to_ga", "b_to_gb", "strobe_to_ga", "strobe_droop_mv"]
+    wanted += [f"{level}_{case}" for case in CASES
+               for level in ("end_y", "end_ga", "end_gb", "overlap", "before_ga", "before_gb", "peak_y", "peak_ga", "peak_gb")]
+    return corner, ngspice.run(deck, folder / "run", wanted)
+
+
+def high(run, name):
+    corner, figures = run
+    return figures[name] > 0.9 * corner.vdd
+
+
+def low(run, name):
+    corner, figures = run
+    return figures[name] < 0.1 * corner.vdd
+
+
+def test_the_bench_ran_at_its_supply(run):
+    corner, figures = run
+    assert figures["supply"] == pytest.approx(corner.vdd)
+
+
+@pytest.mark.parametrize("case", ["a", "b", "both"])
+def test_y_rises_for_either_input_and_for_both(run, case):
+    assert high(run, f"end_y_{case}")
+
+
+def test_y_stays_low_when_no_input_arrives(run):
+    assert low(run, "end_y_none") and low(run, "peak_y_none")
+
+
+@pytest.mark.parametrize("case, winner, loser", [("a", "ga", "gb"), ("b", "gb", "ga"), ("alead", "ga", "gb"), ("blead", "gb", "ga")])
+def test_the_grant_goes_to_the_earlier_input(run, case, winner, loser):
+    assert high(run, f"end_{winner}_{case}") and low(run, f"end_{loser}_{case}")
+    assert high(run, f"peak_{winner}_{case}") and low(run, f"peak_{loser}_{case}")
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_the_grants_are_never_high_together(run, case):
+    assert low(run, f"overlap_{case}")
+
+
+def test_the_strobe_resolves_an_exact_tie_toward_a(run):
+    assert low(run, "before_ga_held") and low(run, "before_gb_held")
+    assert high(run, "end_ga_held") and low(run, "end_gb_held")
+
+
+def test_an_exact_tie_left_to_itself_gives_one_grant(run):
+    assert high(run, "end_ga_both") != high(run, "end_gb_both")
+
+
+def test_the_strobe_does_not_flip_a_node_decided_for_b(run):
+    assert high(run, "before_gb_bfirst") and low(run, "before_ga_bfirst")
+    assert high(run, "end_gb_bfirst") and low(run, "end_ga_bfirst") and low(run, "peak_ga_bfirst")
+
+
+def test_the_strobe_leaves_a_node_no_input_reached(run):
+    assert low(run, "end_ga_none") and low(run, "end_gb_none")
+    assert low(run, "peak_ga_none") and low(run, "peak_gb_none")
