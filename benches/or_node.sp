@@ -82,7 +82,7 @@ meas tran both_to_y trig v(early) val=$&half rise=1 targ v(y_both) val=$&half ri
 meas tran a_to_ga trig v(ina) val=$&half rise=1 targ v(ga_a) val=$&half rise=1
 meas tran b_to_gb trig v(early) val=$&half rise=1 targ v(gb_b) val=$&half rise=1
 meas tran strobe_to_ga trig v(strobe) val=$&half rise=1 targ v(ga_held) val=$&half rise=1
-let foot_skew = (a_to_y - both_to_y) * 1e12
+let foot_skew = (both_to_y - a_to_y) * 1e12
 echo "foot_skew_ps = $&foot_skew"
 
 * LEVELS BEFORE AND AFTER THE STROBE

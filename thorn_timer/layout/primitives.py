@@ -180,12 +180,13 @@ class Transistor:
     licon_centres: list
 
 
-def mosfet(shapes, polarity, w, l, x, y, pitch, fingers=1, thick=False, native=False, lvt=True, implant=True):
+def mosfet(shapes, polarity, w, l, x, y, pitch, fingers=1, thick=False, native=False, lvt=True, implant=True, well=False):
     """A MOSFET with vertical gates and its diffusion from y to y + w.
 
     The first source or drain column is centred at x, and columns and gates alternate every pitch nm.
     Implants, the lvt marker and, for thick-oxide and native devices, their markers are drawn around it unless
-    implant or lvt is False, for a row that draws them once over all its devices. The well is the caller's.
+    implant or lvt is False, for a row that draws them once over all its devices. A pMOS gets its own n-well
+    only with well=True, since a row shares one.
     """
     if polarity not in ("n", "p"):
         raise DrawError(f"polarity must be n or p, not {polarity!r}")
@@ -212,6 +213,8 @@ def mosfet(shapes, polarity, w, l, x, y, pitch, fingers=1, thick=False, native=F
         shapes.around("hvi", diffusion, HVI_ENCLOSURE)
     if native:
         shapes.around("native", diffusion, NATIVE_ENCLOSURE)
+    if well and polarity == "p":
+        shapes.around("nwell", diffusion, NWELL_ENCLOSURE)
     return Transistor(columns, gates, diffusion, centres)
 
 

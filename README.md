@@ -11,7 +11,7 @@ make          # builds build/spice, build/gds and build/lef for every cell
 make check    # runs the tests, then signoff on what was just built, then prints signoff/pending
 ```
 
-`make` sets up its own virtual environment in .venv with the pinned packages of requirements.txt. Nothing under build/ is committed.
+`make` sets up its own virtual environment in .venv with the pinned packages of requirements.txt. Nothing under build/ is committed. `make check` is the test command, and CI runs it on a clean clone. A whole CI run took 1.2 minutes on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME).
 
 ## What the machine must have
 
@@ -33,6 +33,7 @@ make check    # runs the tests, then signoff on what was just built, then prints
 | benches/ | ngspice decks |
 | signoff/ | sign-off configuration, the copy of the locked limits, pending items |
 | tests/ | pytest; tests/cases holds the project's own inputs, tests/faults the planted faults |
-| doc/ | design review table, cell notes and studies |
+| doc/ | design review table, cell notes, and studies with the decks that made their figures (doc/studies) |
+| .ci/run | what CI runs: installs the Debian packages it needs, checks the tools, then `make` and `make check` |
 
 The locked limits are copied with `rsync -rl --exclude pending ../shared/lock/ .` and must stay equal to the lock.
