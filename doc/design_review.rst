@@ -60,9 +60,11 @@ First review
      - high
      - The pull toward a acts only while the node's own y is high (two series nMOS, gated by strobe and y), and it
        is weaker than a decided latch. A dummy pair on the other latch node keeps the latch symmetric.
-     - For or_node: tests/test_or_node.py at tt and at ss, -40 C, 1.0 V (a tie resolves toward a, a node decided
-       for b is not flipped, a node no input reached keeps both grants low). For the tile: the tie bench with all
-       inputs above the span, not built yet. Open as wta16:spec:tie_winner.
+     - For or_node: tests/test_or_node.py at tt and at ss, -40 C, 1.0 V on the schematic (a tie held balanced
+       until the strobe resolves toward a, a node decided for b is not flipped, a node no input reached keeps both
+       grants low), and the same bench at 14 supply and temperature crossings outside CI (the or_node sizing
+       note, section "Crossings"). For the tile: the tie bench with all inputs above the span, not built yet. Open
+       as wta16:spec:tie_winner.
    * - R6
      - With one search a sample in one order, a sample whose earlier input trips 3.5 mV early passes, though it
        fails with the inputs swapped.

@@ -102,3 +102,11 @@ def test_the_build_command_reports_a_garbled_description(tmp_path, monkeypatch, 
 def test_an_off_grid_size_cannot_be_drawn():
     with pytest.raises(primitives.DrawError, match="off the 5 nm grid"):
         primitives.nm(0.4213)
+
+
+def test_a_cell_without_a_pmos_row_is_refused(pdk_root):
+    text = (CASES / "descriptions" / "inverter.toml").read_text()
+    text = text.replace('model = "pfet_01v8_lvt"', 'model = "nfet_01v8_lvt"').replace('b = "vdd"', 'b = "vss"')
+    text = text.replace('nmos = ["MN"]\npmos = ["MP"]', 'nmos = ["MP", "MN"]\npmos = []')
+    with pytest.raises(rows.RouteError, match="at least one nMOS and one pMOS"):
+        rows.draw(description.parse(text, "two_nmos.toml"))

@@ -85,6 +85,11 @@ def draw(cell):
     shapes = p.Shapes()
     ground, power = cell.supplies["ground"], cell.supplies["power"]
     instances = {i.name: i for i in cell.instances}
+    if not cell.nmos_row or not cell.pmos_row:
+        raise RouteError(f"{cell.name} needs at least one nMOS and one pMOS device for its two rows")
+    for order in (cell.nmos_row, cell.pmos_row):
+        if len({instances[name].device.thick for name in order}) > 1:
+            raise RouteError(f"{cell.name} mixes thick and thin oxide in one row, which shares one lvt marker")
     rows = {"n": _place_row(cell, cell.nmos_row, 0), "p": _place_row(cell, cell.pmos_row, 1)}
     width = max(x + 2 * pitch for row in rows.values() for x, pitch in row.values()) + EDGE
 
