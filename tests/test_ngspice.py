@@ -54,3 +54,28 @@ def test_garbled_or_missing_output_fails(text, wanted, words):
 def test_figures_are_read_in_any_case():
     assert ngspice.figures("Delay_PS = 1.5e+01\nnoise\n", ("delay_ps",)) == {"delay_ps": 15.0}
     assert math.isclose(ngspice.figures("x = -.5\n")["x"], -0.5)
+
+
+def test_measure_lines_keep_their_value_and_drop_the_rest():
+    text = "a_to_y              =  2.064126e-10 targ=  1.523141e-08 trig=  1.502500e-08\npeak = 1.2 at= 4e-08\n"
+    assert ngspice.figures(text, ("a_to_y", "peak")) == {"a_to_y": 2.064126e-10, "peak": 1.2}
+
+
+def test_a_line_with_other_words_after_the_value_is_not_a_figure():
+    with pytest.raises(ngspice.SimulationError, match="no figure for delay"):
+        ngspice.figures("delay = 1.5 ns late\n", ("delay",))
+
+
+def test_a_bench_gets_the_corner_after_its_title():
+    corner = ngspice.Corner("ss_1v0_m40", "ss", 1.0, -40)
+    deck = ngspice.bench("* title\nx1 a b cell\n.end\n", corner, ["/cells/cell.spice"])
+    lines = deck.splitlines()
+    assert lines[0] == "* title" and lines[1].startswith(".lib ") and lines[1].endswith(" ss")
+    assert lines[2:4] == [".temp -40", ".param vdd=1"]
+    assert lines[4] == '.include "/cells/cell.spice"' and lines[5] == "x1 a b cell"
+
+
+@pytest.mark.parametrize("text", ["", ".lib models tt\nx1 a b cell\n", "only a title"])
+def test_a_bench_without_a_title_line_is_refused(text):
+    with pytest.raises(ngspice.SimulationError, match="title line"):
+        ngspice.bench(text, ngspice.Corner("tt", "tt", 1.2, 27))

@@ -35,6 +35,15 @@ class Corner:
                 f".temp {self.temp:g}\n.param vdd={self.vdd:g}\n")
 
 
+def bench(text, corner, includes=()):
+    """A bench deck for one corner: its title line, the corner's models and the included files, then its body."""
+    title, newline, body = text.partition("\n")
+    if not newline or not title.strip() or title.lstrip().startswith("."):
+        raise SimulationError("a bench must start with a title line")
+    lines = "".join(f'.include "{path}"\n' for path in includes)
+    return f"{title}\n{corner.header()}{lines}{body}"
+
+
 def figures(text, wanted=()):
     """{name: value} of every 'name = number' line; a wanted name that is missing, or an ngspice error, raises."""
     for pattern in FAILURES:

@@ -30,8 +30,7 @@ def judge(vdd, f):
 
 
 def one(corner, subcircuit, folder):
-    title, body = (ROOT / "benches" / "or_node.sp").read_text().split("\n", 1)
-    deck = f"{title}\n{corner.header()}.include \"{subcircuit}\"\n{body}"
+    deck = ngspice.bench((ROOT / "benches" / "or_node.sp").read_text(), corner, [subcircuit])
     figures = ngspice.run(deck, folder / corner.name)
     missed = [name for name, held in judge(corner.vdd, figures).items() if not held]
     return (f"| {corner.process}, {corner.temp:g} C, {corner.vdd:.1f} V | {figures['a_to_y'] * 1e12:.0f} ps "
