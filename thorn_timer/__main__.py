@@ -1,8 +1,10 @@
 import argparse
 import sys
+import tempfile
 from pathlib import Path
 
 from thorn_timer import description, views
+from thorn_timer.engine import corners as grids
 from thorn_timer.layout import rows
 
 CELLS = Path(__file__).parent / "cells"
@@ -20,14 +22,67 @@ def build(names, out):
         print(f"{name}: {drawn.width / 1000:.3f} um x {drawn.height / 1000:.3f} um")
 
 
+def choose(text):
+    """A grid of corners: 'grid' for every process, supply and temperature of the lock, or corner names."""
+    grid = grids.grid()
+    if text == "grid":
+        return grid
+    if text == "locked":
+        return grids.locked()
+    return tuple(grids.by_name(grid, name) for name in text.split(","))
+
+
+def size(arguments):
+    from thorn_timer.engine import or_node, report, sizes
+
+    if arguments.cell != "or_node":
+        raise ValueError(f"no sizing problem is written for {arguments.cell}; thorn-timer sizes or_node")
+    grid = choose(arguments.corners)
+    full = grids.grid()
+    folder = Path(arguments.folder or tempfile.mkdtemp(prefix="thorn-size-"))
+    print(f"sizing or_node over {len(grid)} corners, at most {arguments.evaluations} evaluations, "
+          f"{arguments.workers} workers, seed {arguments.seed}, runs in {folder}")
+    outcome = or_node.size(grid, folder / "search", arguments.workers, arguments.evaluations, arguments.seed)
+    results = outcome.results
+    if [c.name for c in grid] != [c.name for c in full]:
+        results = or_node.evaluate(outcome.sizes, full, folder / "grid", arguments.workers, seed=arguments.seed)
+    names = [corner.name for corner in full]
+    tau, constraint = or_node.judge(results, names)
+    text = "\n\n".join([
+        f"Chosen sizes, {outcome.evaluations} evaluations over {len(grid)} corners in {outcome.seconds / 60:.1f} minutes:",
+        report.sizes_table(outcome.sizes),
+        f"Over the full grid of {len(full)} corners:\n{report.summary(tau, constraint)}",
+        report.corner_table(results, names)])
+    print(text)
+    if arguments.report:
+        Path(arguments.report).write_text(
+            f"Written by `thorn-timer size or_node --corners {arguments.corners} --evaluations {arguments.evaluations} "
+            f"--seed {arguments.seed}`.\n\n{text}\n")
+    if arguments.write:
+        sizes.write(or_node.DESCRIPTION, outcome.sizes)
+        print(f"wrote the sizes into {or_node.DESCRIPTION}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="thorn-timer")
     commands = parser.add_subparsers(dest="command", required=True)
     builder = commands.add_parser("build", help="write the SPICE, GDS and LEF of cells")
     builder.add_argument("cells", nargs="*", help="cell names (default: every description)")
     builder.add_argument("--out", type=Path, default=Path("build"))
+    sizer = commands.add_parser("size", help="size a cell for the worst corner and write its sizes into its description")
+    sizer.add_argument("cell")
+    sizer.add_argument("--corners", default="grid", help="'grid' (default), 'locked' or corner names joined by commas")
+    sizer.add_argument("--evaluations", type=int, default=40, help="most grid evaluations the optimiser may spend")
+    sizer.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
+    sizer.add_argument("--seed", type=int, default=1)
+    sizer.add_argument("--folder", type=Path, help="where the runs go (default: a new temporary folder)")
+    sizer.add_argument("--report", type=Path, help="also write the printed tables to this file")
+    sizer.add_argument("--no-write", dest="write", action="store_false", help="leave the description as it is")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.command == "size":
+            return size(arguments)
         build(arguments.cells or sorted(path.stem for path in CELLS.glob("*.toml")), arguments.out)
     except ValueError as error:
         print(f"thorn-timer: {error}", file=sys.stderr)

@@ -76,3 +76,44 @@ def drc_value(kit, rule):
     if not found:
         raise KitError(f"rule {rule} is not in the kit's KLayout deck")
     return float(found.group(1))
+
+
+PASSIVE_CORNERS = ("nom", "low", "high")
+
+
+def section_with_passives(kit, process, res, cap):
+    """The text of the kit's library section for a process, with resistor and capacitor corners put in.
+
+    The process sections of the combined library load nominal passives, and the sections with other passives
+    load typical transistors, so the section is copied with its parameter files swapped and its paths made whole."""
+    for name, value in (("resistor", res), ("capacitor", cap)):
+        if value not in PASSIVE_CORNERS:
+            raise KitError(f"unknown {name} corner {value!r}: thorn-timer knows {', '.join(PASSIVE_CORNERS)}")
+    if "nom" in (res, cap) and res != cap:
+        # The kit's discrete resistor and capacitor files come only as typical pairs or as low and high pairs.
+        raise KitError(f"resistors {res} with capacitors {cap}: the kit has no such pair, so both must be nominal or neither")
+    library = kit_path(kit, "lib")
+    body = section(kit, process)
+    legacy = {"nom": "typical", "low": "low", "high": "high"}
+    swaps = {"parameters_res_nom": f"parameters_res_{res}", "parameters_cap_nom": f"parameters_cap_{cap}",
+             "res_typical__cap_typical": f"res_{legacy[res]}__cap_{legacy[cap]}"}
+    for old, new in swaps.items():
+        if old not in body:
+            raise KitError(f"the section {process!r} of {library} does not load {old}, so its passives cannot be swapped")
+        body = body.replace(old, new)
+    body = re.sub(r'^(\.include\s+)"?([^"\s]+)"?', lambda m: f'{m.group(1)}"{library.parent / m.group(2)}"', body, flags=re.M)
+    for path in re.findall(r'^\.include\s+"([^"]+)"', body, re.M):
+        if not Path(path).is_file():
+            raise KitError(f"the section {process!r} with resistors {res} and capacitors {cap} needs {path}, which the kit lacks")
+    return body.strip() + "\n"
+
+
+@functools.lru_cache(maxsize=None)
+def section(kit, process):
+    """The text of one section of the kit's model library."""
+    library = kit_path(kit, "lib")
+    found = re.search(rf"^\.lib\s+{re.escape(process)}\s*$(.*?)^\.endl\s+{re.escape(process)}\s*$",
+                      library.read_text(), re.M | re.S)
+    if not found:
+        raise KitError(f"the kit {kit} has no library section {process!r}")
+    return found.group(1)

@@ -11,7 +11,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[e
                     r"(?:\s+(?:targ|trig|at|from|to)\s*=\s*\S+)*\s*$")
 FAILURES = (
     re.compile(r"^\s*Error\b.*", re.I | re.M),
-    re.compile(r"^.*\bmeasure\b.*\bfailed\b.*$", re.I | re.M),
+    re.compile(r"^.*\bmeas(?:ure)?\b.*\bfailed\b.*$", re.I | re.M),
     re.compile(r"^.*could not find a valid modelname.*$", re.I | re.M),
     re.compile(r"^.*\b(timestep too small|singular matrix|no convergence)\b.*$", re.I | re.M),
     re.compile(r"^.*\bunknown subckt\b.*$", re.I | re.M),
@@ -29,10 +29,19 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    res: str = "nom"
+    cap: str = "nom"
+
+    def models(self, kit="sky130A"):
+        """The model lines: the kit's section for the process, with this corner's resistors and capacitors."""
+        library = kits.kit_path(kit, "lib")
+        if (self.res, self.cap) == ("nom", "nom"):
+            kits.section(kit, self.process)
+            return f'.lib "{library}" {self.process}\n'
+        return kits.section_with_passives(kit, self.process, self.res, self.cap)
 
     def header(self, kit="sky130A"):
-        return (f'.lib "{kits.kit_path(kit, "lib")}" {self.process}\n'
-                f".temp {self.temp:g}\n.param vdd={self.vdd:g}\n")
+        return f"{self.models(kit)}.temp {self.temp:g}\n.param vdd={self.vdd:g}\n"
 
 
 def bench(text, corner, includes=()):
@@ -61,13 +70,13 @@ def figures(text, wanted=()):
     return values
 
 
-def run(deck, folder, wanted=(), minutes=DEFAULT_MINUTES):
-    """Run one deck in batch mode, one thread, in its own folder; return its figures."""
+def execute(deck, folder, minutes=DEFAULT_MINUTES, stem="deck"):
+    """Run one deck in batch mode, one thread, in its own folder; return what ngspice printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if "set num_threads=1" not in deck:
         raise SimulationError("a deck must set num_threads=1 in its control block")
-    path = folder / "deck.sp"
+    path = folder / f"{stem}.sp"
     path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
@@ -78,7 +87,13 @@ def run(deck, folder, wanted=(), minutes=DEFAULT_MINUTES):
     except subprocess.TimeoutExpired:
         raise SimulationError(f"ngspice ran past {minutes} minutes on {path}") from None
     output = done.stdout + done.stderr
-    (folder / "run.log").write_text(output)
+    log = folder / f"{stem}.log"
+    log.write_text(output)
     if done.returncode != 0:
-        raise SimulationError(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
-    return figures(output, wanted)
+        raise SimulationError(f"ngspice exited with {done.returncode}; see {log}")
+    return output
+
+
+def run(deck, folder, wanted=(), minutes=DEFAULT_MINUTES):
+    """Run one deck and return its figures."""
+    return figures(execute(deck, folder, minutes), wanted)

@@ -56,6 +56,12 @@ def gate_pitch(l):
     return pitch
 
 
+def diffusion_extent_um(l_um):
+    """Diffusion drawn beyond the gate on each side of a single-finger device of length l_um."""
+    l = p.nm(l_um)
+    return (gate_pitch(l) - l / 2 + p.LICON // 2 + p.LICON_DIFF_ENCLOSURE) / 1000
+
+
 def _place_row(cell, order, first_column):
     """Left-to-right positions of a row's devices: {device: (x of its source column, gate pitch)}."""
     placed, x = {}, EDGE + first_column * COLUMN

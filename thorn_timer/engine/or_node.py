@@ -1,0 +1,191 @@
+import math
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+from scipy import optimize
+
+from thorn_timer import description
+from thorn_timer.engine import batch, corners as grids, equations, netlist, score
+from thorn_timer.engine.score import Limit
+
+ROOT = Path(__file__).resolve().parents[2]
+DESCRIPTION = ROOT / "thorn_timer" / "cells" / "or_node.toml"
+DECK = Path(__file__).parent / "decks" / "or_node.sp"
+GRID_UM = 0.01
+
+# SIZING TARGETS
+SKEW_LIMIT_PS = 10.0
+PATH_BUDGET_NS = 1.7     # 2 ns latency less 0.3 ns for the winner AND, the encoder and their wiring
+HOLD_FRACTION = 0.9      # x may droop by a tenth of vdd in 300 ns
+FIGHT_FRACTION = 0.1     # x with an input high and the keeper on stays under a tenth of vdd
+FIRST_SKEW_PS = 5.0      # the foot equation aims at half the skew limit
+X_STAGE_PS = 41.0        # a to x at ss, -40 C, 1.0 V, from the hand calculation of the or_node sizing note
+
+LIMITS = (
+    Limit("foot_skew_ps", max=SKEW_LIMIT_PS, min=-SKEW_LIMIT_PS, scale=SKEW_LIMIT_PS),
+    Limit("tree_path_ns", max=PATH_BUDGET_NS, scale=PATH_BUDGET_NS),
+    Limit("hold_fraction", min=HOLD_FRACTION, scale=1.0),
+    Limit("fight_fraction", max=FIGHT_FRACTION, scale=1.0),
+)
+RAW = ("vm", "gm_n", "gmbs_n", "gds_n", "gds_input", "gm_p", "gds_p", "fight_x", "c_diff", "tau_ac", "supply",
+       "one_to_y", "two_to_y", "one_to_ga", "hold_min")
+
+
+@dataclass(frozen=True)
+class Variable:
+    name: str
+    devices: tuple
+    dimension: str
+    low: float
+    high: float
+
+
+VARIABLES = (
+    Variable("input_w", ("MA", "MB"), "w", 0.42, 4.0),
+    Variable("foot_w", ("MFOOT",), "w", 0.42, 6.0),
+    Variable("driver_w", ("MYP",), "w", 0.42, 6.0),
+    Variable("latch_p_w", ("MLPA2", "MLPB2"), "w", 0.42, 4.0),
+    Variable("latch_n_l", ("MLNA2", "MLNB2"), "l", 0.15, 1.0),
+    Variable("filter_w", ("MFPA", "MFPB"), "w", 0.42, 3.0),
+    Variable("keeper_l", ("MKEEP",), "l", 0.35, 4.0),
+)
+
+
+def derived(raw):
+    """The sizing figures of one corner from what the deck printed there."""
+    gm_n = equations.degenerated_gm_s(raw["gm_n"], raw["gds_input"], raw["gmbs_n"])
+    tau = equations.latch_tau_s(raw["c_diff"], gm_n, raw["gm_p"], raw["gds_n"] + raw["gds_p"])
+    return {
+        "tau_ns": raw["tau_ac"] * 1e9,
+        "tau_equation_ns": tau * 1e9,
+        "one_to_y_ps": raw["one_to_y"] * 1e12,
+        "foot_skew_ps": (raw["two_to_y"] - raw["one_to_y"]) * 1e12,
+        "one_to_ga_ps": raw["one_to_ga"] * 1e12,
+        "tree_path_ns": (3 * raw["one_to_y"] + raw["one_to_ga"]) * 1e9,
+        "hold_fraction": raw["hold_min"] / raw["supply"],
+        "fight_fraction": raw["fight_x"] / raw["supply"],
+    }
+
+
+def sizes_of(cell, values):
+    """{device: {dimension: size}} for the variables' values, on the drawing grid."""
+    sizes = {}
+    for variable, value in zip(VARIABLES, values):
+        snapped = round(min(max(value, variable.low), variable.high) / GRID_UM) * GRID_UM
+        for device in variable.devices:
+            sizes.setdefault(device, {})[variable.dimension] = round(snapped, 4)
+    return sizes
+
+
+def values_of(cell):
+    drawn = {instance.name: instance.device for instance in cell.instances}
+    return [getattr(drawn[variable.devices[0]], variable.dimension) for variable in VARIABLES]
+
+
+def first_sizing(cell):
+    """The description's sizes, with the foot from the foot equation for half the skew limit."""
+    values = values_of(cell)
+    ratio = equations.delay_ratio_for_skew(FIRST_SKEW_PS, X_STAGE_PS)
+    values[[v.name for v in VARIABLES].index("foot_w")] = equations.foot_width_um(values[0], ratio)
+    return values
+
+
+def deck(subcircuit, chosen):
+    """One deck that runs every corner of chosen, which must share their models."""
+    text = DECK.read_text()
+    head, found, rest = text.partition("* EACH CORNER\n")
+    block, found_end, tail = rest.partition("* END OF EACH CORNER\n")
+    if not found or not found_end:
+        raise batch.SimulationError(f"{DECK} has no EACH CORNER block")
+    models = {corner.models() for corner in chosen}
+    if len(models) != 1:
+        raise batch.SimulationError("a sizing deck's corners must share their models")
+    title, _, netlist_text = head.partition("\n")
+    steps = "".join(f"alterparam supply={corner.vdd:g}\nreset\noption temp={corner.temp:g}\n"
+                    f"echo \"@corner {corner.name}\"\n{block}" for corner in chosen)
+    return f"{title}\n{models.pop()}.include \"{subcircuit}\"\n{netlist_text}{steps}{tail}"
+
+
+def jobs(subcircuit, grid):
+    groups = {}
+    for corner in grid:
+        groups.setdefault((corner.process, corner.res, corner.cap, corner.vdd), []).append(corner)
+    return [batch.Job(f"{process}_{res}_{cap}_{vdd:.1f}".replace(".", "v"), deck(subcircuit, chosen),
+                      tuple(corner.name for corner in chosen), RAW)
+            for (process, res, cap, vdd), chosen in groups.items()]
+
+
+def evaluate(sizes, grid, folder, workers=2, budget=None, seed=batch.SEED, diffusion=True, raw=False):
+    """{corner: sizing figures} of or_node with these sizes over a grid of corners.
+
+    The netlist carries the diffusion that the layout draws unless diffusion is False; raw=True returns what the
+    deck printed instead of the sizing figures."""
+    cell = description.load(DESCRIPTION, sizes)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    subcircuit = folder / "or_node.spice"
+    subcircuit.write_text(netlist.with_diffusion(cell) if diffusion else description.spice(cell))
+    runs = batch.run(jobs(subcircuit, grid), folder, workers, seed, budget)
+    merged = {}
+    for figures in runs.values():
+        merged.update(figures)
+    return {name: merged[name] if raw else derived(merged[name]) for name in (corner.name for corner in grid)}
+
+
+@dataclass
+class Outcome:
+    sizes: dict
+    results: dict
+    tau: score.Worst
+    constraint: score.Worst
+    evaluations: int
+    seconds: float
+    history: list = field(default_factory=list)
+
+
+def judge(results, names):
+    """The worst simulated tau and the least constraint margin over the corners."""
+    return score.greatest(results, "tau_ns", names), score.worst(results, LIMITS, names)
+
+
+def merit(tau, constraint):
+    """What the optimiser lowers: the worst tau in ns, plus a steep penalty for a constraint outside its limit."""
+    return tau.value + 100.0 * max(0.0, -constraint.margin)
+
+
+def size(grid, folder, workers=2, evaluations=40, seed=batch.SEED, start=None, log=print):
+    """Size or_node for the worst corner of the grid with COBYLA, spending at most the given evaluations."""
+    began = time.monotonic()
+    cell = description.load(DESCRIPTION)
+    names = [corner.name for corner in grid]
+    start = list(start or first_sizing(cell))
+    logs = numpy.log(start)
+    budget = batch.Budget(evaluations * len(jobs(Path("unused.spice"), grid)))
+    seen, history = {}, []
+
+    def visit(point):
+        values = [float(v) for v in numpy.exp(logs + point)]
+        sizes = sizes_of(cell, values)
+        key = tuple(sorted((device, tuple(sorted(d.items()))) for device, d in sizes.items()))
+        if key not in seen:
+            results = evaluate(sizes, grid, Path(folder) / f"evaluation{len(seen)}", workers, budget, seed)
+            tau, constraint = judge(results, names)
+            seen[key] = (sizes, results, tau, constraint)
+            history.append((sizes, tau, constraint))
+            log(f"evaluation {len(seen)}: worst tau {tau.value:.3f} ns at {tau.corner}, least margin "
+                f"{constraint.margin:+.3f} ({constraint.figure} at {constraint.corner})")
+        return seen[key]
+
+    def objective(point):
+        _, _, tau, constraint = visit(point)
+        return merit(tau, constraint)
+
+    bounds = [(math.log(v.low) - l, math.log(v.high) - l) for v, l in zip(VARIABLES, logs)]
+    constraints = [{"type": "ineq", "fun": lambda point, i=i, low=low: point[i] - low} for i, (low, _) in enumerate(bounds)]
+    constraints += [{"type": "ineq", "fun": lambda point, i=i, high=high: high - point[i]} for i, (_, high) in enumerate(bounds)]
+    optimize.minimize(objective, numpy.zeros(len(VARIABLES)), method="COBYLA", constraints=constraints,
+                      options={"rhobeg": 0.25, "maxiter": evaluations, "tol": 0.02})
+    best = min(seen.values(), key=lambda entry: merit(entry[2], entry[3]))
+    return Outcome(best[0], best[1], best[2], best[3], len(seen), time.monotonic() - began, history)
