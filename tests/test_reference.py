@@ -1,0 +1,233 @@
+import dataclasses
+import math
+
+import numpy
+import pytest
+from scipy import optimize
+
+from conftest import CASES, ROOT
+from reference import solver
+from thorn_timer import description, ngspice
+from thorn_timer.engine import ekv, equations, or_node
+
+CORNERS = [
+    ngspice.Corner("tt_1v2_27", "tt", 1.2, 27),
+    ngspice.Corner("ss_1v0_m40", "ss", 1.0, -40),
+    ngspice.Corner("ff_1v4_125", "ff", 1.4, 125),
+]
+DECKS = CASES / "reference"
+INSTANCE = "xnode"
+INPUT = "@m.xinput.msky130_fd_pr__nfet_01v8_lvt"
+DIODE = "@m.xdiode.msky130_fd_pr__nfet_01v8_lvt"
+BIAS_A = 1e-6
+
+# TOLERANCES
+# The engine's tau is c_diff / (gm_n + gm_p - gds_n - gds_p) of the latch pair alone, with c_diff read at 10 MHz.
+# It leaves out the filter pfets, whose gates and sources sit on o1 and o2, every other conductance on the latch
+# nodes, and the capacitance of n1 and n2 behind the degeneration. The reference leaves out the kit's drain and
+# source resistances and the 50 ohm body resistors, which ngspice does not report. We saw the two within 4 %.
+TAU_ENGINE = 0.10
+TAU_AC = 0.05        # seen within 2.5 %
+TRIP_ENGINE_MV = 5.0     # seen within 3.6 mV, where a factor of 2 in current is 20 mV to 32 mV
+TRIP_REFERENCE_MV = 0.1  # seen within 0.001 mV
+STAMP = 0.002            # of the largest entry, seen within 0.03 %
+
+
+def checked(deck, folder):
+    """Run a deck; an error that ngspice printed fails it even when it exits with 0."""
+    output = ngspice.execute(deck, folder)
+    ngspice.figures(output)
+    return output
+
+
+@pytest.fixture(scope="module", params=CORNERS, ids=lambda corner: corner.name)
+def latch(request, tmp_path_factory, pdk_root):
+    corner = request.param
+    folder = tmp_path_factory.mktemp(f"latch_{corner.name}")
+    cell = description.load(or_node.DESCRIPTION)
+    engine = or_node.evaluate(or_node.sizes_of(cell, or_node.values_of(cell)), [corner], folder / "engine",
+                              workers=1)[corner.name]
+
+    # the reference runs on the netlist the engine simulated, diffusion included
+    netlist = folder / "engine" / "or_node.spice"
+    subcircuit = solver.read_subcircuit(netlist, "or_node")
+    saves = folder / "saves.spice"
+    saves.write_text(solver.save_lines(subcircuit, INSTANCE))
+    deck = ngspice.bench((DECKS / "or_node_op.sp").read_text(), corner, [netlist, saves])
+    checked(deck, folder / "reference")
+    vectors = solver.read_raw(folder / "reference" / "or_node_op.raw")
+    return engine, subcircuit, vectors, solver.latch_tau_s(subcircuit, INSTANCE, vectors)
+
+
+@pytest.fixture(scope="module", params=CORNERS, ids=lambda corner: corner.name)
+def inverter(request, tmp_path_factory, pdk_root):
+    corner = request.param
+    folder = tmp_path_factory.mktemp(f"inverter_{corner.name}")
+    checked(ngspice.bench((DECKS / "inverter_trip.sp").read_text(), corner), folder)
+    return corner, solver.read_raw(folder / "inverter_op.raw"), solver.read_raw(folder / "inverter_sweep.raw")
+
+
+@pytest.fixture(scope="module")
+def device_ac(tmp_path_factory, pdk_root):
+    folder = tmp_path_factory.mktemp("device_ac")
+    text = (DECKS / "device_ac.sp").read_text()
+    saves = folder / "saves.spice"
+    saves.write_text(solver.save_lines(solver.parse_subcircuit(text, "nfet_under_test"), "xforward")
+                     + solver.save_lines(solver.parse_subcircuit(text, "pfet_under_test"), "xreversed"))
+    checked(ngspice.bench(text, CORNERS[0], [saves]), folder)
+    return folder, text
+
+
+# DEVICE STAMPS
+
+@pytest.mark.parametrize("kind, instance, prefix, mode", [("nfet", "xforward", "n", 1), ("pfet", "xreversed", "p", -1)],
+                         ids=["nfet_forward", "pfet_reversed"])
+def test_the_stamps_of_one_device_match_an_ac_run(device_ac, kind, instance, prefix, mode):
+    folder, text = device_ac
+    circuit = dataclasses.replace(solver.parse_subcircuit(text, f"{kind}_under_test"), ports=())
+    op = solver.read_raw(folder / "device_op.raw")
+    assert numpy.sign(op.scalar(circuit.devices[0].parameter(instance, "vds"))) == mode
+    nodes, conductance, capacitance = solver.nodal_matrices(circuit, instance, op)
+
+    omega = 2 * math.pi * 1e6
+    admittance = numpy.zeros((len(nodes), len(nodes)), dtype=complex)
+    for column, driven in enumerate(nodes):
+        ac = solver.read_raw(folder / f"device_ac_{driven}.raw")
+        for row, node in enumerate(nodes):
+            admittance[row, column] = -ac.scalar(f"i(v{prefix}{node})")
+    assert numpy.abs(admittance.real - conductance).max() <= STAMP * numpy.abs(conductance).max()
+    assert numpy.abs(admittance.imag / omega - capacitance).max() <= STAMP * numpy.abs(capacitance).max()
+
+
+# LATCH TAU
+
+def test_the_reference_latch_sits_at_its_metastable_point(latch):
+    _, _, vectors, _ = latch
+    assert vectors.scalar(f"v({INSTANCE}.o1)") == pytest.approx(vectors.scalar(f"v({INSTANCE}.o2)"), abs=1e-6)
+
+
+def test_the_engine_tau_matches_the_reference(latch):
+    engine, _, _, tau = latch
+    assert engine["tau_equation_ns"] == pytest.approx(tau * 1e9, rel=TAU_ENGINE)
+
+
+def test_the_simulated_tau_matches_the_reference(latch):
+    engine, _, _, tau = latch
+    assert engine["tau_ns"] == pytest.approx(tau * 1e9, rel=TAU_AC)
+
+
+def test_the_engine_netlist_is_the_schematic_with_diffusion(latch):
+    _, subcircuit, _, _ = latch
+    schematic = solver.read_subcircuit(ROOT / "build" / "spice" / "or_node.spice", "or_node")
+
+    def drawn(device):
+        return (device.name, device.drain, device.gate, device.source, device.bulk, device.model,
+                device.settings["w"], device.settings["l"])
+
+    assert subcircuit.ports == schematic.ports
+    assert [drawn(device) for device in subcircuit.devices] == [drawn(device) for device in schematic.devices]
+    assert all(device.settings.get("ad", 0) > 0 for device in subcircuit.devices)
+
+
+# TRIP POINT
+
+def reference_trip_v(sweep):
+    return solver.trip_point_v(sweep["v(in)"], sweep[f"{INPUT}[id]"], sweep[f"{INPUT}[gm]"], BIAS_A)
+
+
+def engine_trip_v(corner, sweep):
+    return ekv.fit(sweep["v(in)"], sweep[f"{INPUT}[id]"], corner.temp).trip_point_v(BIAS_A)
+
+
+def test_the_diode_connected_device_carries_the_bias(inverter):
+    _, op, _ = inverter
+    assert op.scalar(f"{DIODE}[id]") == pytest.approx(BIAS_A, rel=1e-3)
+
+
+def test_the_reference_trip_point_is_the_diode_voltage(inverter):
+    _, op, sweep = inverter
+    assert reference_trip_v(sweep) * 1e3 == pytest.approx(op.scalar("v(trip)") * 1e3, abs=TRIP_REFERENCE_MV)
+
+
+def test_the_engine_trip_point_matches_the_reference(inverter):
+    corner, _, sweep = inverter
+    assert engine_trip_v(corner, sweep) * 1e3 == pytest.approx(reference_trip_v(sweep) * 1e3, abs=TRIP_ENGINE_MV)
+
+
+def test_the_engine_trip_point_matches_the_diode_voltage(inverter):
+    corner, op, sweep = inverter
+    assert engine_trip_v(corner, sweep) * 1e3 == pytest.approx(op.scalar("v(trip)") * 1e3, abs=TRIP_ENGINE_MV)
+
+
+def test_the_fit_recovers_an_ekv_characteristic():
+    gate_v = numpy.arange(0.0, 1.2, 0.01)
+    drain_a = [equations.ekv_current_a(gate, 0.45, 1.4, 2.5e-6, 27) for gate in gate_v]
+    fit = ekv.fit(gate_v, drain_a, 27)
+    assert (fit.threshold_v, fit.slope_factor, fit.specific_a) == pytest.approx((0.45, 1.4, 2.5e-6), rel=1e-6)
+    trip_v = optimize.brentq(lambda gate: equations.ekv_current_a(gate, 0.45, 1.4, 2.5e-6, 27) - BIAS_A, 0.0, 1.2,
+                             xtol=1e-12)
+    assert fit.trip_point_v(BIAS_A) == pytest.approx(trip_v, abs=1e-9)
+
+
+# READING
+
+RAW = """Title: two points
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 2
+No. Points: 2
+Variables:
+\t0\tv(v-sweep)\tvoltage
+\t1\ti(@m.x1.msky130_fd_pr__nfet_01v8_lvt[id])\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t1.000000000000000e-12
+ 1\t5.000000000000000e-03
+\t2.000000000000000e-12
+"""
+
+
+def test_a_raw_file_is_read(tmp_path):
+    (tmp_path / "sweep.raw").write_text(RAW)
+    vectors = solver.read_raw(tmp_path / "sweep.raw")
+    assert list(vectors["@m.x1.msky130_fd_pr__nfet_01v8_lvt[id]"]) == [1e-12, 2e-12]
+
+
+def test_a_missing_raw_file_raises(tmp_path):
+    with pytest.raises(solver.SolverError, match="no raw file"):
+        solver.read_raw(tmp_path / "absent.raw")
+
+
+@pytest.mark.parametrize("text", ["garbled\x00\x7f text\n", RAW.replace("Values:", "Valeurs:"),
+                                  RAW[:RAW.rindex("\t2.0")], RAW.replace(" 1\t5.0", " 7\t5.0"),
+                                  RAW.replace("2.000000000000000e-12", "2.0e-12x")],
+                         ids=["garbled", "no values", "truncated", "misnumbered", "not a number"])
+def test_a_damaged_raw_file_raises(tmp_path, text):
+    (tmp_path / "damaged.raw").write_text(text)
+    with pytest.raises(solver.SolverError):
+        solver.read_raw(tmp_path / "damaged.raw")
+
+
+def test_a_missing_vector_raises(tmp_path):
+    (tmp_path / "sweep.raw").write_text(RAW)
+    with pytest.raises(solver.SolverError, match="no vector"):
+        solver.read_raw(tmp_path / "sweep.raw")["@m.x1.msky130_fd_pr__nfet_01v8_lvt[gm]"]
+
+
+def test_an_unparsed_netlist_line_raises():
+    text = ".subckt cell a vss\nXM1 a a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\nR1 a vss 1k\n.ends cell\n"
+    with pytest.raises(solver.SolverError, match="unparsed line"):
+        solver.parse_subcircuit(text, "cell")
+
+
+# EIGENVALUES
+
+@pytest.mark.parametrize("matrix", [[[2e9, 1e9], [0.0, 5e9]], [[5e9, 1e9], [0.0, 2e9]]], ids=["rising", "falling"])
+def test_the_picker_takes_the_faster_regenerative_mode(matrix):
+    assert solver.regenerative_rate(numpy.array(matrix)) == pytest.approx(5e9)
+
+
+@pytest.mark.parametrize("matrix", [[[-1e9, 0.0], [0.0, -3e9]], [[1e9, -3e9], [3e9, 1e9]]], ids=["decaying", "ringing"])
+def test_the_picker_raises_without_a_positive_real_eigenvalue(matrix):
+    with pytest.raises(solver.SolverError, match="no positive real eigenvalue"):
+        solver.regenerative_rate(numpy.array(matrix))
