@@ -34,9 +34,10 @@ First review
      - high
      - Stages 1 and 2 are biased from copies of ibias, about 1 uA each. The engine models settling as C/gm plus
        R_on C.
-     - Not built yet. The vtc bench of vtc (settling after a 0.8 V step, mismatch at ss and sf at -40 C, 1.0 V)
-       and search.wrong. Open as wta16:spec:resolution. The second review found that 1 uA is itself too little for
-       a full-span step (case 1 below).
+     - The engine's settling equation (C/gm plus R_on C, with slewing at the stage current) against a hand
+       calculation in tests/test_equations.py. The cell is not built yet: the vtc bench (settling after a 0.8 V
+       step, mismatch at ss and sf at -40 C, 1.0 V) and search.wrong. Open as wta16:spec:resolution. The second
+       review found that 1 uA is itself too little for a full-span step (case 1 below).
    * - R3
      - For vin = 0.90 V at sf, -40 C, 1.0 V node 1 starts the ramp near -0.31 V. An NMOS auto-zero switch with its
        gate at vss then leaks and moves the crossing of a top-of-span input by up to 0.2 V.
@@ -123,8 +124,10 @@ figures are for the stand-in and not for the real vtc cell. Each rule below bind
      - Stage 1 must auto-zero a 0.8 V step in both directions to 0.1 mV within the 100 ns phase with 30% to spare,
        so about 10 uA. The engine's settling model adds the slewing time C1 times 0.8 V over the stage current to
        C/gm. 32 stages at 10 uA add about 130 pJ to the plan's 80 pJ, within the 0.5 nJ limit.
-     - Not built yet (vtc). The search bench must run back-to-back searches with full-span input steps in both
-       directions. Open as wta16:spec:resolution.
+     - The slewing term of the engine's settling model, against a hand calculation in tests/test_equations.py
+       (437 ns for the 1 uA case, within the stand-in's 420 ns to 442 ns). The cell is not built yet (vtc). The
+       search bench must run back-to-back searches with full-span input steps in both directions. Open as
+       wta16:spec:resolution.
    * - 2
      - The budget carried only the sampled kT/C noise. The kit's noise model gives 47 nV/rtHz to 50 nV/rtHz at the
        input of a 1 uA stage at 125 C, and a 300-search transient of the stand-in at ss, 125 C, 1.0 V gives 1.85 mV

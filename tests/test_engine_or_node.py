@@ -13,6 +13,9 @@ RAW = {"vm": 0.558, "gm_n": 2.44e-6, "gmbs_n": 0.47e-6, "gds_n": 0.06e-6, "gds_i
        "one_to_y": 206e-12, "two_to_y": 205e-12, "one_to_ga": 768e-12, "hold_min": 0.95}
 
 
+FIGURES = {"tau_ns": 1.0, "foot_skew_ps": -5.0, "tree_path_ns": 1.5, "hold_fraction": 0.99, "fight_fraction": 0.02}
+
+
 # FIGURES OF ONE CORNER
 
 def test_the_figures_of_a_corner_follow_from_what_the_deck_printed():
@@ -40,10 +43,14 @@ def test_each_sizing_limit_holds_just_inside_and_fails_just_outside(figure, insi
     assert limit.margin(inside) > 0 > limit.margin(outside)
 
 
-def test_the_merit_is_the_worst_tau_until_a_limit_is_missed():
-    tau = score.Worst("ss_1v0_m40", "tau_ns", 1.2, -1.2)
-    assert or_node.merit(tau, score.Worst("tt", "tree_path_ns", 1.0, 0.3)) == 1.2
-    assert or_node.merit(tau, score.Worst("tt", "tree_path_ns", 1.8, -0.05)) == pytest.approx(1.2 + 5.0)
+def test_the_merit_is_the_worst_tau_until_limits_are_missed():
+    met = {"slow": dict(FIGURES, tau_ns=1.2), "fast": dict(FIGURES, tau_ns=0.4)}
+    assert or_node.merit(met, ["slow", "fast"]) == pytest.approx(1.2)
+    assert or_node.merit(dict(reversed(met.items())), ["fast", "slow"]) == pytest.approx(1.2)
+    # 1.785 ns is 0.05 of the 1.7 ns budget over, 11 ps of skew 0.1 of the 10 ps limit: 100 x 0.15 = 15 ns
+    missed = {"slow": dict(FIGURES, tau_ns=1.2, tree_path_ns=1.785), "fast": dict(FIGURES, tau_ns=0.4, foot_skew_ps=-11.0)}
+    assert or_node.merit(missed, ["slow", "fast"]) == pytest.approx(1.2 + 15.0)
+    assert or_node.shortfall(missed, ["slow", "fast"]) == pytest.approx(0.15)
 
 
 # SIZES

@@ -42,14 +42,16 @@ def size(arguments):
     folder = Path(arguments.folder or tempfile.mkdtemp(prefix="thorn-size-"))
     print(f"sizing or_node over {len(grid)} corners, at most {arguments.evaluations} evaluations, "
           f"{arguments.workers} workers, seed {arguments.seed}, runs in {folder}")
-    outcome = or_node.size(grid, folder / "search", arguments.workers, arguments.evaluations, arguments.seed)
+    outcome = or_node.size(grid, folder / "search", arguments.workers, arguments.evaluations, arguments.rounds,
+                           arguments.seed)
     results = outcome.results
     if [c.name for c in grid] != [c.name for c in full]:
         results = or_node.evaluate(outcome.sizes, full, folder / "grid", arguments.workers, seed=arguments.seed)
     names = [corner.name for corner in full]
     tau, constraint = or_node.judge(results, names)
     text = "\n\n".join([
-        f"Chosen sizes, {outcome.evaluations} evaluations over {len(grid)} corners in {outcome.seconds / 60:.1f} minutes:",
+        f"Chosen sizes, from {outcome.evaluations} evaluations ({outcome.runs} ngspice runs) over {len(grid)} corners "
+        f"in {outcome.seconds / 60:.1f} minutes, with the active corners {', '.join(outcome.active)}:",
         report.sizes_table(outcome.sizes),
         f"Over the full grid of {len(full)} corners:\n{report.summary(tau, constraint)}",
         report.corner_table(results, names)])
@@ -57,7 +59,7 @@ def size(arguments):
     if arguments.report:
         Path(arguments.report).write_text(
             f"Written by `thorn-timer size or_node --corners {arguments.corners} --evaluations {arguments.evaluations} "
-            f"--seed {arguments.seed}`.\n\n{text}\n")
+            f"--rounds {arguments.rounds} --seed {arguments.seed}`.\n\n{text}\n")
     if arguments.write:
         sizes.write(or_node.DESCRIPTION, outcome.sizes)
         print(f"wrote the sizes into {or_node.DESCRIPTION}")
@@ -73,7 +75,8 @@ def main(argv=None):
     sizer = commands.add_parser("size", help="size a cell for the worst corner and write its sizes into its description")
     sizer.add_argument("cell")
     sizer.add_argument("--corners", default="grid", help="'grid' (default), 'locked' or corner names joined by commas")
-    sizer.add_argument("--evaluations", type=int, default=40, help="most grid evaluations the optimiser may spend")
+    sizer.add_argument("--evaluations", type=int, default=60, help="most optimiser evaluations in one round")
+    sizer.add_argument("--rounds", type=int, default=3, help="most rounds, each after a whole-grid evaluation")
     sizer.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
     sizer.add_argument("--seed", type=int, default=1)
     sizer.add_argument("--folder", type=Path, help="where the runs go (default: a new temporary folder)")

@@ -48,7 +48,10 @@ VARIABLES = (
     Variable("driver_w", ("MYP",), "w", 0.42, 6.0),
     Variable("latch_p_w", ("MLPA2", "MLPB2"), "w", 0.42, 4.0),
     Variable("latch_n_l", ("MLNA2", "MLNB2"), "l", 0.15, 1.0),
+    Variable("nand_w", ("MLNA", "MLNB"), "w", 0.42, 3.0),
     Variable("filter_w", ("MFPA", "MFPB"), "w", 0.42, 3.0),
+    Variable("grant_n_w", ("MGA1N", "MGB1N"), "w", 0.42, 3.0),
+    Variable("grant_p_w", ("MGA2P", "MGB2P"), "w", 0.42, 4.0),
     Variable("keeper_l", ("MKEEP",), "l", 0.35, 4.0),
 )
 
@@ -141,7 +144,9 @@ class Outcome:
     tau: score.Worst
     constraint: score.Worst
     evaluations: int
+    runs: int
     seconds: float
+    active: list = field(default_factory=list)
     history: list = field(default_factory=list)
 
 
@@ -150,42 +155,93 @@ def judge(results, names):
     return score.greatest(results, "tau_ns", names), score.worst(results, LIMITS, names)
 
 
-def merit(tau, constraint):
-    """What the optimiser lowers: the worst tau in ns, plus a steep penalty for a constraint outside its limit."""
-    return tau.value + 100.0 * max(0.0, -constraint.margin)
+def shortfall(results, names):
+    """The margins missed, each limit's least margin at its own worst corner, added up."""
+    return sum(max(0.0, -score.worst(results, [limit], names).margin) for limit in LIMITS)
 
 
-def size(grid, folder, workers=2, evaluations=40, seed=batch.SEED, start=None, log=print):
-    """Size or_node for the worst corner of the grid with COBYLA, spending at most the given evaluations."""
+def merit(results, names):
+    """What the optimiser lowers: the worst tau in ns, plus 100 ns for each unit of margin missed.
+
+    The shortfalls of the limits are added rather than the largest taken, so a limit that can be met (the foot
+    skew) is not given up to match one that cannot (the tree path with the drawn diffusion)."""
+    return score.greatest(results, "tau_ns", names).value + 100.0 * shortfall(results, names)
+
+
+def deciding(results, names):
+    """The corners that decide: where tau is greatest and where each limit has its least margin."""
+    picks = [score.greatest(results, "tau_ns", names).corner]
+    picks += [score.worst(results, [limit], names).corner for limit in LIMITS]
+    return list(dict.fromkeys(picks))
+
+
+def size(grid, folder, workers=2, evaluations=60, rounds=3, seed=batch.SEED, start=None, log=print):
+    """Size or_node for the worst corner of the grid.
+
+    Each round evaluates the whole grid, adds the corners that decide there to an active set, and runs COBYLA on
+    the active set alone for at most the given number of evaluations, lowering the merit.
+    The rounds stop once the whole grid is decided by corners already in the set. The result is the point whose
+    whole-grid evaluation ranks best, so the worst corner of the grid always decides."""
+    if evaluations < len(VARIABLES) + 2:
+        # COBYLA raises a smaller count to this by itself, which would break the count that was asked for
+        raise ValueError(f"a round needs at least {len(VARIABLES) + 2} evaluations, one more than its first simplex")
+    if rounds < 1:
+        raise ValueError("a sizing needs at least one round")
     began = time.monotonic()
+    folder = Path(folder)
     cell = description.load(DESCRIPTION)
     names = [corner.name for corner in grid]
-    start = list(start or first_sizing(cell))
-    logs = numpy.log(start)
-    budget = batch.Budget(evaluations * len(jobs(Path("unused.spice"), grid)))
-    seen, history = {}, []
+    by_name = {corner.name: corner for corner in grid}
+    point = [float(value) for value in (start or first_sizing(cell))]
+    most_active = rounds * (1 + len(LIMITS))
+    budget = batch.Budget((rounds + 1) * len(jobs(Path("unused.spice"), grid)) + rounds * evaluations * most_active)
+    cache, full, active, history = {}, [], [], []
 
-    def visit(point):
-        values = [float(v) for v in numpy.exp(logs + point)]
-        sizes = sizes_of(cell, values)
-        key = tuple(sorted((device, tuple(sorted(d.items()))) for device, d in sizes.items()))
-        if key not in seen:
-            results = evaluate(sizes, grid, Path(folder) / f"evaluation{len(seen)}", workers, budget, seed)
-            tau, constraint = judge(results, names)
-            seen[key] = (sizes, results, tau, constraint)
-            history.append((sizes, tau, constraint))
-            log(f"evaluation {len(seen)}: worst tau {tau.value:.3f} ns at {tau.corner}, least margin "
-                f"{constraint.margin:+.3f} ({constraint.figure} at {constraint.corner})")
-        return seen[key]
+    def key(values):
+        return tuple(sorted((device, tuple(sorted(d.items()))) for device, d in sizes_of(cell, values).items()))
 
-    def objective(point):
-        _, _, tau, constraint = visit(point)
-        return merit(tau, constraint)
+    def on_active(values):
+        token = (key(values), tuple(active))
+        if token not in cache:
+            chosen = [by_name[name] for name in active]
+            results = evaluate(sizes_of(cell, values), chosen, folder / f"active{len(cache)}", workers, budget, seed)
+            cache[token] = merit(results, active)
+            history.append((sizes_of(cell, values), cache[token]))
+        return cache[token]
 
-    bounds = [(math.log(v.low) - l, math.log(v.high) - l) for v, l in zip(VARIABLES, logs)]
-    constraints = [{"type": "ineq", "fun": lambda point, i=i, low=low: point[i] - low} for i, (low, _) in enumerate(bounds)]
-    constraints += [{"type": "ineq", "fun": lambda point, i=i, high=high: high - point[i]} for i, (_, high) in enumerate(bounds)]
-    optimize.minimize(objective, numpy.zeros(len(VARIABLES)), method="COBYLA", constraints=constraints,
-                      options={"rhobeg": 0.25, "maxiter": evaluations, "tol": 0.02})
-    best = min(seen.values(), key=lambda entry: merit(entry[2], entry[3]))
-    return Outcome(best[0], best[1], best[2], best[3], len(seen), time.monotonic() - began, history)
+    def on_grid(values):
+        results = evaluate(sizes_of(cell, values), grid, folder / f"grid{len(full)}", workers, budget, seed)
+        tau, constraint = judge(results, names)
+        full.append((values, results, tau, constraint, merit(results, names)))
+        each = [score.worst(results, [limit], names) for limit in LIMITS]
+        log(f"grid evaluation {len(full)}: worst tau {tau.value:.3f} ns at {tau.corner}; "
+            + ", ".join(f"{w.figure} {w.value:.4g} at {w.corner} ({w.margin:+.3f})" for w in each))
+        return results
+
+    for round_index in range(rounds):
+        results = on_grid(point)
+        new = [name for name in deciding(results, names) if name not in active]
+        if not new and round_index:
+            break
+        active.extend(new)
+        log(f"round {round_index + 1}: active corners {', '.join(active)}")
+        logs = numpy.log(point)
+        scale = [(math.log(v.low) - l, math.log(v.high) - l) for v, l in zip(VARIABLES, logs)]
+
+        def values_at(offset, logs=logs):
+            return [float(value) for value in numpy.exp(logs + offset)]
+
+        def objective(offset):
+            return on_active(values_at(offset))
+
+        constraints = [{"type": "ineq", "fun": lambda offset, i=i, low=low: offset[i] - low} for i, (low, _) in enumerate(scale)]
+        constraints += [{"type": "ineq", "fun": lambda offset, i=i, high=high: high - offset[i]} for i, (_, high) in enumerate(scale)]
+        found = optimize.minimize(objective, numpy.zeros(len(VARIABLES)), method="COBYLA", constraints=constraints,
+                                  options={"rhobeg": 0.25, "maxiter": evaluations, "tol": 0.02})
+        point = [min(max(value, v.low), v.high) for value, v in zip(values_at(found.x), VARIABLES)]
+    else:
+        on_grid(point)
+
+    best = min(full, key=lambda entry: entry[4])
+    return Outcome(sizes_of(cell, best[0]), best[1], best[2], best[3], len(cache) + len(full), budget.spent,
+                   time.monotonic() - began, list(active), history)

@@ -4,12 +4,17 @@ thorn-timer sizes and draws SKY130 time-domain blocks (arbiters, dynamic ORs, co
 
 Each cell is one description in thorn_timer/cells/ (ports, devices and their order in the layout). From it the generator writes the schematic as a SPICE subcircuit, the layout as GDS drawn with the project's own primitives, and a LEF abstract. Device sizes are checked against the kit's model bins when the description is read, so a size with no model is refused before any simulation.
 
+The sizing engine (thorn_timer/engine, described in doc/sizing_engine.md) gives a cell its first sizes from hand equations, simulates it over every process, supply and temperature of the locked corners, and lets the worst corner decide. It writes the chosen sizes back into the cell's description. A numpy reference solver in reference/ recomputes the engine's latch tau and trip points from ngspice operating points.
+
 ## Use
 
 ```
 make          # builds build/spice, build/gds and build/lef for every cell
 make check    # runs the tests, then signoff on what was just built, then prints signoff/pending
+.venv/bin/python -m thorn_timer size or_node   # sizes or_node over the corner grid and writes its sizes
 ```
+
+A sizing run is not part of `make check`. Its figures and run time are in doc/studies/or_node_engine.
 
 `make` sets up its own virtual environment in .venv with the pinned packages of requirements.txt. Nothing under build/ is committed. `make check` is the test command, and CI runs it on a clean clone. A whole CI run took 1.2 minutes on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME).
 
@@ -29,7 +34,8 @@ make check    # runs the tests, then signoff on what was just built, then prints
 
 | path | contents |
 |---|---|
-| thorn_timer/ | devices, cell descriptions, layout primitives and the generator |
+| thorn_timer/ | devices, cell descriptions, layout primitives, the generator and the sizing engine (thorn_timer/engine) |
+| reference/ | numpy reference solver, which imports nothing from thorn_timer |
 | benches/ | ngspice decks |
 | signoff/ | sign-off configuration, the copy of the locked limits, pending items |
 | tests/ | pytest; tests/cases holds the project's own inputs, tests/faults the planted faults |
