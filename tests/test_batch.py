@@ -7,20 +7,7 @@ from conftest import CASES
 
 OUTPUTS = CASES / "batch"
 
-RC = """* RC step for the batch runner
-v1 in 0 pwl(0 0 1n 0 1.001n 1)
-r1 in out RESISTANCE
-c1 out 0 100f
-.control
-set num_threads=1
-echo "@corner NAME"
-tran 1p 10n
-meas tran t63 when v(out)=0.6321 rise=1
-let tau_ps = (t63 - 1.001n) * 1e12
-echo "tau_ps = $&tau_ps"
-.endc
-.end
-"""
+RC = (CASES / "decks" / "rc_step.sp").read_text()
 
 DRAW = """* one agauss draw
 .param r=agauss(0,1,1)
@@ -38,7 +25,7 @@ echo "value = $&value"
 
 
 def rc_job(name, resistance):
-    return Job(name, RC.replace("RESISTANCE", resistance).replace("NAME", name), (name,), ("tau_ps",))
+    return Job(name, RC.replace("10k", resistance).replace("@corner rc", f"@corner {name}"), (name,), ("tau_ps",))
 
 
 # SPLITTING THE OUTPUT

@@ -3,20 +3,9 @@ import math
 import pytest
 
 from thorn_timer import ngspice
+from conftest import CASES
 
-RC = """* RC step for the runner
-v1 in 0 pwl(0 0 1n 0 1.001n 1)
-r1 in out 10k
-c1 out 0 100f
-.control
-set num_threads=1
-tran 1p 10n
-meas tran t63 when v(out)=0.6321 rise=1
-let tau_ps = (t63 - 1.001n) * 1e12
-echo "tau_ps = $&tau_ps"
-.endc
-.end
-"""
+RC = (CASES / "decks" / "rc_step.sp").read_text()
 
 
 def test_a_time_constant_matches_the_hand_calculation(tmp_path):
