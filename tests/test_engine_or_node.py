@@ -57,12 +57,14 @@ def test_the_merit_is_the_worst_tau_until_limits_are_missed():
 
 def test_sizes_snap_to_the_grid_stay_in_bounds_and_keep_pairs_equal(pdk_root):
     cell = description.load(or_node.DESCRIPTION)
-    values = [2.004, 100.0, 1.0, 0.1, 0.3333, 0.84, 1.0]
+    values = [2.004, 100.0, 1.0, 0.1, 0.3333, 0.84, 1.0, 0.9, 1.5, 1.0]
+    assert len(values) == len(or_node.VARIABLES)
     sizes = or_node.sizes_of(cell, values)
     assert sizes["MA"] == sizes["MB"] == {"w": 2.0}
     assert sizes["MFOOT"] == {"w": 6.0}
     assert sizes["MLPA2"] == sizes["MLPB2"] == {"w": 0.42}
     assert sizes["MLNA2"] == sizes["MLNB2"] == {"l": 0.33}
+    assert sizes["MGA2P"] == sizes["MGB2P"] == {"w": 1.5} and sizes["MKEEP"] == {"l": 1.0}
 
 
 def test_the_first_foot_comes_from_the_foot_equation(pdk_root):
@@ -114,7 +116,9 @@ def test_delays_match_the_behaviour_bench(looped, tmp_path):
     deck = ngspice.bench((ROOT / "benches" / "or_node.sp").read_text(), corner, [tmp_path / "or_node.spice"])
     bench = ngspice.run(deck, tmp_path / "bench", ("a_to_y", "both_to_y", "a_to_ga"))
     engine = looped["ss_1v0_m40"]
-    assert engine["one_to_y"] == pytest.approx(bench["a_to_y"], rel=0.02)
+    # The engine loads y with a parent node's input, about 4.1 fF here, and the bench with 5 fF, so y is a little
+    # faster in the engine. The grants carry 5 fF in both.
+    assert bench["a_to_y"] * 0.85 < engine["one_to_y"] < bench["a_to_y"]
     assert engine["one_to_ga"] == pytest.approx(bench["a_to_ga"], rel=0.02)
     skew_engine = engine["two_to_y"] - engine["one_to_y"]
     skew_bench = bench["both_to_y"] - bench["a_to_y"]

@@ -18,12 +18,13 @@ vhold2 xheld.o2 0 dc 0.5 ac 0
 vpreb preb 0 pwl(0 0 1n 0 {1n+edge} {supply})
 veval eval 0 pwl(0 0 2n 0 {2n+edge} {supply})
 vin in 0 pwl(0 0 4n 0 {4n+edge} {supply})
+* Each y drives the a input of a parent node, as in the tree, so its load follows the sizes.
 xone in 0 preb eval 0 yone gaone gbone vdd 0 or_node
 xtwo in in preb eval 0 ytwo gatwo gbtwo vdd 0 or_node
-cyone yone 0 5f
+xparentone yone 0 preb eval 0 ypone gapone gbpone vdd 0 or_node
+xparenttwo ytwo 0 preb eval 0 yptwo gaptwo gbptwo vdd 0 or_node
 cgaone gaone 0 5f
 cgbone gbone 0 5f
-cytwo ytwo 0 5f
 cgatwo gatwo 0 5f
 cgbtwo gbtwo 0 5f
 

@@ -38,7 +38,7 @@ The sizing deck is thorn_timer/engine/decks/or_node.sp. The netlist carries each
 | figure | what is simulated | limit |
 | --- | --- | --- |
 | tau | the latch held at its metastable point, self and cross admittance at 10 MHz (the objective) | lowest |
-| foot skew | delay to y with both inputs rising together, less that with a alone | -10 ps to +10 ps |
+| foot skew | delay to y with both inputs rising together, less that with a alone, y loaded by the a input of a parent node | -10 ps to +10 ps |
 | tree path | three a-to-y delays and the a-to-ga delay, the latest grant of a four-level tree | 1.7 ns, leaving 0.3 ns of the 2 ns latency for the winner AND, the encoder and their wiring |
 | hold | lowest x over 300 ns with the foot on and both inputs low | above 0.9 vdd |
 | fight | x with a high and the keeper fully on | below 0.1 vdd |
