@@ -32,7 +32,7 @@ def choose(text):
     return tuple(grids.by_name(grid, name) for name in text.split(","))
 
 
-def size(arguments):
+def size(arguments, argv=None):
     from thorn_timer.engine import or_node, report, sizes
 
     if arguments.cell != "or_node":
@@ -57,9 +57,8 @@ def size(arguments):
         report.corner_table(results, names)])
     print(text)
     if arguments.report:
-        Path(arguments.report).write_text(
-            f"Written by `thorn-timer size or_node --corners {arguments.corners} --evaluations {arguments.evaluations} "
-            f"--rounds {arguments.rounds} --seed {arguments.seed}`.\n\n{text}\n")
+        command = " ".join(["thorn-timer", *(argv if argv is not None else sys.argv[1:])])
+        Path(arguments.report).write_text(f"Written by `{command}`, which printed the same.\n\n{text}\n")
     if arguments.write:
         sizes.write(or_node.DESCRIPTION, outcome.sizes)
         print(f"wrote the sizes into {or_node.DESCRIPTION}")
@@ -85,7 +84,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "size":
-            return size(arguments)
+            return size(arguments, argv)
         build(arguments.cells or sorted(path.stem for path in CELLS.glob("*.toml")), arguments.out)
     except ValueError as error:
         print(f"thorn-timer: {error}", file=sys.stderr)

@@ -180,8 +180,9 @@ def size(grid, folder, workers=2, evaluations=60, rounds=3, seed=batch.SEED, sta
 
     Each round evaluates the whole grid, adds the corners that decide there to an active set, and runs COBYLA on
     the active set alone for at most the given number of evaluations, lowering the merit.
-    The rounds stop once the whole grid is decided by corners already in the set. The result is the point whose
-    whole-grid evaluation ranks best, so the worst corner of the grid always decides."""
+    The rounds stop once COBYLA has settled within its count and the whole grid is decided by corners already in
+    the set. The result is the point whose whole-grid evaluation ranks best, so the worst corner of the grid always
+    decides."""
     if evaluations < len(VARIABLES) + 2:
         # COBYLA raises a smaller count to this by itself, which would break the count that was asked for
         raise ValueError(f"a round needs at least {len(VARIABLES) + 2} evaluations, one more than its first simplex")
@@ -218,10 +219,11 @@ def size(grid, folder, workers=2, evaluations=60, rounds=3, seed=batch.SEED, sta
             + ", ".join(f"{w.figure} {w.value:.4g} at {w.corner} ({w.margin:+.3f})" for w in each))
         return results
 
+    settled = False
     for round_index in range(rounds):
         results = on_grid(point)
         new = [name for name in deciding(results, names) if name not in active]
-        if not new and round_index:
+        if not new and settled:
             break
         active.extend(new)
         log(f"round {round_index + 1}: active corners {', '.join(active)}")
@@ -238,6 +240,7 @@ def size(grid, folder, workers=2, evaluations=60, rounds=3, seed=batch.SEED, sta
         constraints += [{"type": "ineq", "fun": lambda offset, i=i, high=high: high - offset[i]} for i, (_, high) in enumerate(scale)]
         found = optimize.minimize(objective, numpy.zeros(len(VARIABLES)), method="COBYLA", constraints=constraints,
                                   options={"rhobeg": 0.25, "maxiter": evaluations, "tol": 0.02})
+        settled = found.nfev < evaluations
         point = [min(max(value, v.low), v.high) for value, v in zip(values_at(found.x), VARIABLES)]
     else:
         on_grid(point)
