@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 DESCRIPTION = ROOT / "thorn_timer" / "cells" / "or_node.toml"
 DECK = Path(__file__).parent / "decks" / "or_node.sp"
 GRID_UM = 0.01
+GAIN = 0.01              # a round that lowers the whole-grid merit by less than this is the last
 
 # SIZING TARGETS
 SKEW_LIMIT_PS = 10.0
@@ -180,9 +181,9 @@ def size(grid, folder, workers=2, evaluations=60, rounds=3, seed=batch.SEED, sta
 
     Each round evaluates the whole grid, adds the corners that decide there to an active set, and runs COBYLA on
     the active set alone for at most the given number of evaluations, lowering the merit.
-    The rounds stop once COBYLA has settled within its count and the whole grid is decided by corners already in
-    the set. The result is the point whose whole-grid evaluation ranks best, so the worst corner of the grid always
-    decides."""
+    Each round starts COBYLA afresh from the best point so far. The rounds stop once the whole grid is decided by
+    corners already in the set and the last round lowered the merit by less than GAIN. The result is the point
+    whose whole-grid evaluation ranks best, so the worst corner of the grid always decides."""
     if evaluations < len(VARIABLES) + 2:
         # COBYLA raises a smaller count to this by itself, which would break the count that was asked for
         raise ValueError(f"a round needs at least {len(VARIABLES) + 2} evaluations, one more than its first simplex")
@@ -219,12 +220,13 @@ def size(grid, folder, workers=2, evaluations=60, rounds=3, seed=batch.SEED, sta
             + ", ".join(f"{w.figure} {w.value:.4g} at {w.corner} ({w.margin:+.3f})" for w in each))
         return results
 
-    settled = False
+    previous = math.inf
     for round_index in range(rounds):
         results = on_grid(point)
         new = [name for name in deciding(results, names) if name not in active]
-        if not new and settled:
+        if not new and full[-1][4] > previous * (1 - GAIN):
             break
+        previous = min(previous, full[-1][4])
         active.extend(new)
         log(f"round {round_index + 1}: active corners {', '.join(active)}")
         logs = numpy.log(point)
@@ -240,7 +242,6 @@ def size(grid, folder, workers=2, evaluations=60, rounds=3, seed=batch.SEED, sta
         constraints += [{"type": "ineq", "fun": lambda offset, i=i, high=high: high - offset[i]} for i, (_, high) in enumerate(scale)]
         found = optimize.minimize(objective, numpy.zeros(len(VARIABLES)), method="COBYLA", constraints=constraints,
                                   options={"rhobeg": 0.25, "maxiter": evaluations, "tol": 0.02})
-        settled = found.nfev < evaluations
         point = [min(max(value, v.low), v.high) for value, v in zip(values_at(found.x), VARIABLES)]
     else:
         on_grid(point)
