@@ -75,7 +75,7 @@ def main(argv=None):
     sizer.add_argument("cell")
     sizer.add_argument("--corners", default="grid", help="'grid' (default), 'locked' or corner names joined by commas")
     sizer.add_argument("--evaluations", type=int, default=60, help="most optimiser evaluations in one round")
-    sizer.add_argument("--rounds", type=int, default=4, help="most rounds, each after a whole-grid evaluation")
+    sizer.add_argument("--rounds", type=int, default=8, help="most rounds, each after a whole-grid evaluation")
     sizer.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
     sizer.add_argument("--seed", type=int, default=1)
     sizer.add_argument("--folder", type=Path, help="where the runs go (default: a new temporary folder)")

@@ -29,7 +29,7 @@ thorn_timer/engine/batch.py runs jobs on a pool of workers. Each worker has its 
 
 thorn_timer/engine/score.py picks the worst corner: the least margin over every corner and limit, each margin divided by its limit's scale. A tie keeps the first corner of the grid's order. A missing corner, a missing figure or a figure that is not a finite number fails.
 
-The optimiser (thorn_timer/engine/or_node.py, `size`) works in rounds. Each round evaluates the whole grid, adds the corners that decide there (the greatest tau and the least margin of each limit) to an active set, and runs scipy's COBYLA on the active set alone, in the logarithm of each size. COBYLA lowers a merit: the worst tau in ns, plus 100 ns for each unit of margin that a limit misses at its worst corner. The shortfalls of the limits are added, not the largest taken, so that a limit that can be met is not given up to match one that cannot. Each round starts COBYLA afresh from the point it reached, because on the 10 nm grid of sizes it can settle early on a flat step. The rounds end once the corners that decide the grid are all in the set and the last round lowered the merit by less than 1%, or after four rounds. The result is the point whose whole-grid evaluation has the lowest merit. COBYLA draws no random numbers, so the same command gives the same sizes with any number of workers.
+The optimiser (thorn_timer/engine/or_node.py, `size`) works in rounds. Each round evaluates the whole grid, adds the corners that decide there (the greatest tau and the least margin of each limit) to an active set, and runs scipy's COBYLA on the active set alone, in the logarithm of each size. COBYLA lowers a merit: the worst tau in ns, plus 100 ns for each unit of margin that a limit misses at its worst corner. The shortfalls of the limits are added, not the largest taken, so that a limit that can be met is not given up to match one that cannot. Each round starts COBYLA afresh from the point it reached, because on the 10 nm grid of sizes it can settle early on a flat step. The rounds end once the corners that decide the grid are all in the set and the last round lowered the merit by less than 1%, or after eight rounds. The result is the point whose whole-grid evaluation has the lowest merit. COBYLA draws no random numbers, so the same command gives the same sizes with any number of workers.
 
 ## or_node
 
