@@ -55,11 +55,10 @@ def test_the_merit_is_the_worst_tau_until_limits_are_missed():
 
 # SIZES
 
-def test_sizes_snap_to_the_grid_stay_in_bounds_and_keep_pairs_equal(pdk_root):
-    cell = description.load(or_node.DESCRIPTION)
+def test_sizes_snap_to_the_grid_stay_in_bounds_and_keep_pairs_equal():
     values = [2.004, 100.0, 1.0, 0.1, 0.3333, 0.84, 1.0, 0.9, 1.5, 1.0]
     assert len(values) == len(or_node.VARIABLES)
-    sizes = or_node.sizes_of(cell, values)
+    sizes = or_node.sizes_of(values)
     assert sizes["MA"] == sizes["MB"] == {"w": 2.0}
     assert sizes["MFOOT"] == {"w": 6.0}
     assert sizes["MLPA2"] == sizes["MLPB2"] == {"w": 0.42}
@@ -106,7 +105,7 @@ def looped(tmp_path_factory, pdk_root):
               grids.by_name(grid, "ss_1v0_m40"), grids.by_name(grid, "ff_1v4_125"))
     cell = description.load(or_node.DESCRIPTION)
     folder = tmp_path_factory.mktemp("looped")
-    return or_node.evaluate(or_node.sizes_of(cell, or_node.values_of(cell)), chosen, folder, workers=2,
+    return or_node.evaluate(or_node.sizes_of(or_node.values_of(cell)), chosen, folder, workers=2,
                             diffusion=False, raw=True)
 
 

@@ -45,7 +45,7 @@ def latch(request, tmp_path_factory, pdk_root):
     corner = request.param
     folder = tmp_path_factory.mktemp(f"latch_{corner.name}")
     cell = description.load(or_node.DESCRIPTION)
-    engine = or_node.evaluate(or_node.sizes_of(cell, or_node.values_of(cell)), [corner], folder / "engine",
+    engine = or_node.evaluate(or_node.sizes_of(or_node.values_of(cell)), [corner], folder / "engine",
                               workers=1)[corner.name]
 
     # the reference runs on the netlist the engine simulated, diffusion included

@@ -7,7 +7,7 @@ import numpy
 from scipy import optimize
 
 from thorn_timer import description
-from thorn_timer.engine import batch, corners as grids, equations, netlist, score
+from thorn_timer.engine import batch, equations, netlist, score
 from thorn_timer.engine.score import Limit
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -73,7 +73,7 @@ def derived(raw):
     }
 
 
-def sizes_of(cell, values):
+def sizes_of(values):
     """{device: {dimension: size}} for the variables' values, on the drawing grid."""
     sizes = {}
     for variable, value in zip(VARIABLES, values):
@@ -91,8 +91,9 @@ def values_of(cell):
 def first_sizing(cell):
     """The description's sizes, with the foot from the foot equation for half the skew limit."""
     values = values_of(cell)
+    names = [variable.name for variable in VARIABLES]
     ratio = equations.delay_ratio_for_skew(FIRST_SKEW_PS, X_STAGE_PS)
-    values[[v.name for v in VARIABLES].index("foot_w")] = equations.foot_width_um(values[0], ratio)
+    values[names.index("foot_w")] = equations.foot_width_um(values[names.index("input_w")], ratio)
     return values
 
 
@@ -200,19 +201,19 @@ def size(grid, folder, workers=2, evaluations=60, rounds=3, seed=batch.SEED, sta
     cache, full, active, history = {}, [], [], []
 
     def key(values):
-        return tuple(sorted((device, tuple(sorted(d.items()))) for device, d in sizes_of(cell, values).items()))
+        return tuple(sorted((device, tuple(sorted(d.items()))) for device, d in sizes_of(values).items()))
 
     def on_active(values):
         token = (key(values), tuple(active))
         if token not in cache:
             chosen = [by_name[name] for name in active]
-            results = evaluate(sizes_of(cell, values), chosen, folder / f"active{len(cache)}", workers, budget, seed)
+            results = evaluate(sizes_of(values), chosen, folder / f"active{len(cache)}", workers, budget, seed)
             cache[token] = merit(results, active)
-            history.append((sizes_of(cell, values), cache[token]))
+            history.append((sizes_of(values), cache[token]))
         return cache[token]
 
     def on_grid(values):
-        results = evaluate(sizes_of(cell, values), grid, folder / f"grid{len(full)}", workers, budget, seed)
+        results = evaluate(sizes_of(values), grid, folder / f"grid{len(full)}", workers, budget, seed)
         tau, constraint = judge(results, names)
         full.append((values, results, tau, constraint, merit(results, names)))
         each = [score.worst(results, [limit], names) for limit in LIMITS]
@@ -247,5 +248,5 @@ def size(grid, folder, workers=2, evaluations=60, rounds=3, seed=batch.SEED, sta
         on_grid(point)
 
     best = min(full, key=lambda entry: entry[4])
-    return Outcome(sizes_of(cell, best[0]), best[1], best[2], best[3], len(cache) + len(full), budget.spent,
+    return Outcome(sizes_of(best[0]), best[1], best[2], best[3], len(cache) + len(full), budget.spent,
                    time.monotonic() - began, list(active), history)
