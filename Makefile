@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard thorn_timer/cells/*.toml)))
 SOURCES := $(wildcard thorn_timer/*.py thorn_timer/*/*.py thorn_timer/cells/*.toml)
 VIEWS := $(foreach cell,$(CELLS),build/spice/$(cell).spice build/gds/$(cell).gds build/lef/$(cell).lef)
 
-.PHONY: all views check test signoff clean
+.PHONY: all views check test signoff size clean
 
 all: views
 
@@ -24,6 +24,10 @@ test: views
 
 signoff: views
 	signoff run signoff/wta16.toml
+
+# Worst-corner sizing of or_node, outside make check; it rewrites the sizes in the description
+size: $(VENV)/ready
+	$(PY) -m thorn_timer size or_node --workers $(or $(WORKERS),2)
 
 # Tests first, then the whole sign-off, then the list of what is still open
 check: test signoff

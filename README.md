@@ -11,7 +11,7 @@ The sizing engine (thorn_timer/engine, described in doc/sizing_engine.md) gives 
 ```
 make          # builds build/spice, build/gds and build/lef for every cell
 make check    # runs the tests, then signoff on what was just built, then prints signoff/pending
-.venv/bin/python -m thorn_timer size or_node   # sizes or_node over the corner grid and writes its sizes
+make size     # sizes or_node over the corner grid and writes its sizes (WORKERS=4 for four ngspice runs at once)
 ```
 
 A sizing run is not part of `make check`. Its figures and run time are in doc/studies/or_node_engine.

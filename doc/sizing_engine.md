@@ -45,7 +45,7 @@ The sizing deck is thorn_timer/engine/decks/or_node.sp. The netlist carries each
 
 The sized devices are the inputs (MA, MB), the foot (MFOOT), the y driver (MYP), the latch pfets (MLPA2, MLPB2), the length of the latch nfets (MLNA2, MLNB2), the NAND inputs (MLNA, MLNB), the filter (MFPA, MFPB), the grant buffers (MGA1N, MGB1N, MGA2P, MGB2P) and the keeper length (MKEEP). The first sizing takes the foot from `foot_width_um` for half the skew limit, with the 41 ps a-to-x delay of the hand calculation, and the rest from the description.
 
-The command writes the chosen sizes into thorn_timer/cells/or_node.toml, so `make` builds the sized cell:
+The command writes the chosen sizes into thorn_timer/cells/or_node.toml, so `make` builds the sized cell. `make size` runs it with two workers.
 
 ```
 .venv/bin/python -m thorn_timer size or_node
