@@ -18,11 +18,13 @@ Each device is a single finger. Its source, gate and drain columns are one gate 
 The outline is worked out from the rows alone.
 
 - Width: 0.7 um to the first nMOS column, then 2 gate pitches and 0.8 um for each of the 18 nMOS devices (all of them 0.8 um pitches), less the last 0.8 um, and 0.7 um beyond the last column. That gives 0.7 + 18 x 2.4 - 0.8 + 0.7 = 43.8 um. The 13 pMOS devices take less width.
-- Height: 0.88 um from the cell edge to the nMOS diffusion (tap strip and its spacing), the widest nMOS device (2.0 um), 0.335 um to the gate contacts and 0.445 um to the first track, 0.44 um for each of the other 5 tracks, then 0.445, 0.335, the widest pMOS device (2.0 um), 0.27 um to the n-well tap and 0.61 um for the tap and margin. That gives 9.52 um.
+- Height: 0.88 um from the cell edge to the nMOS diffusion (tap strip and its spacing), the widest nMOS device (MA and MB, 2.82 um), 0.335 um to the gate contacts and 0.445 um to the first track, 0.44 um for each of the other 5 tracks, then 0.445, 0.335, the widest pMOS device (MGA2P and MGB2P, 3.35 um), 0.27 um to the n-well tap and 0.61 um for the tap and margin. That gives 11.69 um.
 
-The predicted area is 43.8 um x 9.52 um = 416.98 um2. signoff reports or_node.area_um2 = 416.98 (`signoff run signoff/wta16.toml`), and tests/test_views.py compares the bounding box of the GDS with the same sum.
+The predicted area is 43.8 um x 11.69 um = 512.02 um2 with the sizes that the engine chose. signoff reports or_node.area_um2 = 512.02 (`signoff run signoff/wta16.toml`), and tests/test_views.py compares the bounding box of the GDS with the same sum. With the hand sizes the cell was 9.52 um high (416.98 um2).
 
 ## Sign-off figures
+
+These are for the sizes that the engine chose.
 
 `signoff run signoff/wta16.toml` on this layout gives the results below. The extraction is with capacitance only (the default "c"), since or_node is signed off alone and the tile is extracted with R and C.
 
@@ -30,7 +32,7 @@ The predicted area is 43.8 um x 9.52 um = 416.98 um2. signoff reports or_node.ar
 |---|---|
 | drc | no violation in the kit's KLayout deck and Magic's full rules |
 | lvs | 31 devices and 10 ports match |
-| pex | 69.04 fF of wiring |
-| lef | 10 pins, all metal under a PIN or OBS, 43.8 um by 9.52 um |
+| pex | 78.84 fF of wiring |
+| lef | 10 pins, all metal under a PIN or OBS, 43.8 um by 11.69 um |
 
 The cell is long and flat because the nMOS row holds 18 devices against 13 pMOS devices, and the channel is 6 tracks high. A denser layout, with shared diffusion in the series stacks, is left for the tree issue, which sets the pitch at which 15 nodes are placed.
