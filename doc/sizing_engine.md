@@ -66,4 +66,4 @@ The command writes the chosen sizes into thorn_timer/cells/or_node.toml, so `mak
 | the engine deck's delays against benches/or_node.sp, its keeper figures against the keeper deck of the or_node sizing study, its tau against that study's transient fit | tests/test_engine_or_node.py |
 | the engine's tau and trip point against the reference solver at tt 1.2 V 27 C, ss 1.0 V -40 C and ff 1.4 V 125 C | tests/test_reference.py |
 
-The reference solver reads an ASCII raw file of the operating point with every device parameter of the cell, builds the nodal conductance and capacitance matrices of the cell's inner nodes, and takes tau from the regenerative eigenvalue. For the trip point it interpolates ln(id) of a gate sweep, where the engine fits the EKV law (thorn_timer/engine/ekv.py) and solves it. The tolerances are 10% for tau and 5 mV for the trip point, and the largest differences seen were 4% (at ff, 125 C, where the engine's equation leaves out the filter pfets on the latch nodes) and 3.6 mV.
+The reference solver reads an ASCII raw file of the operating point with every device parameter of the cell, builds the nodal conductance and capacitance matrices of the cell's inner nodes, and takes tau from the regenerative eigenvalue. For the trip point it interpolates ln(id) of a gate sweep, where the engine fits the EKV law (thorn_timer/engine/ekv.py) and solves it. The tolerances are 10% for tau and 5 mV for the trip point. With the engine's sizes of or_node the engine's tau was within 0.1% of the reference at tt and at ss, -40 C, 1.0 V, and 3.3% under it at ff, 1.4 V, 125 C, where the engine's equation leaves out the filter pfets on the latch nodes (4.0% with the hand sizes). The simulated tau was within 2.6% of the reference, and the engine's trip point 1.5 mV to 3.6 mV below the reference's. These figures come from the calculations of tests/test_reference.py, printed once outside the test.
