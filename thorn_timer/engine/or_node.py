@@ -177,12 +177,12 @@ def deciding(results, names):
     return list(dict.fromkeys(picks))
 
 
-def size(grid, folder, workers=2, evaluations=60, rounds=3, seed=batch.SEED, start=None, log=print):
+def size(grid, folder, workers=2, evaluations=60, rounds=8, seed=batch.SEED, start=None, log=print):
     """Size or_node for the worst corner of the grid.
 
     Each round evaluates the whole grid, adds the corners that decide there to an active set, and runs COBYLA on
     the active set alone for at most the given number of evaluations, lowering the merit.
-    Each round starts COBYLA afresh from the best point so far. The rounds stop once the whole grid is decided by
+    Each round starts COBYLA afresh from the point that the last one reached. The rounds stop once the grid is decided by
     corners already in the set and the last round lowered the merit by less than GAIN. The result is the point
     whose whole-grid evaluation ranks best, so the worst corner of the grid always decides."""
     if evaluations < len(VARIABLES) + 2:
