@@ -255,6 +255,8 @@ Every case passes in both runs. In the ss run the unclamped tie was still balanc
 
 ## Open items
 
+The tau and path figures in the items below are for the hand sizes on the schematic. With the engine's sizes and the drawn diffusion, tau at ss, -40 C, 1.0 V is 2.13 ns and three levels and a grant take 1.714 ns (the study "or_node sized by the engine").
+
 - Tau at ss, -40 C, 1.0 V is 1.04 ns. The latch is below threshold there, and no sizing of this topology closes a 60 ps aim at 1.0 V, because a wider latch gains current and capacitance together.
 - The unclamped exact tie is decided by rounding before the strobe, so the strobe test relies on a clamp that exists only in the bench (the held case). In silicon, noise decides such a tie, and ga after the strobe is not guaranteed for it.
 - The four-level path (tree_path) at ss, -40 C, 1.0 V is 1.59 ns without junction capacitance and 1.87 ns with estimated diffusion. This leaves little of the 2 ns latency limit of WTA16 for wiring.
