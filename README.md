@@ -4,7 +4,7 @@ thorn-timer sizes and draws SKY130 time-domain blocks (arbiters, dynamic ORs, co
 
 Each cell is one description in thorn_timer/cells/ (ports, devices and their order in the layout). From it the generator writes the schematic as a SPICE subcircuit, the layout as GDS drawn with the project's own primitives, and a LEF abstract. Device sizes are checked against the kit's model bins when the description is read, so a size with no model is refused before any simulation.
 
-The sizing engine (thorn_timer/engine, described in doc/sizing_engine.md) gives a cell its first sizes from hand equations, simulates it over every process, supply and temperature of the locked corners, and lets the worst corner decide. It writes the chosen sizes back into the cell's description. A numpy reference solver in reference/ recomputes the engine's latch tau and trip points from ngspice operating points.
+The sizing engine in thorn_timer/engine (the note "Sizing engine") gives a cell its first sizes from hand equations, simulates it over every process, supply and temperature of the locked corners, and lets the worst corner decide. It writes the chosen sizes back into the cell's description. A numpy reference solver in reference/ recomputes the engine's latch tau and trip points from ngspice operating points.
 
 ## Use
 
@@ -14,7 +14,7 @@ make check    # runs the tests, then signoff on what was just built, then prints
 make size     # sizes or_node over the corner grid and writes its sizes (WORKERS=4 for four ngspice runs at once)
 ```
 
-A sizing run is not part of `make check`. Its figures and run time are in doc/studies/or_node_engine.
+A sizing run is not part of `make check`. Its figures and run time are in the study "or_node sized by the engine".
 
 `make` sets up its own virtual environment in .venv with the pinned packages of requirements.txt. Nothing under build/ is committed. `make check` is the test command, and CI runs it on a clean clone. A whole CI run took 3.3 minutes on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME), 292 tests included.
 

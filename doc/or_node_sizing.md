@@ -2,7 +2,7 @@
 
 or_node is a footed domino OR that drives y, followed by a NAND mutual-exclusion latch that records which of a and b arrived first. Each latch output reaches its grant (ga, gb) through a filter and two inverters. A weak pull, gated by the strobe and by y, settles a latch that is still balanced when the strobe rises, and a dummy pair on o2 keeps the latch symmetric. This is the fix for finding R5 in the Design review of the WTA16 plan (section "First review").
 
-The first sizes came from hand calculations at ss, -40 C, 1.0 V, and every figure of this note was checked in ngspice 45 on them. The sizing engine has since resized the input, foot, y driver, latch, NAND input, filter, grant buffer and keeper devices for the worst corner of the whole grid, with the diffusion that the layout draws (the study "or_node sized by the engine" in doc/studies/or_node_engine). The description now holds the engine's sizes. The tables and calculations below are for the hand sizes listed under "Devices", and the engine's study gives the figures of the sized cell.
+The first sizes came from hand calculations at ss, -40 C, 1.0 V, and every figure of this note was checked in ngspice 45 on them. The sizing engine has since resized the input, foot, y driver, latch, NAND input, filter, grant buffer and keeper devices for the worst corner of the whole grid, with the diffusion that the layout draws (the study "or_node sized by the engine"). The description now holds the engine's sizes. The tables and calculations below are for the hand sizes listed under "Devices", and the engine's study gives the figures of the sized cell.
 
 Every device is a single-finger lvt device, and each instance is the device name with X in front (XMPRE, XMKEEP and so on). The hand calculations use a schematic without diffusion area or perimeter, so the model adds no junction capacitance there. A run with estimated diffusion is given under "Diffusion".
 

@@ -51,7 +51,7 @@ The command writes the chosen sizes into thorn_timer/cells/or_node.toml, so `mak
 .venv/bin/python -m thorn_timer size or_node
 ```
 
-`--corners` takes `grid` (the default), `locked` or corner names joined by commas, `--evaluations` the most COBYLA evaluations in a round, `--rounds` the most rounds, `--workers` the number of ngspice runs at once, `--report FILE` a copy of the printed tables, and `--no-write` leaves the description alone. The figures and the comparison with a typical-only sizing are in doc/studies/or_node_engine.
+`--corners` takes `grid` (the default), `locked` or corner names joined by commas, `--evaluations` the most COBYLA evaluations in a round, `--rounds` the most rounds, `--workers` the number of ngspice runs at once, `--report FILE` a copy of the printed tables, and `--no-write` leaves the description alone. The figures and the comparison with a typical-only sizing are in the study "or_node sized by the engine".
 
 ## Checks of the engine
 

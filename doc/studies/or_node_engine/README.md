@@ -1,6 +1,6 @@
 # or_node sized by the engine
 
-We sized or_node twice with the sizing engine from the same first sizing (the hand sizes, with the foot from the foot equation). One run scored the whole grid of 45 corners, the other the typical corner alone (tt, 1.2 V, 27 C). Both runs simulate the cell with the diffusion that the layout draws and load each y with the input of a parent node. The engine and its figures are described in doc/sizing_engine.md.
+We sized or_node twice with the sizing engine from the same first sizing (the hand sizes, with the foot from the foot equation). One run scored the whole grid of 45 corners, the other the typical corner alone (tt, 1.2 V, 27 C). Both runs simulate the cell with the diffusion that the layout draws and load each y with the input of a parent node. The engine and its figures are described in the note "Sizing engine".
 
 | run | command, from the repository root | report |
 | --- | --- | --- |
