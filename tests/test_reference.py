@@ -36,7 +36,7 @@ STAMP = 0.002            # of the largest entry, seen within 0.03 %
 def checked(deck, folder):
     """Run a deck; an error that ngspice printed fails it even when it exits with 0."""
     output = ngspice.execute(deck, folder)
-    ngspice.figures(output)
+    ngspice.check(output)
     return output
 
 

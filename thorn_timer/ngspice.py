@@ -53,12 +53,17 @@ def bench(text, corner, includes=()):
     return f"{title}\n{corner.header()}{lines}{body}"
 
 
-def figures(text, wanted=()):
-    """{name: value} of every 'name = number' line; a wanted name that is missing, or an ngspice error, raises."""
+def check(text):
+    """Raise on the first error, failed measure or convergence failure that ngspice printed."""
     for pattern in FAILURES:
         found = pattern.search(text)
         if found:
             raise SimulationError(f"ngspice reported: {found.group(0).strip()}")
+
+
+def figures(text, wanted=()):
+    """{name: value} of every 'name = number' line; a wanted name that is missing, or an ngspice error, raises."""
+    check(text)
     values = {}
     for line in text.splitlines():
         match = FIGURE.match(line)

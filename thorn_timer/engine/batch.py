@@ -48,10 +48,7 @@ def seeded(deck, seed):
 
 def split(output, corners, wanted=()):
     """{corner: figures} from the output of a deck that runs several corners, each after an '@corner NAME' line."""
-    for pattern in ngspice.FAILURES:
-        found = pattern.search(output)
-        if found:
-            raise SimulationError(f"ngspice reported: {found.group(0).strip()}")
+    ngspice.check(output)
     marks = list(MARK.finditer(output))
     printed = [mark.group(1) for mark in marks]
     if printed != list(corners):
