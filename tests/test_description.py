@@ -50,3 +50,94 @@ def test_sizes_from_the_engine_override_the_description(pdk_root):
     cell = description.load(ROOT / "thorn_timer" / "cells" / "or_node.toml", sizes={"MFOOT": {"w": 2.0}})
     foot = next(i for i in cell.instances if i.name == "MFOOT")
     assert foot.device.w == 2.0
+
+
+# HIERARCHY
+
+PAIR = """[cell]
+name = "pair"
+
+[[port]]
+name = "a"
+direction = "input"
+
+[[port]]
+name = "y"
+direction = "output"
+
+[[port]]
+name = "vdd"
+direction = "power"
+
+[[port]]
+name = "vss"
+direction = "ground"
+
+[[instance]]
+name = "FIRST"
+cell = "inverter"
+nets = { a = "a", y = "mid", vdd = "vdd", vss = "vss" }
+
+[[instance]]
+name = "SECOND"
+cell = "inverter"
+nets = { a = "mid", y = "y", vdd = "vdd", vss = "vss" }
+"""
+
+# Each case is one edit of the two-inverter cell and the words its error must hold.
+GARBLED_PAIR = {
+    "unknown cell": (('cell = "inverter"', 'cell = "nokit_gate"'), "instance FIRST: cell 'nokit_gate': .*no such cell description"),
+    "port left out": (('nets = { a = "a", y = "mid", vdd', 'nets = { a = "a", vdd'), "instance FIRST: port y of inverter is left unconnected"),
+    "unknown port": (('y = "y", vdd', 'y = "y", z = "y", vdd'), "instance SECOND: inverter has no port z"),
+    "input left open": (('nets = { a = "a", y = "mid", vdd = "vdd", vss = "vss" }',
+                         'nets = { y = "mid", vdd = "vdd", vss = "vss" }\nopen = ["a"]'),
+                        "instance FIRST: port a of inverter is an input, which must not be left open"),
+    "supply swapped": (('y = "y", vdd = "vdd", vss = "vss"', 'y = "y", vdd = "vss", vss = "vdd"'),
+                       "instance SECOND: inverter's power port vdd must be on vdd"),
+    "net with one terminal": (('a = "mid", y = "y"', 'a = "other", y = "y"'), "net mid: reaches only one terminal"),
+    "name taken": (('name = "SECOND"', 'name = "FIRST"'), "instance FIRST: the name is taken"),
+    "layout asked for": (('[[instance]]\nname = "FIRST"', '[layout]\nnmos = []\npmos = []\n\n[[instance]]\nname = "FIRST"'),
+                         r"\[layout\]: the generator draws only cells of devices"),
+}
+
+
+def _write_pair(folder, text):
+    (folder / "inverter.toml").write_text(INVERTER)
+    (folder / "pair.toml").write_text(text)
+    return folder / "pair.toml"
+
+
+def test_a_cell_of_instances_writes_its_children_first(tmp_path, pdk_root):
+    cell = description.load(_write_pair(tmp_path, PAIR))
+    lines = description.spice(cell).splitlines()
+    assert lines[0] == ".subckt inverter a y vdd vss"
+    assert lines.index(".subckt pair a y vdd vss") > lines.index(".ends inverter")
+    assert "XFIRST a mid vdd vss inverter" in lines and "XSECOND mid y vdd vss inverter" in lines
+    assert description.spice(cell, alone=True).count(".subckt") == 1
+
+
+def test_an_open_output_gets_a_net_of_its_own(tmp_path, pdk_root):
+    text = PAIR.replace('nets = { a = "mid", y = "y", vdd = "vdd", vss = "vss" }',
+                        'nets = { a = "mid", vdd = "vdd", vss = "vss" }\nopen = ["y"]').replace(
+        '[[port]]\nname = "y"\ndirection = "output"\n\n', "")
+    cell = description.load(_write_pair(tmp_path, text))
+    assert "XSECOND mid second_y vdd vss inverter" in description.spice(cell)
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED_PAIR))
+def test_a_garbled_cell_of_instances_fails_clearly(tmp_path, pdk_root, case):
+    (old, new), words = GARBLED_PAIR[case]
+    assert old in PAIR, f"the case {case} no longer edits the description"
+    with pytest.raises(description.DescriptionError, match="pair.toml: .*" + words):
+        description.load(_write_pair(tmp_path, PAIR.replace(old, new, 1)))
+
+
+def test_a_cell_that_contains_itself_fails(tmp_path, pdk_root):
+    path = _write_pair(tmp_path, PAIR.replace('cell = "inverter"', 'cell = "pair"', 1))
+    with pytest.raises(description.DescriptionError, match="instantiates itself"):
+        description.load(path)
+
+
+def test_instances_need_a_library(pdk_root):
+    with pytest.raises(description.DescriptionError, match="no library to find cell 'inverter'"):
+        description.parse(PAIR, "pair.toml")

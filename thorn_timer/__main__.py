@@ -13,10 +13,13 @@ CELLS = Path(__file__).parent / "cells"
 def build(names, out):
     for name in names:
         cell = description.load(CELLS / f"{name}.toml")
-        drawn = rows.draw(cell)
         for folder in ("spice", "gds", "lef"):
             (out / folder).mkdir(parents=True, exist_ok=True)
         (out / "spice" / f"{name}.spice").write_text(description.spice(cell))
+        if not cell.drawable:
+            print(f"{name}: schematic only, {len(cell.cell_instances)} cell instances and {len(cell.instances)} devices")
+            continue
+        drawn = rows.draw(cell)
         views.write_gds(name, drawn.shapes, out / "gds" / f"{name}.gds")
         (out / "lef" / f"{name}.lef").write_text(views.lef(cell, drawn))
         print(f"{name}: {drawn.width / 1000:.3f} um x {drawn.height / 1000:.3f} um")

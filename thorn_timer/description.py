@@ -32,6 +32,17 @@ class Instance:
 
 
 @dataclass(frozen=True)
+class CellInstance:
+    name: str
+    cell: object
+    nets: dict
+    open: tuple = ()
+
+    def spice(self):
+        return f"X{self.name} {' '.join(self.nets[port.name] for port in self.cell.ports)} {self.cell.name}"
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     ports: tuple
@@ -39,10 +50,17 @@ class Cell:
     nmos_row: tuple
     pmos_row: tuple
     source: str
+    cell_instances: tuple = ()
 
     @property
     def nets(self):
-        return sorted({net for instance in self.instances for net in instance.nets.values()})
+        connected = list(self.instances) + list(self.cell_instances)
+        return sorted({net for instance in connected for net in instance.nets.values()})
+
+    @property
+    def drawable(self):
+        """True for a cell of devices alone, which the two-row generator draws."""
+        return not self.cell_instances
 
     def port(self, name):
         return next(port for port in self.ports if port.name == name)
@@ -79,13 +97,21 @@ def _size(source, where, value):
     return float(value)
 
 
-def parse(text, source="<description>", sizes=None):
-    """A Cell from the text of a description. sizes, {device: {"w": .., "l": ..}}, overrides the drawn sizes."""
+def parse(text, source="<description>", sizes=None, library=None):
+    """A Cell from the text of a description. sizes, {device: {"w": .., "l": ..}}, overrides the drawn sizes.
+
+    library(name) returns the Cell of another description, for a cell that instantiates cells."""
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise DescriptionError(f"{source}: not valid TOML: {error}") from None
-    _keys(source, "top level", data, ("cell", "port", "device", "layout"))
+    _keys(source, "top level", data, ("cell", "port"), ("device", "instance", "layout"))
+    if "device" not in data and "instance" not in data:
+        _fail(source, "top level", "needs devices or cell instances")
+    if "instance" not in data and "layout" not in data:
+        _fail(source, "top level", "missing layout")
+    if "instance" in data and "layout" in data:
+        _fail(source, "[layout]", "the generator draws only cells of devices; a cell with instances has no [layout] yet")
     _keys(source, "[cell]", data["cell"], ("name",), ("kit",))
     name = _net(source, "[cell] name", data["cell"]["name"])
     kit = data["cell"].get("kit", "sky130A")
@@ -106,11 +132,11 @@ def parse(text, source="<description>", sizes=None):
     if directions.count("power") != 1 or directions.count("ground") != 1:
         _fail(source, "[[port]]", "needs exactly one power and one ground port")
 
-    if not isinstance(data["device"], list) or not data["device"]:
+    if not isinstance(data.get("device", []), list) or ("device" in data and not data["device"]):
         _fail(source, "[[device]]", "needs at least one device")
     sizes = sizes or {}
     instances = []
-    for index, entry in enumerate(data["device"]):
+    for index, entry in enumerate(data.get("device", [])):
         where = f"device {entry.get('name', index + 1) if isinstance(entry, dict) else index + 1}"
         if not isinstance(entry, dict) or "model" not in entry:
             _fail(source, where, "missing model")
@@ -129,22 +155,28 @@ def parse(text, source="<description>", sizes=None):
         nets = {terminal: _net(source, f"{where} {terminal}", entry[terminal]) for terminal in TERMINALS[kind]}
         instances.append(Instance(entry["name"], device, nets))
 
-    used = {net for instance in instances for net in instance.nets.values()}
+    supplies = {p.direction: p.name for p in ports if p.direction in ("power", "ground")}
+    cell_instances = _cell_instances(source, data.get("instance", []), library, supplies,
+                                     {instance.name for instance in instances})
+
+    used = {net for instance in instances + cell_instances for net in instance.nets.values()}
     for port in ports:
         if port.name not in used:
             _fail(source, f"port {port.name}", "no device connects to it")
-    supplies = {p.direction: p.name for p in ports if p.direction in ("power", "ground")}
     for instance in instances:
         if instance.kind != "mos":
             continue
         bulk = supplies["ground"] if instance.device.polarity == "n" else supplies["power"]
         if instance.nets["b"] != bulk:
             _fail(source, f"device {instance.name}", f"bulk must be {bulk}, the {'substrate' if bulk == supplies['ground'] else 'n-well'} tie")
-    for net in used - {port.name for port in ports}:
-        count = sum(list(instance.nets.values()).count(net) for instance in instances)
+    left_open = {instance.nets[port] for instance in cell_instances for port in instance.open}
+    for net in sorted(used - {port.name for port in ports} - left_open):
+        count = sum(list(instance.nets.values()).count(net) for instance in instances + cell_instances)
         if count < 2:
             _fail(source, f"net {net}", "reaches only one terminal")
 
+    if "layout" not in data:
+        return Cell(name, tuple(ports), tuple(instances), (), (), source, tuple(cell_instances))
     _keys(source, "[layout]", data["layout"], ("nmos", "pmos"))
     rows = {}
     for row, polarity in (("nmos", "n"), ("pmos", "p")):
@@ -161,15 +193,67 @@ def parse(text, source="<description>", sizes=None):
     return Cell(name, tuple(ports), tuple(instances), rows["nmos"], rows["pmos"], source)
 
 
-def load(path, sizes=None):
+def _cell_instances(source, entries, library, supplies, device_names):
+    if not isinstance(entries, list):
+        _fail(source, "[[instance]]", "must be an array of tables")
+    placed = []
+    for index, entry in enumerate(entries):
+        where = f"instance {entry.get('name', index + 1) if isinstance(entry, dict) else index + 1}"
+        _keys(source, where, entry, ("name", "cell", "nets"), ("open",))
+        if not isinstance(entry["name"], str) or not re.fullmatch(r"[A-Z][A-Z0-9_]*", entry["name"]):
+            _fail(source, where, "instance names are upper case letters, digits and _")
+        if entry["name"] in device_names or entry["name"] in {i.name for i in placed}:
+            _fail(source, where, "the name is taken by another device or instance")
+        if library is None:
+            _fail(source, where, f"no library to find cell {entry['cell']!r} in")
+        try:
+            child = library(entry["cell"])
+        except DescriptionError as error:
+            _fail(source, where, f"cell {entry['cell']!r}: {error}")
+        if not isinstance(entry["nets"], dict):
+            _fail(source, where, "nets must be a table of port = net")
+        left_open = entry.get("open", [])
+        if not isinstance(left_open, list) or not all(isinstance(port, str) for port in left_open):
+            _fail(source, where, "open must be a list of port names")
+        names = [port.name for port in child.ports]
+        unknown = sorted((set(entry["nets"]) | set(left_open)) - set(names))
+        if unknown:
+            _fail(source, where, f"{child.name} has no port {', '.join(unknown)}")
+        both = sorted(set(entry["nets"]) & set(left_open))
+        if both:
+            _fail(source, where, f"port {', '.join(both)} is both connected and open")
+        missing = [port for port in names if port not in entry["nets"] and port not in left_open]
+        if missing:
+            _fail(source, where, f"port {', '.join(missing)} of {child.name} is left unconnected")
+        for port in left_open:
+            if child.port(port).direction != "output":
+                _fail(source, where, f"port {port} of {child.name} is an {child.port(port).direction}, which must not be left open")
+        nets = {port: _net(source, f"{where} {port}", entry["nets"][port]) for port in names if port in entry["nets"]}
+        nets.update({port: f"{entry['name'].lower()}_{port}" for port in left_open})
+        for direction, net in child.supplies.items():
+            if nets[net] != supplies[direction]:
+                _fail(source, where, f"{child.name}'s {direction} port {net} must be on {supplies[direction]}")
+        placed.append(CellInstance(entry["name"], child, nets, tuple(left_open)))
+    return placed
+
+
+def load(path, sizes=None, _within=()):
+    """The Cell of a description file; cells it instantiates are read from the same folder."""
     path = Path(path)
     if not path.is_file():
         raise DescriptionError(f"{path}: no such cell description")
-    return parse(path.read_text(), str(path), sizes)
+    if path.stem in _within:
+        raise DescriptionError(f"{path}: instantiates itself through {' > '.join(_within)}")
+
+    def library(name):
+        if not isinstance(name, str) or not NET.fullmatch(name):
+            raise DescriptionError(f"{name!r} is not a cell name")
+        return load(path.parent / f"{name}.toml", None, (*_within, path.stem))
+
+    return parse(path.read_text(), str(path), sizes, library)
 
 
-def spice(cell):
-    """The schematic: one subcircuit with the kit's devices, written from the description alone."""
+def _subcircuit(cell):
     lines = [f".subckt {cell.name} {' '.join(port.name for port in cell.ports)}"]
     for instance in cell.instances:
         nets = instance.nets
@@ -177,5 +261,22 @@ def spice(cell):
             lines.append(instance.device.spice(instance.name, nets["d"], nets["g"], nets["s"], nets["b"]))
         else:
             lines.append(instance.device.spice(instance.name, nets["top"], nets["bottom"]))
+    lines += [instance.spice() for instance in cell.cell_instances]
     lines.append(f".ends {cell.name}")
     return "\n".join(lines) + "\n"
+
+
+def children(cell):
+    """Every cell that cell instantiates, at any depth, each once and ahead of the cells that use it."""
+    found = {}
+    for instance in cell.cell_instances:
+        for child in (*children(instance.cell), instance.cell):
+            found.setdefault(child.name, child)
+    return list(found.values())
+
+
+def spice(cell, alone=False):
+    """The schematic, written from the description: the cell's subcircuit, after those of the cells it uses
+    unless alone is set."""
+    cells = [cell] if alone else [*children(cell), cell]
+    return "".join(_subcircuit(each) for each in cells)
