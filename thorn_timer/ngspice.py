@@ -17,6 +17,9 @@ FAILURES = (
     re.compile(r"^.*\bunknown subckt\b.*$", re.I | re.M),
 )
 DEFAULT_MINUTES = 10
+# Start-up file of every run, as signoff writes it for the kit. ngbehavior=hsa reads the kit's subcircuit
+# parameters several times faster, which a tree of 900 devices needs.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
 class SimulationError(RuntimeError):
@@ -83,6 +86,7 @@ def execute(deck, folder, minutes=DEFAULT_MINUTES, stem="deck"):
         raise SimulationError("a deck must set num_threads=1 in its control block")
     path = folder / f"{stem}.sp"
     path.write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
