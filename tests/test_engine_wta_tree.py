@@ -1,0 +1,32 @@
+import pytest
+
+from thorn_timer import description, devices, ngspice
+from thorn_timer.engine import corners, wta_tree
+from conftest import CASES, ROOT
+
+
+def test_gate_capacitance_by_hand(pdk_root):
+    # 1.68 x 0.15 um: 0.252 um2 of 8.4 fF/um2 is 2.117 fF, and two overlaps of 0.42 fF
+    device = devices.make("nfet_01v8_lvt", 1.68, 0.15)
+    assert wta_tree.gate_f(device) == pytest.approx(2.957e-15, rel=1e-3)
+
+
+def test_the_root_grant_drives_four_and_or_gates_and_two_nands(pdk_root):
+    aoi = {i.name: i.device for i in description.load(ROOT / "thorn_timer" / "cells" / "aoi22.toml").instances}
+    nand = {i.name: i.device for i in description.load(ROOT / "thorn_timer" / "cells" / "nand2.toml").instances}
+    one_aoi = wta_tree.gate_f(aoi["MNA1"]) + wta_tree.gate_f(aoi["MPA1"])
+    one_nand = wta_tree.gate_f(nand["MNA"]) + wta_tree.gate_f(nand["MPA"])
+    assert wta_tree.root_grant_load_f() == pytest.approx(4 * one_aoi + 2 * one_nand - 5e-15, rel=1e-9)
+
+
+def test_the_prediction_holds_against_one_tree_at_the_slow_corner(tmp_path, pdk_root):
+    """The engine's latency against a plain run of the tree with one early leaf, within a factor that a
+    factor of 2 or a lost stage would break."""
+    corner = corners.by_name(corners.grid(), "ss_1v0_m40")
+    predicted = wta_tree.predict(corner, tmp_path / "engine")
+    netlist = tmp_path / "wta_tree.spice"
+    netlist.write_text(description.spice(description.load(ROOT / "thorn_timer" / "cells" / "wta_tree.toml")))
+    deck = ngspice.bench((CASES / "decks" / "tree_one_leaf.sp").read_text(), corner, [netlist])
+    simulated = ngspice.run(deck, tmp_path / "tree", ("latency_ns",))["latency_ns"]
+    assert 0.75 < predicted.latency_ns / simulated < 1.33
+    assert predicted.path_ns < simulated

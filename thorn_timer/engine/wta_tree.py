@@ -1,0 +1,73 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from thorn_timer import description, ngspice
+from thorn_timer.engine import equations, or_node
+
+CELLS = Path(__file__).resolve().parents[1] / "cells"
+DECK = Path(__file__).parent / "decks" / "gate_currents.sp"
+GATE_F_PER_UM2 = 8.4e-15     # thin oxide, toxe 4.1 nm
+OVERLAP_F_PER_UM = 0.25e-15  # each side of a gate
+DRAIN_F_PER_UM = 1.0e-15     # a drain of the two-row layout, area and sidewall, per um of width
+OUTPUT_LOAD_F = 10e-15       # pin and wire on each output, as the tree bench loads it
+
+
+@dataclass(frozen=True)
+class Prediction:
+    path_ns: float       # three OR levels and the root's grant, from the engine's or_node deck
+    grant_load_ns: float
+    and_or_ns: float
+    output_ns: float
+
+    @property
+    def latency_ns(self):
+        return self.path_ns + self.grant_load_ns + self.and_or_ns + self.output_ns
+
+
+def gate_f(device):
+    """Input capacitance of one device's gate."""
+    return device.w * device.l * GATE_F_PER_UM2 + 2 * device.w * OVERLAP_F_PER_UM
+
+
+def drain_f(device):
+    return device.w * DRAIN_F_PER_UM
+
+
+def _devices(cell):
+    return {instance.name: instance.device for instance in description.load(CELLS / f"{cell}.toml").instances}
+
+
+def root_grant_load_f():
+    """What the root's ga drives in wta_tree, less the 5 fF that the engine's or_node deck puts on it."""
+    tree = description.load(CELLS / "wta_tree.toml")
+    total = 0.0
+    for instance in tree.cell_instances:
+        for port, net in instance.nets.items():
+            if net == "ga4_0":
+                devices = {i.name: i for i in instance.cell.instances}
+                total += sum(gate_f(d.device) for d in devices.values() if d.nets.get("g") == port)
+    return total - 5e-15
+
+
+def currents(corner, folder):
+    """Saturation currents of the devices that carry the root's grant to valid, at a corner."""
+    aoi, inv, node = _devices("aoi22"), _devices("inv"), _devices("or_node")
+    text = DECK.read_text().format(n_w=aoi["MNA1"].w, n_l=aoi["MNA1"].l, p_w=inv["MP"].w, p_l=inv["MP"].l,
+                                   g_w=node["MGA2P"].w, g_l=node["MGA2P"].l)
+    return ngspice.run(ngspice.bench(text, corner), folder, ("i_stack", "i_inverter", "i_grant"))
+
+
+def predict(corner, folder):
+    """Latency of the tree for one early input: the engine's or_node path, then the root's grant through the
+    AND-OR gate and the output inverter to valid."""
+    folder = Path(folder)
+    path = or_node.evaluate(None, [corner], folder / "or_node", workers=1)[corner.name]["tree_path_ns"]
+    drawn = currents(corner, folder / "gates")
+    aoi, inv = _devices("aoi22"), _devices("inv")
+    swing = corner.vdd / 2
+    grant = equations.rc_stage_delay_s(root_grant_load_f(), swing, drawn["i_grant"])
+    inner = gate_f(inv["MP"]) + gate_f(inv["MN"]) + 2 * drain_f(aoi["MNA1"]) + 2 * drain_f(aoi["MPB1"])
+    and_or = equations.rc_stage_delay_s(inner, swing, drawn["i_stack"])
+    outer = OUTPUT_LOAD_F + drain_f(inv["MP"]) + drain_f(inv["MN"])
+    output = equations.rc_stage_delay_s(outer, swing, drawn["i_inverter"])
+    return Prediction(path, grant * 1e9, and_or * 1e9, output * 1e9)
