@@ -2,7 +2,9 @@
 
 thorn-timer sizes and draws SKY130 time-domain blocks (arbiters, dynamic ORs, comparators and starved delay cells) for the worst corner of a 1.0 V to 1.4 V supply and a -40 C to 125 C range, not for the typical corner alone. Its proof is WTA16, a 16-input voltage-to-time winner-take-all tile with an OR-tree and a latch beside each node. The specification of WTA16 is the locked limits file, signoff/wta16.limits.toml.
 
-Each cell is one description in thorn_timer/cells/ (ports, devices and their order in the layout). From it the generator writes the schematic as a SPICE subcircuit, the layout as GDS drawn with the project's own primitives, and a LEF abstract. Device sizes are checked against the kit's model bins when the description is read, so a size with no model is refused before any simulation.
+Each cell is one description in thorn_timer/cells/ (ports, devices and their order in the layout). From it the generator writes the schematic as a SPICE subcircuit, the layout as GDS drawn with the project's own primitives, and a LEF abstract. Device sizes are checked against the kit's model bins when the description is read, so a size with no model is refused before any simulation. A description may also instantiate other cells, as wta_tree does with or_node and its gates. Such a cell gets its schematic now and its layout in a later release.
+
+Two files are written by generators and committed beside them: thorn_timer/cells/wta_tree.toml by `python -m thorn_timer.wta_tree`, and benches/tree.sp by `python3 benches/tree.py`. The tests fail when either differs from what its generator writes.
 
 The sizing engine in thorn_timer/engine (the note "Sizing engine") gives a cell its first sizes from hand equations, simulates it over every process, supply and temperature of the locked corners, and lets the worst corner decide. It writes the chosen sizes back into the cell's description. A numpy reference solver in reference/ recomputes the engine's latch tau and trip points from ngspice operating points.
 
@@ -36,7 +38,7 @@ A sizing run is not part of `make check`. Its figures and run time are in the st
 |---|---|
 | thorn_timer/ | devices, cell descriptions, layout primitives, the generator and the sizing engine (thorn_timer/engine) |
 | reference/ | numpy reference solver, which imports nothing from thorn_timer |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks, and the generator of the tree bench |
 | signoff/ | sign-off configuration, the copy of the locked limits, pending items |
 | tests/ | pytest; tests/cases holds the project's own inputs, tests/faults the planted faults |
 | doc/ | design review table, cell notes, and studies with the decks that made their figures (doc/studies) |

@@ -53,6 +53,10 @@ The command writes the chosen sizes into thorn_timer/cells/or_node.toml, so `mak
 
 `--corners` takes `grid` (the default), `locked` or corner names joined by commas, `--evaluations` the most COBYLA evaluations in a round, `--rounds` the most rounds, `--workers` the number of ngspice runs at once, `--report FILE` a copy of the printed tables, and `--no-write` leaves the description alone. The figures and the comparison with a typical-only sizing are in the study "or_node sized by the engine".
 
+## Tree latency
+
+`thorn_timer.engine.wta_tree.predict(corner, folder)` predicts the latency of wta_tree for one early input. It takes the tree path of or_node from the engine's or_node deck at the corner (three a-to-y delays and one a-to-ga, with 5 fF on each grant) and adds three stages of C (vdd/2) / I: the root's grant into the part of its load beyond those 5 fF (four aoi22 and two nand2 inputs), the aoi22 stack into the output inverter, and the inverter into the 10 fF of a pin. The currents are saturation currents from one operating point of the devices at the corner, and the capacitances come from the drawn sizes. At ss, -40 C, 1.0 V it gives 2.04 ns, where the tree takes 1.78 ns with an ideal 80 ps edge at leaf 0 (the wta_tree note, section "Engine prediction").
+
 ## Checks of the engine
 
 | check | test |
@@ -65,5 +69,6 @@ The command writes the chosen sizes into thorn_timer/cells/or_node.toml, so `mak
 | sizes written into a description and nothing else changed | tests/test_sizes.py |
 | the engine deck's delays against benches/or_node.sp, its keeper figures against the keeper deck of the or_node sizing study, its tau against that study's transient fit | tests/test_engine_or_node.py |
 | the engine's tau and trip point against the reference solver at tt 1.2 V 27 C, ss 1.0 V -40 C and ff 1.4 V 125 C | tests/test_reference.py |
+| the gate capacitance of the tree prediction by hand, the root grant's load counted from the description, and the predicted tree latency against a run of wta_tree at ss 1.0 V -40 C, within a factor of 1.33 | tests/test_engine_wta_tree.py |
 
 The reference solver reads an ASCII raw file of the operating point with every device parameter of the cell, builds the nodal conductance and capacitance matrices of the cell's inner nodes, and takes tau from the regenerative eigenvalue. For the trip point it interpolates ln(id) of a gate sweep, where the engine fits the EKV law (thorn_timer/engine/ekv.py) and solves it. The tolerances are 10% for tau and 5 mV for the trip point. With the engine's sizes of or_node the engine's tau was within 0.1% of the reference at tt and at ss, -40 C, 1.0 V, and 3.3% under it at ff, 1.4 V, 125 C, where the engine's equation leaves out the filter pfets on the latch nodes (4.0% with the hand sizes). The simulated tau was within 2.6% of the reference, and the engine's trip point 1.5 mV to 3.6 mV below the reference's. These figures come from the calculations of tests/test_reference.py, printed once outside the test.

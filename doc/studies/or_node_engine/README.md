@@ -54,7 +54,11 @@ Over the 45 corners, from worst_corner.md:
 
 The tree path misses its budget by 14 ps, 0.8%, at ss, -40 C, 1.0 V. The first sizing missed it by 654 ps (2.354 ns), mostly because every node carries the diffusion that the layout draws (0.87 um beyond the gate of a 0.15 um device), which the hand sizing did not count. The engine bought the path back with wider input, foot, driver and grant devices, and paid with the latch: tau went from 1.688 ns at the first sizing to 2.127 ns. The run stopped after its fifth round, which lowered the merit by less than 1%, so COBYLA had settled from two fresh starts at the same point. The skew sits at its limit because a wider foot speeds up y and costs skew.
 
-The engine therefore traded latch speed for propagation, because the merit weighs a missed path far above tau. We expect that to suit the specification's 100 ps resolution, where a node is decided mostly by the order of its inputs, while regeneration sets the decision time only for arrival differences of a few ps. This was not simulated here. The tree bench of wta_tree measures the decision time against the arrival difference.
+The engine therefore traded latch speed for propagation, because the merit weighs a missed path far above tau. The tree bench of wta_tree has since shown that this suits the specification's 100 ps resolution. At ss, -40 C, 1.0 V a pair meeting at level 1 takes 1.91 ns from first arrival to valid at 50 ps apart and 1.89 ns at 20 ps, and regeneration adds time only below about 10 ps (the study "wta_tree bench", section "Decision time").
+
+## A tighter path budget
+
+The tree bench found 0.27 ns from the root's grant to valid and up to 0.08 ns more when a second input arrives 100 ps after the first, so we tried a path budget of 1.55 ns in place of 1.7 ns. With PATH_BUDGET_NS set to 1.55 in thorn_timer/engine/or_node.py (not committed), `.venv/bin/python -m thorn_timer size or_node --workers 5 --no-write` ran 104 evaluations (360 ngspice runs) in 12.5 minutes and stopped after its third round. It reached a tree path of 1.696 ns at ss, -40 C, 1.0 V, 18 ps below the cell as sized, and raised tau there from 2.127 ns to 2.346 ns. The budget of 1.55 ns is out of reach for this topology and these variables, so the sizes above were kept.
 
 ## Checks of the sized cell
 
@@ -68,7 +72,7 @@ The worst-corner sizing took 33.2 minutes with 2 workers under `taskset -c 0,1` 
 
 ## Open items
 
-- The tree path is 14 ps over its 1.7 ns budget at ss, -40 C, 1.0 V, and the 0.3 ns left for the winner AND, the encoder and their wiring is an estimate. This is a risk for the latency and time resolution rows of wta_tree.
+- The tree path is 14 ps over its 1.7 ns budget at ss, -40 C, 1.0 V. In wta_tree on the schematic the latency row holds there with 13 ps to spare and the resolution row with 18.75 ps (the wta_tree note), before any wiring.
 - The tau of 2.13 ns at ss, -40 C, 1.0 V is 35 times the plan's 60 ps aim. The latch is below threshold there at any size.
 - A layout with shared diffusion would give the same sizes more speed. The engine reads the diffusion from the layout's rules, so a denser layout changes the figures above and calls for a new sizing run.
-- The figures are for the schematic with drawn diffusion, with no wiring. The tree bench on the extracted netlist comes with wta_tree.
+- The figures are for the schematic with drawn diffusion, with no wiring. The tree bench on the extracted netlist comes with the layout of wta_tree.

@@ -1,0 +1,37 @@
+# wta_tree bench
+
+These runs use the tree bench of wta_tree (benches/tree.sp) or its circuit outside CI. Every run here is on the schematic of wta_tree with the sizes of the wta_tree note, with no diffusion and no wiring, and each script names the corners it loaded. The tree holds no resistor or MIM capacitor, so the res and cap corners change nothing in it.
+
+| script | what it runs | result |
+| --- | --- | --- |
+| `.venv/bin/python doc/studies/wta_tree/decision.py` | three patterns at eight arrival differences, at ss, -40 C, 1.0 V (res and cap high) and at tt | decision.md, decision.svg |
+| `.venv/bin/python doc/studies/wta_tree/crossings.py 5` | the tree bench at ten supply and temperature crossings | crossings.md |
+
+## Decision time
+
+decision.md and decision.svg give the time from the first arrival to valid against the arrival difference for three patterns: a pair meeting at level 1 (l0_1), a pair meeting at the root (l7_8), and leaf 0 against the eight leaves of the other half arriving together (s4a).
+
+At ss, -40 C, 1.0 V a pair stays under 2 ns down to 10 ps apart when it meets at level 1 (l0_1) and down to 20 ps when it meets at the root (l7_8). At 2 ps and less the latch that meets both arrivals stays balanced for the whole 2.6 ns run. The s4a pattern needs 50 ps or more. The later half has both inputs of every node below the root high, so it gains the foot skew of three levels on the early leaf, and at 20 ps and less the root sees a near tie. At tt every pair decides within 1.3 ns at 1 ps. s4a at tt has no valid within the run at 5 ps and 10 ps, where the later half reaches the root about as early as leaf 0, and at 1 ps and 2 ps the later half wins, 2.39 ns after the first arrival.
+
+The resolution of the tree bench is set by the s4 patterns at ss, -40 C, 1.0 V (81.25 ps) and by the foot skew at tt (18.75 ps), not by the regeneration of the latch. The bench's figures for l0_1 and l7_8 at 100 ps, 1.907 ns and 1.962 ns, are the same as this study's, which runs the same circuit one pattern at a time.
+
+## Crossings
+
+crossings.md holds the tree bench at ss at 1.4 V, ff at 1.0 V, sf and fs at 125 C and at 1.4 V, cold and hot where the locked corners have only one. Every crossing passes both rows. The slowest is fs, 125 C, 1.0 V, with a latency of 1.894 ns and a resolution of 68.75 ps, faster than the locked ss corners. Nothing is listed under thorn:crossings for wta_tree.
+
+## Time step
+
+The bench runs with a 50 ps time step, which is also its largest step. At ss, -40 C, 1.0 V a run with a 20 ps step gave the same resolution, 81.25 ps, and a latency of 1.982 ns against 1.987 ns. Every pattern's latency was 5 ps to 10 ps shorter with the finer step. An earlier form of the bench, which ran the patterns one after another in one transient, was also run with a 20 ps step and a largest step of 100 ps and of 250 ps. Against its own run with a 20 ps step, the 50 ps step read up to 14 ps later, the 100 ps step up to 99 ps and the 250 ps step up to 164 ps, so the largest step is held at the time step.
+
+## Faults
+
+The planted foot fault was run at three widths, with the bench at tt and at ss, 125 C, 1.0 V.
+
+| MFOOT (um) | tt | ss, 125 C, 1.0 V | ss, -40 C, 1.0 V |
+| --- | --- | --- | --- |
+| 1.74 (the cell) | 18.75 ps | 81.25 ps | 81.25 ps |
+| 17.4 (the patch) | 43.75 ps | 93.75 ps | 75 ps |
+| 40 | 43.75 ps | 93.75 ps | |
+| 100 | 43.75 ps | 87.5 ps | |
+
+An oversized foot lets the later subtree of an s pattern reach the root earlier, which shows at tt as 25 ps more resolution, and speeds every OR level, which shows at ss, -40 C as less. Past about ten times the sized width the foot no longer limits the pull-down, so a wider foot changes nothing, and no width moves the resolution past the 100 ps row. The fault stays open under wta16:faults in signoff/pending. The latch fault (cross-coupled devices at 0.42 um by 2 um) gives a latency of 2.45 ns at tt, and no arrival difference up to 200 ps passes there.

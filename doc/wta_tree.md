@@ -1,0 +1,114 @@
+# wta_tree
+
+wta_tree is the OR-tree of the tile. Fifteen or_node instances sit in four levels (8, 4, 2, 1), and node j of level 1 takes leaf 2j as a and leaf 2j+1 as b. Node j of a higher level takes the y outputs of nodes 2j and 2j+1 of the level below. The root's y drives nothing and is left open in the description. Beside the tree, static CMOS gates from the project's lvt devices form the winner vector, the address and valid.
+
+The cell is described in thorn_timer/cells/wta_tree.toml, which `python -m thorn_timer.wta_tree` writes from thorn_timer/wta_tree.py. A description may now instantiate other cells (`[[instance]]` with a cell name and a table of port nets). The generator writes the schematic of such a cell with the subcircuits of every cell it uses ahead of its own, and draws no layout for it yet. The layout of wta_tree is the next issue.
+
+## Ports
+
+| port | direction | description |
+| --- | --- | --- |
+| hit0 to hit15 | input | leaf inputs, rising at the crossing of their comparators |
+| preb | input | precharge of every OR node, active low |
+| eval | input | foot enable of every OR node |
+| strobe | input | tie-break pull toward input a, gated in each node by its own y |
+| win0 to win15 | output | one-hot winner |
+| addr0 to addr3 | output | winner index, addr3 is the MSB |
+| valid | output | high once win and addr hold the decision |
+| vdd, vss | supply | |
+
+## Logic
+
+win(i) is the AND of the grants toward leaf i at the four levels. It is built as a NOR of two NANDs, one of the level 1 and 2 grants of the leaf and one of the level 3 and root grants of its quarter, which four leaves share.
+
+valid and addr are the OR of win and its binary encoding. They are not built from win, because an OR of 16 outputs after the AND of four grants would put four gates behind the root's grant, which comes last. Instead each node keeps two kinds of partial result for its subtree:
+
+- v(node) = ga·v(left) + gb·v(right), with v = ga + gb at level 1. It is high once some leaf below the node holds every grant up to the node.
+- a_k(node) = ga·a_k(left) + gb·a_k(right) for bit k below the node's level, and a_k = gb·v(right) for the bit that the node itself decides.
+
+At the root these are valid and addr0 to addr3. As logic functions they equal the OR and the encoding of win, and tests/test_wta_tree.py checks every one-hot input at tt on the schematic. Each AND-OR is an aoi22 and an inverter with the late grant on the transistor next to the output, so the root's grant passes two gates on its way to valid and to each address bit. Every signal of the logic only rises within a search, so valid rises once and win, addr and valid never glitch.
+
+| cell | function | nMOS W/L (um) | pMOS W/L (um) | used for |
+| --- | --- | --- | --- | --- |
+| aoi22 | not (a1 a2 + b1 b2) | 1.68 / 0.15 | 0.42 / 0.35 | v and a_k |
+| nand2_fast | not (a b) | 1.68 / 0.15 | 0.42 / 0.35 | the bit that a node decides |
+| inv | not a | 0.42 / 0.15 | 5.04 / 0.35 | after each of the above |
+| nand2 | not (a b) | 0.84 / 0.15 | 0.42 / 0.35 | win, leaf and quarter products |
+| nor2 | not (a + b) | 0.42 / 0.15 | 1.26 / 0.35 | v at level 1, win |
+
+The gates are skewed for the edge that a search makes. The aoi22 and nand2_fast outputs fall through wide nMOS stacks and their inverters rise through a wide pMOS, while the pMOS of the aoi22 and the nMOS of the inverter stay at the least width, which keeps the load on the grants low. The reset edges are slow in return: at ss, -40 C, 1.0 V valid falls 6 ns after the precharge starts, which the 100 ns auto-zero phase of the tile covers many times over.
+
+The sizes were chosen with one early leaf at ss, -40 C, 1.0 V, leaf 0 to valid with 10 fF on each output:
+
+| aoi22 nMOS | inv pMOS | leaf 0 to valid (ps) |
+| --- | --- | --- |
+| 0.84 | 1.68 | 1990 |
+| 0.84 | 3.36 | 1992 |
+| 1.26 | 3.36 | 1909 |
+| 1.26 | 2.52 | 1916 |
+| 1.68 | 5.04 | 1888 |
+| 2.52 | 5.04 | 1884 |
+
+Of the 1888 ps, 823 ps are the three OR levels below the root, 791 ps the root's grant and 274 ps the aoi22 and the inverter. A first version used the 0.84 um nand2 for the address bit that each node decides, and addr3 then came up to 120 ps after valid. nand2_fast brought it within 10 ps of valid. A wider nand2 everywhere would have added 24 ps to valid through the load of the win gates on the root's grants.
+
+## Tree bench
+
+benches/tree.sp is written by `python3 benches/tree.py`. It simulates one wta_tree, with each hit driven from an ideal source through two lvt inverters (pMOS 1.68/0.35, nMOS 0.84/0.15) so that every tree input sees the edge of a driven gate. Each output carries 10 fF. The bench runs one transient for each arrival pattern, each from the operating point in precharge, and routes the early and the late source to the pattern's leaves with `alter` between runs.
+
+| pattern | early leaf | later leaves |
+| --- | --- | --- |
+| l0_1, l1_0 | 0, 1 | 1, 0 |
+| l15_14, l14_15 | 15, 14 | 14, 15 |
+| l7_8, l8_7 | 7, 8 | 8, 7 |
+| l0_8, l8_0 | 0, 8 | 8, 0 |
+| s2a, s2b | 0, 3 | 2 and 3, 0 and 1 |
+| s3a, s3b | 0, 7 | 4 to 7, 0 to 3 |
+| s4a, s4b | 0, 15 | 8 to 15, 0 to 7 |
+
+A pattern passes when valid and every address bit that must be high are above half of vdd 2 ns after the early hit crosses half of vdd, and no address bit that must stay low ever rises in the run. The bench prints:
+
+- tree.latency_ns, the worst time over the patterns from the early hit to valid and the last address bit, with the second arrival 100 ps later. A pattern whose address ends wrong is given the whole 2.6 ns run.
+- tree.resolution_ps, the least arrival difference at which every pattern passes. The run at 100 ps is the first step of a bisection of four more steps, below 100 ps when it passed, or between 100 ps and 200 ps once 200 ps has passed. The figure is the least difference that passed, so it is at most 6.25 ps above the true least. When 200 ps fails too the bench prints 10000.
+
+The time step is 50 ps. At ss, -40 C, 1.0 V the same bench with a 20 ps step gave the same resolution (81.25 ps) and latencies 5 ps to 10 ps shorter for every pattern (1.982 ns against 1.987 ns worst), so the 50 ps step errs on the slow side. One bench run took 80 s to 130 s on one core of the development machine.
+
+An earlier form ran all patterns in one transient, one after another with a precharge between them. The reset of the tree needs 6 ns at ss, -40 C, 1.0 V, and that form took over twice as long. A form with fourteen trees side by side spent 115 s of each run building the circuit, and 5 GB of memory.
+
+The judging lines of the bench are tested on ideal waveforms in tests/test_tree_bench.py: valid at 1.99 ns and 2.01 ns, a late and a wrong address bit, valid that never rises, and the worst of two patterns in both orders.
+
+## Figures
+
+`signoff run signoff/wta16.toml` holds time_resolution, time_resolution_mc and latency on the schematic of wta_tree (the items ROW/schematic), since the cell has no layout yet. Every item passed:
+
+| corner | tree.latency_ns | tree.resolution_ps |
+| --- | --- | --- |
+| tt | 0.967 | 18.75 |
+| ss_1v0_m40 | 1.987 | 81.25 |
+| ss_1v0_125 | 1.970 | 81.25 |
+| ff_1v4_m40 | 0.545 | 18.75 |
+| ff_1v4_125 | 0.684 | 18.75 |
+| sf_1v0_m40 | 1.632 | 37.5 |
+| fs_1v0_m40 | 1.783 | 50 |
+
+| row | limit | worst | where | margin |
+| --- | --- | --- | --- | --- |
+| latency | 2 ns | 1.987 ns | ss_1v0_m40 | 13 ps |
+| time_resolution | 100 ps | 81.25 ps | ss_1v0_m40, ss_1v0_125 | 18.75 ps |
+| time_resolution_mc | 100 ps | 37.5 ps | tt, 20 samples | 62.5 ps |
+
+In the 20 samples at tt the resolution was 25 ps to 37.5 ps and the latency 0.961 ns to 0.986 ns. The slowest pattern at ss, -40 C, 1.0 V is s4b, leaf 15 against leaves 0 to 7, whose eight later inputs give the root a near tie. These figures have no wiring, and the 13 ps left in the latency row will not cover the wiring of the layout. The layout issue must find that time in the tree itself.
+
+## Engine prediction
+
+`thorn_timer.engine.wta_tree.predict` adds to the engine's or_node path (three a-to-y delays and one a-to-ga from the or_node sizing deck, with 5 fF on each grant) three stage delays of the form C·(vdd/2)/I: the root's grant into its real load of four aoi22 and two nand2 inputs, the aoi22 stack into the inverter, and the inverter into 10 fF. Currents come from one operating point of the devices at the corner, and capacitances from the drawn sizes (8.4 fF/um² of gate oxide, 0.25 fF/um of overlap per side, 1 fF/um of drain). At ss, -40 C, 1.0 V it predicts 2.04 ns (1.714 ns path, 0.113 ns grant load, 0.148 ns aoi22, 0.063 ns inverter), where the tree with leaf 0 alone and an ideal 80 ps edge takes 1.78 ns. tests/test_engine_wta_tree.py holds the two within a factor of 1.33.
+
+## Faults
+
+The two planted faults of or_node are patches in tests/faults, built with `make views` and judged by signoff's faults check against spec:time_resolution.
+
+- latch_shrunk sets the four cross-coupled devices of the latch to 0.42 um by 2 um. At tt the tree then takes 2.45 ns from first arrival to valid, and no arrival difference up to 200 ps passes, where the clean tree passes 18.75 ps.
+- foot_oversized makes the foot ten times wider. It cannot fail the row at any width: with 17.4 um, 40 um and 100 um the resolution at tt moves from 18.75 ps to 43.75 ps, and at ss, 125 C, 1.0 V from 81.25 ps to 93.75 ps, 87.5 ps and 87.5 ps. An unlimited foot lets the later subtree of an s pattern gain at most the fall time of x at three levels, and it also speeds every level. The fault stays open under wta16:faults in signoff/pending, with the runs in the study "wta_tree bench".
+
+## Crossings
+
+The tree bench was run once outside CI at ten supply and temperature crossings (the study "wta_tree bench", section "Crossings"). Every crossing passes both rows. The slowest is fs, 125 C, 1.0 V, with a latency of 1.894 ns and a resolution of 68.75 ps.
