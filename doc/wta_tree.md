@@ -49,7 +49,7 @@ The sizes were chosen with one early leaf at ss, -40 C, 1.0 V, leaf 0 to valid w
 | 1.68 | 5.04 | 1888 |
 | 2.52 | 5.04 | 1884 |
 
-Of the 1888 ps, 823 ps are the three OR levels below the root, 791 ps the root's grant and 274 ps the aoi22 and the inverter. A first version used the 0.84 um nand2 for the address bit that each node decides, and addr3 then came up to 120 ps after valid. nand2_fast brought it within 10 ps of valid. A wider nand2 everywhere would have added 24 ps to valid through the load of the win gates on the root's grants.
+Of the 1888 ps, 823 ps are the three OR levels below the root, 791 ps the root's grant and 273 ps the aoi22 and the inverter. A first version used the 0.84 um nand2 for the address bit that each node decides, and addr3 then came up to 120 ps after valid. nand2_fast brought it within 10 ps of valid. A wider nand2 everywhere would have added 24 ps to valid through the load of the win gates on the root's grants.
 
 ## Tree bench
 
@@ -72,7 +72,7 @@ A pattern passes when valid and every address bit that must be high are above ha
 
 The time step is 50 ps. At ss, -40 C, 1.0 V the same bench with a 20 ps step gave the same resolution (81.25 ps) and latencies 5 ps to 10 ps shorter for every pattern (1.982 ns against 1.987 ns worst), so the 50 ps step errs on the slow side. One bench run took 80 s to 130 s on one core of the development machine.
 
-An earlier form ran all patterns in one transient, one after another with a precharge between them. The reset of the tree needs 6 ns at ss, -40 C, 1.0 V, and that form took over twice as long. A form with fourteen trees side by side spent 115 s of each run building the circuit, and 5 GB of memory.
+An earlier form ran all patterns in one transient, one after another with a precharge between them. The reset of the tree needs 6 ns at ss, -40 C, 1.0 V, and that form took about twice as long. A form with fourteen trees side by side spent 115 s of each run building the circuit, and 5 GB of memory.
 
 The judging lines of the bench are tested on ideal waveforms in tests/test_tree_bench.py: valid at 1.99 ns and 2.01 ns, a late and a wrong address bit, valid that never rises, and the worst of two patterns in both orders.
 
