@@ -96,6 +96,11 @@ GARBLED_PAIR = {
                        "instance SECOND: inverter's power port vdd must be on vdd"),
     "net with one terminal": (('a = "mid", y = "y"', 'a = "other", y = "y"'), "net mid: reaches only one terminal"),
     "name taken": (('name = "SECOND"', 'name = "FIRST"'), "instance FIRST: the name is taken"),
+    "open net used again": (('nets = { a = "a", y = "mid", vdd = "vdd", vss = "vss" }\n\n[[instance]]\nname = "SECOND"\n'
+                             'cell = "inverter"\nnets = { a = "mid"',
+                             'nets = { a = "a", vdd = "vdd", vss = "vss" }\nopen = ["y"]\n\n[[instance]]\nname = "SECOND"\n'
+                             'cell = "inverter"\nnets = { a = "first_y"'),
+                            "net first_y: is the net of an open port"),
     "layout asked for": (('[[instance]]\nname = "FIRST"', '[layout]\nnmos = []\npmos = []\n\n[[instance]]\nname = "FIRST"'),
                          r"\[layout\]: the generator draws only cells of devices"),
 }

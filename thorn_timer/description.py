@@ -170,9 +170,11 @@ def parse(text, source="<description>", sizes=None, library=None):
         if instance.nets["b"] != bulk:
             _fail(source, f"device {instance.name}", f"bulk must be {bulk}, the {'substrate' if bulk == supplies['ground'] else 'n-well'} tie")
     left_open = {instance.nets[port] for instance in cell_instances for port in instance.open}
-    for net in sorted(used - {port.name for port in ports} - left_open):
+    for net in sorted(used - {port.name for port in ports}):
         count = sum(list(instance.nets.values()).count(net) for instance in instances + cell_instances)
-        if count < 2:
+        if net in left_open and count > 1:
+            _fail(source, f"net {net}", "is the net of an open port and must not be used elsewhere")
+        if net not in left_open and count < 2:
             _fail(source, f"net {net}", "reaches only one terminal")
 
     if "layout" not in data:
