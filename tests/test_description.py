@@ -146,3 +146,9 @@ def test_a_cell_that_contains_itself_fails(tmp_path, pdk_root):
 def test_instances_need_a_library(pdk_root):
     with pytest.raises(description.DescriptionError, match="no library to find cell 'inverter'"):
         description.parse(PAIR, "pair.toml")
+
+
+def test_write_spice_puts_the_schematic_under_the_cell_name(tmp_path, pdk_root):
+    written = description.write_spice(_write_pair(tmp_path, PAIR), tmp_path / "out")
+    assert written == tmp_path / "out" / "pair.spice"
+    assert written.read_text() == description.spice(description.load(tmp_path / "pair.toml"))

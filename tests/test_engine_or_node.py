@@ -111,8 +111,8 @@ def looped(tmp_path_factory, pdk_root):
 
 def test_delays_match_the_behaviour_bench(looped, tmp_path):
     corner = ngspice.Corner("ss_1v0_m40", "ss", 1.0, -40)
-    (tmp_path / "or_node.spice").write_text(description.spice(description.load(or_node.DESCRIPTION)))
-    deck = ngspice.bench((ROOT / "benches" / "or_node.sp").read_text(), corner, [tmp_path / "or_node.spice"])
+    netlist = description.write_spice(or_node.DESCRIPTION, tmp_path)
+    deck = ngspice.bench((ROOT / "benches" / "or_node.sp").read_text(), corner, [netlist])
     bench = ngspice.run(deck, tmp_path / "bench", ("a_to_y", "both_to_y", "a_to_ga"))
     engine = looped["ss_1v0_m40"]
     # The engine loads y with a parent node's input, about 4.1 fF here, and the bench with 5 fF, so y is a little
@@ -133,8 +133,7 @@ def test_keeper_figures_match_the_study_deck(looped, tmp_path):
 
 def study(name, process, temp, vdd, folder, wanted):
     text = (ROOT / "doc" / "studies" / "or_node_sizing" / name).read_text()
-    subcircuit = folder / "or_node.spice"
-    subcircuit.write_text(description.spice(description.load(or_node.DESCRIPTION)))
+    subcircuit = description.write_spice(or_node.DESCRIPTION, folder)
     text = (text.replace("CORNER", process, 1).replace("TEMP", temp, 1).replace("VDD", vdd)
             .replace("PDK_ROOT", os.environ["PDK_ROOT"], 1).replace(".include SUBCKT", f'.include "{subcircuit}"'))
     return ngspice.run(text, folder / "study", wanted)

@@ -24,8 +24,7 @@ def test_the_prediction_holds_against_one_tree_at_the_slow_corner(tmp_path, pdk_
     factor of 2 or a lost stage would break."""
     corner = corners.by_name(corners.grid(), "ss_1v0_m40")
     predicted = wta_tree.predict(corner, tmp_path / "engine")
-    netlist = tmp_path / "wta_tree.spice"
-    netlist.write_text(description.spice(description.load(ROOT / "thorn_timer" / "cells" / "wta_tree.toml")))
+    netlist = description.write_spice(ROOT / "thorn_timer" / "cells" / "wta_tree.toml", tmp_path)
     deck = ngspice.bench((CASES / "decks" / "tree_one_leaf.sp").read_text(), corner, [netlist])
     simulated = ngspice.run(deck, tmp_path / "tree", ("latency_ns",))["latency_ns"]
     assert 0.75 < predicted.latency_ns / simulated < 1.33

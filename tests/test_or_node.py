@@ -11,9 +11,8 @@ CASES = ("a", "b", "both", "held", "alead", "blead", "bfirst", "none")
 def run(request, tmp_path_factory, pdk_root):
     corner = request.param
     folder = tmp_path_factory.mktemp(corner.name)
-    cell = description.load(ROOT / "thorn_timer" / "cells" / "or_node.toml")
-    (folder / "or_node.spice").write_text(description.spice(cell))
-    deck = ngspice.bench((ROOT / "benches" / "or_node.sp").read_text(), corner, [folder / "or_node.spice"])
+    netlist = description.write_spice(ROOT / "thorn_timer" / "cells" / "or_node.toml", folder)
+    deck = ngspice.bench((ROOT / "benches" / "or_node.sp").read_text(), corner, [netlist])
     wanted = ["supply", "a_to_y", "b_to_y", "both_to_y", "a_to_ga", "b_to_gb", "strobe_to_ga", "strobe_droop_mv"]
     wanted += [f"{level}_{case}" for case in CASES
                for level in ("end_y", "end_ga", "end_gb", "overlap", "before_ga", "before_gb", "peak_y", "peak_ga", "peak_gb")]

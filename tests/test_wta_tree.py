@@ -34,8 +34,7 @@ def test_the_tree_has_fifteen_nodes_in_four_levels(pdk_root):
 @pytest.fixture(scope="module")
 def one_hot(tmp_path_factory, pdk_root):
     folder = tmp_path_factory.mktemp("one_hot")
-    netlist = folder / "wta_tree.spice"
-    netlist.write_text(description.spice(description.load(CELLS / "wta_tree.toml")))
+    netlist = description.write_spice(CELLS / "wta_tree.toml", folder)
     deck = ngspice.bench((CASES / "decks" / "tree_one_hot.sp").read_text(), corners.by_name(corners.grid(), "tt"), [netlist])
     return ngspice.run(deck, folder, minutes=10), corners.by_name(corners.grid(), "tt").vdd
 

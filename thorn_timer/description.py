@@ -282,3 +282,13 @@ def spice(cell, alone=False):
     unless alone is set."""
     cells = [cell] if alone else [*children(cell), cell]
     return "".join(_subcircuit(each) for each in cells)
+
+
+def write_spice(path, folder):
+    """Write the schematic of the description at path into folder as CELL.spice, and return that file."""
+    cell = load(path)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / f"{cell.name}.spice"
+    target.write_text(spice(cell))
+    return target

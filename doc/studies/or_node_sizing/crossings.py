@@ -40,8 +40,7 @@ def one(corner, subcircuit, folder):
 
 def main():
     folder = Path(tempfile.mkdtemp())
-    subcircuit = folder / "or_node.spice"
-    subcircuit.write_text(description.spice(description.load(ROOT / "thorn_timer" / "cells" / "or_node.toml")))
+    subcircuit = description.write_spice(ROOT / "thorn_timer" / "cells" / "or_node.toml", folder)
     corners = [ngspice.Corner(f"{p}_{v}_{t}", p, v, t) for p, v, t in CROSSINGS]
     print("| corner | a to y | a to ga | foot skew | strobe droop | cases |\n|---|---|---|---|---|---|")
     with concurrent.futures.ThreadPoolExecutor(2) as pool:

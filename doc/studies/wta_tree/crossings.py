@@ -20,8 +20,7 @@ def run(name):
     corner = corners.by_name(corners.grid(), name)
     folder = Path("/tmp") / "wta_tree_crossings" / name
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "wta_tree.spice"
-    netlist.write_text(description.spice(description.load(ROOT / "thorn_timer" / "cells" / "wta_tree.toml")))
+    netlist = description.write_spice(ROOT / "thorn_timer" / "cells" / "wta_tree.toml", folder)
     deck = ngspice.bench((ROOT / "benches" / "tree.sp").read_text(), corner, [netlist])
     return name, ngspice.run(deck, folder, tuple(LIMITS), minutes=30)
 

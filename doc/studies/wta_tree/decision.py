@@ -49,8 +49,7 @@ def curve(name):
     corner = corners.by_name(corners.grid(), name)
     folder = Path("/tmp") / "tree_decision" / name
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "wta_tree.spice"
-    netlist.write_text(description.spice(description.load(ROOT / "thorn_timer" / "cells" / "wta_tree.toml")))
+    netlist = description.write_spice(ROOT / "thorn_timer" / "cells" / "wta_tree.toml", folder)
     return ngspice.run(ngspice.bench(deck(), corner, [netlist]), folder, minutes=30)
 
 
