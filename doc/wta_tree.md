@@ -38,7 +38,7 @@ At the root these are valid and addr0 to addr3. As logic functions they equal th
 
 The gates are skewed for the edge that a search makes. The aoi22 and nand2_fast outputs fall through wide nMOS stacks and their inverters rise through a wide pMOS, while the pMOS of the aoi22 and the nMOS of the inverter stay at the least width, which keeps the load on the grants low. The reset edges are slow in return: at ss, -40 C, 1.0 V valid falls 6 ns after the precharge starts, which the 100 ns auto-zero phase of the tile covers many times over.
 
-The sizes were chosen with one early leaf at ss, -40 C, 1.0 V, leaf 0 to valid with 10 fF on each output:
+The sizes were chosen with one early leaf at ss, -40 C, 1.0 V, leaf 0 to valid with 10 fF on each output (`.venv/bin/python doc/studies/wta_tree/gate_sizes.py 6`, which writes the stage delays into gate_sizes.md):
 
 | aoi22 nMOS | inv pMOS | leaf 0 to valid (ps) |
 | --- | --- | --- |
@@ -49,7 +49,7 @@ The sizes were chosen with one early leaf at ss, -40 C, 1.0 V, leaf 0 to valid w
 | 1.68 | 5.04 | 1888 |
 | 2.52 | 5.04 | 1884 |
 
-Of the 1888 ps, 823 ps are the three OR levels below the root, 791 ps the root's grant and 273 ps the aoi22 and the inverter. A first version used the 0.84 um nand2 for the address bit that each node decides, and addr3 then came up to 120 ps after valid. nand2_fast brought it within 10 ps of valid. A wider nand2 everywhere would have added 24 ps to valid through the load of the win gates on the root's grants.
+Of the 1888 ps, 823 ps are the three OR levels below the root, 791 ps the root's grant and 273 ps the aoi22 and the inverter. A first version used the 0.84 um nand2 for the address bit that each node decides, and addr3 then came up to 120 ps after valid in the tree bench at ss, -40 C, 1.0 V. nand2_fast brought it within 10 ps of valid there. A wider nand2 everywhere added 24 ps to leaf 0 to valid in a run of the same circuit, through the load of the win gates on the root's grants. Neither of these two runs is kept as a script.
 
 ## Tree bench
 

@@ -6,6 +6,7 @@ These runs use the tree bench of wta_tree (benches/tree.sp) or its circuit outsi
 | --- | --- | --- |
 | `.venv/bin/python doc/studies/wta_tree/decision.py` | three patterns at eight arrival differences, at ss, -40 C, 1.0 V (res and cap high) and at tt | decision.md, decision.svg |
 | `.venv/bin/python doc/studies/wta_tree/crossings.py 5` | the tree bench at ten supply and temperature crossings | crossings.md |
+| `.venv/bin/python doc/studies/wta_tree/gate_sizes.py 6` | leaf 0 alone through one_leaf.sp, with six sizes of the aoi22 and the inverter, at ss, -40 C, 1.0 V | gate_sizes.md |
 
 ## Decision time
 
