@@ -36,7 +36,7 @@ At the root these are valid and addr0 to addr3. As logic functions they equal th
 | nand2 | not (a b) | 0.84 / 0.15 | 0.42 / 0.35 | win, leaf and quarter products |
 | nor2 | not (a + b) | 0.42 / 0.15 | 1.26 / 0.35 | v at level 1, win |
 
-The gates are skewed for the edge that a search makes. The aoi22 and nand2_fast outputs fall through wide nMOS stacks and their inverters rise through a wide pMOS, while the pMOS of the aoi22 and the nMOS of the inverter stay at the least width, which keeps the load on the grants low. The reset edges are slow in return: at ss, -40 C, 1.0 V valid falls 6 ns after the precharge starts, which the 100 ns auto-zero phase of the tile covers many times over.
+The gates are skewed for the edge that a search makes. The aoi22 and nand2_fast outputs fall through wide nMOS stacks and their inverters rise through a wide pMOS, while the pMOS of the aoi22 and the nMOS of the inverter stay at the least width, which keeps the load on the grants low. The reset edges are slow in return: at ss, -40 C, 1.0 V valid falls 6 ns after the precharge starts, which the 100 ns auto-zero phase of the tile covers many times over. That figure comes from one run of the tree with leaf 0 held for 2.6 ns and then precharged, which is not kept as a script.
 
 The sizes were chosen with one early leaf at ss, -40 C, 1.0 V, leaf 0 to valid with 10 fF on each output (`.venv/bin/python doc/studies/wta_tree/gate_sizes.py 6`, which writes the stage delays into gate_sizes.md):
 
@@ -72,7 +72,7 @@ A pattern passes when valid and every address bit that must be high are above ha
 
 The time step is 50 ps. At ss, -40 C, 1.0 V the same bench with a 20 ps step gave the same resolution (81.25 ps) and latencies 5 ps to 10 ps shorter for every pattern (1.982 ns against 1.987 ns worst), so the 50 ps step errs on the slow side. One bench run took 80 s to 130 s on one core of the development machine. In the CI run under `taskset -c 0,1` the seven corners took 9.2 core-minutes and the 20 samples at tt 27.4 core-minutes, against about 10 core-minutes that the plan allowed for both, and the two faults another 14.8.
 
-An earlier form ran all patterns in one transient, one after another with a precharge between them. The reset of the tree needs 6 ns at ss, -40 C, 1.0 V, and that form took about twice as long. A form with fourteen trees side by side spent 115 s of each run building the circuit, and 5 GB of memory.
+An earlier form ran all patterns in one transient, one after another with a precharge between them. The reset of the tree needs 6 ns at ss, -40 C, 1.0 V, and that form took about twice as long. A form with fourteen trees side by side spent 115 s of each run building the circuit, and 5 GB of memory. Neither earlier form is kept in the repository.
 
 The judging lines of the bench are tested on ideal waveforms in tests/test_tree_bench.py: valid at 1.99 ns and 2.01 ns, a late and a wrong address bit, valid that never rises, and the worst of two patterns in both orders.
 

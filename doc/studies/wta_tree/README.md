@@ -22,7 +22,7 @@ crossings.md holds the tree bench at ss at 1.4 V, ff at 1.0 V, sf and fs at 125 
 
 ## Time step
 
-The bench runs with a 50 ps time step, which is also its largest step. At ss, -40 C, 1.0 V a run with a 20 ps step gave the same resolution, 81.25 ps, and a latency of 1.982 ns against 1.987 ns. Every pattern's latency was 5 ps to 10 ps shorter with the finer step. An earlier form of the bench, which ran the patterns one after another in one transient, was also run with a 20 ps step and a largest step of 100 ps and of 250 ps. Against its own run with a 20 ps step, the 50 ps step read up to 14 ps later, the 100 ps step up to 99 ps and the 250 ps step up to 164 ps, so the largest step is held at the time step.
+The bench runs with a 50 ps time step, which is also its largest step. At ss, -40 C, 1.0 V a run with a 20 ps step gave the same resolution, 81.25 ps, and a latency of 1.982 ns against 1.987 ns. Every pattern's latency was 5 ps to 10 ps shorter with the finer step. An earlier form of the bench, which ran the patterns one after another in one transient, was also run with a 20 ps step and a largest step of 100 ps and of 250 ps. Against its own run with a 20 ps step, the 50 ps step read up to 14 ps later, the 100 ps step up to 99 ps and the 250 ps step up to 164 ps, so the largest step is held at the time step. The 20 ps run of the present bench is benches/tree.sp with its step changed, and the earlier form is not kept.
 
 ## Faults
 
