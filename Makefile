@@ -3,8 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := $(basename $(notdir $(wildcard thorn_timer/cells/*.toml)))
 SOURCES := $(wildcard thorn_timer/*.py thorn_timer/*/*.py thorn_timer/cells/*.toml)
-# A cell of cell instances has a schematic but no layout yet
-DRAWN := $(basename $(notdir $(shell grep -L '^\[\[instance\]\]' thorn_timer/cells/*.toml)))
+DRAWN := $(basename $(notdir $(shell grep -l '^\[layout\]' thorn_timer/cells/*.toml)))
 VIEWS := $(foreach cell,$(CELLS),build/spice/$(cell).spice) $(foreach cell,$(DRAWN),build/gds/$(cell).gds build/lef/$(cell).lef)
 
 .PHONY: all views check test signoff size clean

@@ -101,8 +101,8 @@ GARBLED_PAIR = {
                              'nets = { a = "a", vdd = "vdd", vss = "vss" }\nopen = ["y"]\n\n[[instance]]\nname = "SECOND"\n'
                              'cell = "inverter"\nnets = { a = "first_y"'),
                             "net first_y: is the net of an open port"),
-    "layout asked for": (('[[instance]]\nname = "FIRST"', '[layout]\nnmos = []\npmos = []\n\n[[instance]]\nname = "FIRST"'),
-                         r"\[layout\]: the generator draws only cells of devices"),
+    "device rows for instances": (('[[instance]]\nname = "FIRST"', '[layout]\nnmos = []\npmos = []\n\n[[instance]]\nname = "FIRST"'),
+                                  r"instance FIRST: missing row, which a cell with a \[layout\] needs"),
 }
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from thorn_timer import description, views
 from thorn_timer.engine import corners as grids
-from thorn_timer.layout import rows
+from thorn_timer.layout import blocks, rows
 
 CELLS = Path(__file__).parent / "cells"
 
@@ -18,6 +18,12 @@ def build(names, out):
         (out / "spice" / f"{name}.spice").write_text(description.spice(cell))
         if not cell.drawable:
             print(f"{name}: schematic only, {len(cell.cell_instances)} cell instances and {len(cell.instances)} devices")
+            continue
+        if cell.cell_instances:
+            block = blocks.draw(cell)
+            views.write_block_gds(name, block, out / "gds" / f"{name}.gds")
+            (out / "lef" / f"{name}.lef").write_text(views.block_lef(cell, block))
+            print(f"{name}: {block.width / 1000:.3f} um x {block.height / 1000:.3f} um, {len(block.placed)} cell instances")
             continue
         drawn = rows.draw(cell)
         views.write_gds(name, drawn.shapes, out / "gds" / f"{name}.gds")

@@ -1,6 +1,6 @@
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from thorn_timer import devices
@@ -8,6 +8,9 @@ from thorn_timer import devices
 DIRECTIONS = ("input", "output", "inout", "power", "ground")
 NET = re.compile(r"[a-z][a-z0-9_]*")
 TERMINALS = {"mos": ("d", "g", "s", "b"), "cap": ("top", "bottom")}
+MIRRORS = ("", "x", "y", "xy")
+EDGES = ("top", "bottom")
+LEAST_ROW_GAP = 1.3  # um, keeps n-wells of rows that face each other apart
 
 
 class DescriptionError(ValueError):
@@ -37,6 +40,10 @@ class CellInstance:
     cell: object
     nets: dict
     open: tuple = ()
+    row: int = None
+    order: int = None
+    mirror: str = ""
+    x: float = None
 
     def spice(self):
         return f"X{self.name} {' '.join(self.nets[port.name] for port in self.cell.ports)} {self.cell.name}"
@@ -51,6 +58,8 @@ class Cell:
     pmos_row: tuple
     source: str
     cell_instances: tuple = ()
+    edges: dict = field(default_factory=dict)  # port: the block edge that carries its pin
+    row_gap: int = 1300  # nm between the rows of a block
 
     @property
     def nets(self):
@@ -59,8 +68,8 @@ class Cell:
 
     @property
     def drawable(self):
-        """True for a cell of devices alone, which the two-row generator draws."""
-        return not self.cell_instances
+        """True for a cell with a layout: two rows of devices, or placed cell instances."""
+        return bool(self.nmos_row) or bool(self.edges)
 
     def port(self, name):
         return next(port for port in self.ports if port.name == name)
@@ -110,8 +119,8 @@ def parse(text, source="<description>", sizes=None, library=None):
         _fail(source, "top level", "needs devices or cell instances")
     if "instance" not in data and "layout" not in data:
         _fail(source, "top level", "missing layout")
-    if "instance" in data and "layout" in data:
-        _fail(source, "[layout]", "the generator draws only cells of devices; a cell with instances has no [layout] yet")
+    if "instance" in data and "device" in data and "layout" in data:
+        _fail(source, "[layout]", "a drawn cell has either devices or cell instances, not both")
     _keys(source, "[cell]", data["cell"], ("name",), ("kit",))
     name = _net(source, "[cell] name", data["cell"]["name"])
     kit = data["cell"].get("kit", "sky130A")
@@ -157,7 +166,7 @@ def parse(text, source="<description>", sizes=None, library=None):
 
     supplies = {p.direction: p.name for p in ports if p.direction in ("power", "ground")}
     cell_instances = _cell_instances(source, data.get("instance", []), library, supplies,
-                                     {instance.name for instance in instances})
+                                     {instance.name for instance in instances}, "layout" in data)
 
     used = {net for instance in instances + cell_instances for net in instance.nets.values()}
     for port in ports:
@@ -179,6 +188,9 @@ def parse(text, source="<description>", sizes=None, library=None):
 
     if "layout" not in data:
         return Cell(name, tuple(ports), tuple(instances), (), (), source, tuple(cell_instances))
+    if cell_instances:
+        edges, row_gap = _block_layout(source, data["layout"], ports, cell_instances)
+        return Cell(name, tuple(ports), tuple(instances), (), (), source, tuple(cell_instances), edges, row_gap)
     _keys(source, "[layout]", data["layout"], ("nmos", "pmos"))
     rows = {}
     for row, polarity in (("nmos", "n"), ("pmos", "p")):
@@ -195,13 +207,72 @@ def parse(text, source="<description>", sizes=None, library=None):
     return Cell(name, tuple(ports), tuple(instances), rows["nmos"], rows["pmos"], source)
 
 
-def _cell_instances(source, entries, library, supplies, device_names):
+def _block_layout(source, table, ports, cell_instances):
+    _keys(source, "[layout]", table, ("top", "bottom"), ("row_gap",))
+    edges = {}
+    for edge in EDGES:
+        names = table[edge]
+        if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+            _fail(source, f"[layout] {edge}", "must be a list of port names")
+        for name in names:
+            if name not in {port.name for port in ports}:
+                _fail(source, f"[layout] {edge}", f"{name} is not a port")
+            if name in edges:
+                _fail(source, f"[layout] {edge}", f"port {name} is on more than one edge")
+            edges[name] = edge
+    missing = [port.name for port in ports if port.name not in edges]
+    if missing:
+        _fail(source, "[layout]", f"port {', '.join(missing)} has no edge (top or bottom)")
+    row_gap = _size(source, "[layout] row_gap", table.get("row_gap", LEAST_ROW_GAP))
+    if row_gap < LEAST_ROW_GAP:
+        _fail(source, "[layout] row_gap", f"must be at least {LEAST_ROW_GAP} um")
+    taken = {}
+    for instance in cell_instances:
+        key = (instance.row, instance.order)
+        if key in taken:
+            _fail(source, f"instance {instance.name}", f"row {instance.row} order {instance.order} is taken by {taken[key]}")
+        taken[key] = instance.name
+    return edges, _nm(row_gap)
+
+
+def _nm(microns):
+    value = round(microns * 1000)
+    if value % 5:
+        raise DescriptionError(f"{microns} um is off the 5 nm grid")
+    return value
+
+
+def _placement(source, where, entry, drawn):
+    keys = ("row", "order", "mirror", "x")
+    given = [key for key in keys if key in entry]
+    if not drawn:
+        if given:
+            _fail(source, where, f"{', '.join(given)} place an instance, but the cell has no [layout]")
+        return {}
+    for key in ("row", "order"):
+        value = entry.get(key)
+        if value is None:
+            _fail(source, where, f"missing {key}, which a cell with a [layout] needs for every instance")
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            _fail(source, where, f"{key} must be a whole number from 0")
+    mirror = entry.get("mirror", "")
+    if mirror not in MIRRORS:
+        _fail(source, where, f"mirror {mirror!r} is not one of {', '.join(repr(m) for m in MIRRORS)}")
+    x = entry.get("x")
+    if x is not None:
+        x = _size(source, f"{where} x", x)
+        if x < 0:
+            _fail(source, where, "x must not be negative")
+    return {"row": entry["row"], "order": entry["order"], "mirror": mirror, "x": x}
+
+
+def _cell_instances(source, entries, library, supplies, device_names, drawn=False):
     if not isinstance(entries, list):
         _fail(source, "[[instance]]", "must be an array of tables")
     placed = []
     for index, entry in enumerate(entries):
         where = f"instance {entry.get('name', index + 1) if isinstance(entry, dict) else index + 1}"
-        _keys(source, where, entry, ("name", "cell", "nets"), ("open",))
+        _keys(source, where, entry, ("name", "cell", "nets"), ("open", "row", "order", "mirror", "x"))
         if not isinstance(entry["name"], str) or not re.fullmatch(r"[A-Z][A-Z0-9_]*", entry["name"]):
             _fail(source, where, "instance names are upper case letters, digits and _")
         if entry["name"] in device_names or entry["name"] in {i.name for i in placed}:
@@ -235,7 +306,7 @@ def _cell_instances(source, entries, library, supplies, device_names):
         for direction, net in child.supplies.items():
             if nets[net] != supplies[direction]:
                 _fail(source, where, f"{child.name}'s {direction} port {net} must be on {supplies[direction]}")
-        placed.append(CellInstance(entry["name"], child, nets, tuple(left_open)))
+        placed.append(CellInstance(entry["name"], child, nets, tuple(left_open), **_placement(source, where, entry, drawn)))
     return placed
 
 

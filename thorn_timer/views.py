@@ -54,3 +54,70 @@ def lef(cell, drawn):
             lines += [f"      {_rect(box)}" for box in boxes]
     lines += ["  END", f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
+
+
+def _gds_cell(library, name, shapes, made):
+    cell = library.new_cell(name)
+    for layer, boxes in shapes.rects.items():
+        number, datatype = PIN_LAYERS[layer[:-4]] if layer.endswith(".pin") else LAYERS[layer]
+        for x0, y0, x1, y1 in boxes:
+            cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=number, datatype=datatype))
+    for layer, text, x, y in shapes.labels:
+        number, datatype = PIN_LAYERS[layer]
+        cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=datatype))
+    made[name] = cell
+    return cell
+
+
+def _gds_block(library, name, block, made):
+    cell = _gds_cell(library, name, block.shapes, made)
+    for item in block.placed:
+        child = item.cell.cell.name
+        if child not in made:
+            if hasattr(item.drawn, "placed"):
+                _gds_block(library, child, item.drawn, made)
+            else:
+                _gds_cell(library, child, item.drawn.shapes, made)
+        width, height = item.drawn.width / 1000, item.drawn.height / 1000
+        x, y = item.x / 1000, item.y / 1000
+        origin, rotation, reflect = {"": ((x, y), 0, False), "x": ((x, y + height), 0, True),
+                                     "y": ((x + width, y), 3.141592653589793, True),
+                                     "xy": ((x + width, y + height), 3.141592653589793, False)}[item.mirror]
+        cell.add(gdstk.Reference(made[child], origin, rotation, x_reflection=reflect))
+    return cell
+
+
+def write_block_gds(name, block, path):
+    """A GDS of a block: its own routes and pins, and a reference to each child's cell."""
+    library = gdstk.Library("thorn_timer", unit=1e-6, precision=DBU)
+    _gds_block(library, name, block, {})
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+
+
+def block_lef(cell, block):
+    """A LEF abstract of a block: each port's met3 pin at its edge, the routes on met3 and met4 under OBS, and
+    one OBS box over the whole block on each metal below, which the children fill."""
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', f"MACRO {cell.name}", "  CLASS BLOCK ;",
+             f"  FOREIGN {cell.name} 0 0 ;", "  ORIGIN 0 0 ;", f"  SIZE {_um(block.width)} BY {_um(block.height)} ;"]
+    pins = set()
+    for port in cell.ports:
+        layer, box = block.pins[port.name]
+        pins.add((layer, box))
+        direction = {"power": "INOUT", "ground": "INOUT"}.get(port.direction, port.direction.upper())
+        use = {"power": "POWER", "ground": "GROUND"}.get(port.direction, "SIGNAL")
+        lines += [f"  PIN {port.name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT",
+                  f"      LAYER {LEF_NAMES[layer]} ;", f"        {_rect(box)}", "    END", f"  END {port.name}"]
+    lines.append("  OBS")
+    whole = (0, 0, block.width, block.height)
+    for layer in ("li", "met1", "met2"):
+        lines += [f"    LAYER {LEF_NAMES[layer]} ;", f"      {_rect(whole)}"]
+    for layer in ("met3", "met4"):
+        boxes = [box for box in block.shapes.rects.get(layer, []) if (layer, box) not in pins]
+        for item in block.placed:
+            boxes += [item.place(box) for box in item.drawn.shapes.rects.get(layer, [])]
+        if boxes:
+            lines.append(f"    LAYER {LEF_NAMES[layer]} ;")
+            lines += [f"      {_rect(box)}" for box in boxes]
+    lines += ["  END", f"END {cell.name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)

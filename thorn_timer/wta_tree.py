@@ -1,5 +1,10 @@
+import re
 import sys
+from functools import cache
 from pathlib import Path
+
+from thorn_timer import description
+from thorn_timer.layout import blocks, rows
 
 LEAVES = 16
 LEVELS = 4
@@ -22,6 +27,85 @@ def _table(kind, name, cell, nets, left_open=()):
     if left_open:
         lines.append("open = [" + ", ".join(f'"{port}"' for port in left_open) + "]")
     return "\n".join(lines) + "\n"
+
+
+@cache
+def width(cell):
+    """Drawn width of a cell of devices in nm."""
+    return rows.draw(description.load(Path(__file__).parent / "cells" / f"{cell}.toml")).width
+
+
+def _level_and_node(name):
+    level, node = name[1:].split("_")
+    return int(level), int(node)
+
+
+def group(level, node):
+    """Instances that sit in one row beside an or_node: its AND-OR gates and, at level 1, the winner gates of
+    its two leaves. The root's group is placed apart, in the middle column."""
+    if level == 1:
+        names = [f"NV1_{node}", f"V1_{node}"]
+        for leaf in (2 * node, 2 * node + 1):
+            names += [f"N12_{leaf}", f"WIN{leaf}"]
+        return names
+    names = [f"NV{level}_{node}", f"V{level}_{node}"]
+    names += [name for bit in range(level) for name in (f"NA{bit}_{level}_{node}", f"A{bit}_{level}_{node}")]
+    return names
+
+
+def floorplan_row(leaf):
+    """Row of the level-1 node of a leaf."""
+    node = leaf // 2
+    index = node % (LEAVES >> 2)
+    return 6 - 2 * index
+
+
+def floorplan(cells):
+    """{instance: (row, order, mirror, x)}: the two halves of the tree in mirrored columns, each node's row in
+    the in-order sequence of its half, so every node lies one row from its children at level 2, two at level 3,
+    and the roots of the halves meet the root in the middle row."""
+    rows_of = {}
+    for level in range(1, LEVELS):
+        for node in range(LEAVES >> level):
+            half, index = divmod(node, LEAVES >> (level + 1))
+            in_order = (2 * index + 1) * (1 << (level - 1)) - 1
+            rows_of[(level, node)] = (half, 6 - in_order)
+    gap = blocks.CELL_GAP
+
+    def span(names):
+        return sum(width(cells[name]) for name in names) + gap * (len(names) - 1)
+
+    groups = {key: group(*key) for key in rows_of}
+    side = max(span(names) + gap + width("or_node") for names in groups.values())
+    root_rows = {4: ["NVALID", "VALID", "NADDR0", "ADDR0", "N34_0", "N34_1"], 3: ["N4_0"],
+                 2: ["NADDR1", "ADDR1", "NADDR2", "ADDR2", "NADDR3", "ADDR3", "N34_2", "N34_3"]}
+    # The root's a and b pins sit in the left part of or_node, so the root is shifted to centre them between the
+    # two halves and make both level-3 wires equally long.
+    node = rows.draw(description.load(Path(__file__).parent / "cells" / "or_node.toml"))
+    inputs = (node.tracks["a"][0] + node.tracks["b"][2]) // 2
+    middle = max([span(names) for names in root_rows.values()] + [2 * (node.width - inputs)])
+    placed = {}
+    for (level, node), (half, row) in rows_of.items():
+        names = groups[(level, node)]
+        if half == 0:
+            order = names + [f"N{level}_{node}"]
+            start = side - span(order)
+            mirror = ""
+        else:
+            order = [f"N{level}_{node}"] + names[::-1]
+            start = side + middle + 2 * gap
+            mirror = "y"
+        placed[order[0]] = (row, 0 if half == 0 else 100, mirror, start)
+        for index, name in enumerate(order[1:], 1):
+            placed[name] = (row, index if half == 0 else 100 + index, mirror, None)
+    for row, names in root_rows.items():
+        start = side + gap + (middle - span(names)) // 2
+        if names == ["N4_0"]:
+            start = side + gap + middle // 2 - inputs
+        placed[names[0]] = (row, 50, "", start)
+        for index, name in enumerate(names[1:], 1):
+            placed[name] = (row, 50 + index, "", None)
+    return placed
 
 
 def _gate(cell, output, **inputs):
@@ -84,7 +168,52 @@ def text():
     for leaf in range(LEAVES):
         parts.append(_gate("nand2", f"n12_{leaf}", a=grant(2, leaf), b=grant(1, leaf)))
         parts.append(_gate("nor2", f"win{leaf}", a=f"n12_{leaf}", b=f"n34_{leaf // 4}"))
-    return HEADER + "\n".join(parts)
+    body = "\n".join(parts)
+
+    # PLACEMENT
+    # Leaves of the upper rows and their winners come out on the top edge, the others on the bottom edge.
+    plan = floorplan(dict(re.findall(r'name = "([A-Z0-9_]+)"\ncell = "(\w+)"', body)))
+
+    def placed(match):
+        row, order, mirror, x = plan[match.group(1)]
+        lines = [f"row = {row}", f"order = {order}"]
+        if mirror:
+            lines.append(f'mirror = "{mirror}"')
+        if x is not None:
+            lines.append(f"x = {x / 1000:.3f}")
+        return match.group(0) + "\n".join(lines) + "\n"
+
+    body = re.sub(r'\[\[instance\]\]\nname = "([A-Z0-9_]+)"\n(?:.*\n)*?nets = .*\n(?:open = .*\n)?', placed, body)
+    upper = [leaf for leaf in range(LEAVES) if floorplan_row(leaf) > 3]
+    top = [f"hit{leaf}" for leaf in upper] + [f"win{leaf}" for leaf in upper] + ["valid"] + [f"addr{k}" for k in range(LEVELS)]
+    bottom = [name for name, _ in ports if name not in top]
+    listed = lambda names: "[" + ", ".join(f'"{name}"' for name in names) + "]"
+    body += f"\n[layout]\ntop = {listed(top)}\nbottom = {listed(bottom)}\n"
+    return HEADER + body
+
+
+def leaf_routes(cell):
+    """{level-1 node: [(y net, its driving pin, its receiving pin), ...]} up to the root."""
+    nodes = [i for i in cell.cell_instances if i.cell.name == "or_node"]
+    takers = {i.nets[port]: f"{i.name}.{port}" for i in nodes for port in ("a", "b")}
+    outputs = {i.nets["y"] for i in nodes if "y" not in i.open}
+    nets = {i.name: i.nets for i in nodes}
+    routes = {}
+    for instance in nodes:
+        if instance.nets["a"] in outputs:
+            continue
+        name, route = instance.name, []
+        while nets[name]["y"] in takers:
+            net = nets[name]["y"]
+            route.append((net, f"{name}.y", takers[net]))
+            name = takers[net].split(".")[0]
+        routes[instance.name] = route
+    return routes
+
+
+def leaf_paths(block, cell):
+    """{level-1 node: wire length in nm from its y pin to the root}."""
+    return {node: sum(blocks.wire_length(block, *hop) for hop in route) for node, route in leaf_routes(cell).items()}
 
 
 def main(argv=None):

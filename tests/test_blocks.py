@@ -1,0 +1,235 @@
+import shutil
+
+import pytest
+
+from thorn_timer import description, wta_tree
+from thorn_timer.__main__ import main
+from thorn_timer.layout import blocks, primitives
+from conftest import CASES, ROOT
+
+CELLS = ROOT / "thorn_timer" / "cells"
+CHAIN = (CASES / "blocks" / "chain.toml").read_text()
+
+
+def load(tmp_path, text, name="chain"):
+    for cell in ("inv", "nand2", "nor2"):
+        shutil.copy(CELLS / f"{cell}.toml", tmp_path / f"{cell}.toml")
+    (tmp_path / f"{name}.toml").write_text(text)
+    return description.load(tmp_path / f"{name}.toml")
+
+
+def nested(pairs):
+    """One row of 2 * pairs inverters where inverter k drives inverter 2 * pairs - 1 - k, so every trunk
+    crosses the middle of the row."""
+    ports = [f'[[port]]\nname = "in{k}"\ndirection = "input"\n\n[[port]]\nname = "out{k}"\ndirection = "output"\n'
+             for k in range(pairs)]
+    ports.append('[[port]]\nname = "vdd"\ndirection = "power"\n\n[[port]]\nname = "vss"\ndirection = "ground"\n')
+    instances = []
+    for k in range(2 * pairs):
+        a, y = (f"in{k}", f"m{k}") if k < pairs else (f"m{2 * pairs - 1 - k}", f"out{2 * pairs - 1 - k}")
+        instances.append(f'[[instance]]\nname = "I{k}"\ncell = "inv"\nnets = {{ a = "{a}", y = "{y}", vdd = "vdd", '
+                         f'vss = "vss" }}\nrow = 0\norder = {k}\n')
+    bottom = ", ".join(f'"in{k}"' for k in range(pairs))
+    top = ", ".join(f'"out{k}"' for k in range(pairs))
+    layout = f'[layout]\ntop = [{top}]\nbottom = [{bottom}, "vdd", "vss"]\n'
+    return '[cell]\nname = "nested"\n\n' + "\n".join(ports + instances) + "\n" + layout
+
+
+# PLACEMENT
+def test_rows_stack_upward_with_their_gap_and_a_mirror_flips_a_cell(tmp_path, pdk_root):
+    cell = load(tmp_path, CHAIN)
+    block = blocks.draw(cell)
+    placed = {item.name: item for item in block.placed}
+    first, second, gate = placed["I1"], placed["I2"], placed["G1"]
+    assert second.y == first.box[3] + blocks.ROW_GAP
+    assert gate.x == first.box[2] + blocks.CELL_GAP and gate.y == first.y
+    rails = first.drawn.rails
+    assert second.place(rails["vdd"])[1] - second.y == first.drawn.height - rails["vdd"][3]
+    assert first.place(rails["vdd"])[1] - first.y == rails["vdd"][1]
+
+
+def test_every_port_has_a_met3_pin_on_its_edge(tmp_path, pdk_root):
+    cell = load(tmp_path, CHAIN)
+    block = blocks.draw(cell)
+    for port in cell.ports:
+        layer, box = block.pins[port.name]
+        assert layer == "met3"
+        if cell.edges[port.name] == "bottom":
+            assert box[1] == 0
+        else:
+            assert box[3] == block.height
+
+
+def test_the_routed_block_has_no_short(tmp_path, pdk_root):
+    block = blocks.draw(load(tmp_path, CHAIN))
+    assert blocks.shorts([(layer, box, net, "route") for layer, box, net in block.wires]) is None
+
+
+def test_the_wire_length_runs_along_branches_and_trunk(tmp_path, pdk_root):
+    block = blocks.draw(load(tmp_path, CHAIN))
+    (x0, y0, t0), (x1, y1, t1) = block.branches["m"]["I1.y"], block.branches["m"]["I2.a"]
+    assert t0 == t1
+    assert blocks.wire_length(block, "m", "I1.y", "I2.a") == abs(y0 - t0) + abs(x1 - x0) + abs(y1 - t1)
+    assert blocks.wire_length(block, "m", "I2.a", "I1.y") == blocks.wire_length(block, "m", "I1.y", "I2.a")
+
+
+# REFUSALS
+def test_a_net_with_no_free_track_is_named(tmp_path, pdk_root):
+    with pytest.raises(blocks.RouteError, match=r"net (m|in|out)\d+: no free track"):
+        blocks.draw(load(tmp_path, nested(20), "nested"))
+
+
+def test_a_nested_row_within_the_tracks_routes(tmp_path, pdk_root):
+    block = blocks.draw(load(tmp_path, nested(3), "nested"))
+    assert {f"m{k}" for k in range(3)} <= set(block.trunks)
+
+
+def test_overlapping_cells_name_the_nets_that_would_short(tmp_path, pdk_root):
+    # The input pins of inv and nor2 lie on the same track, so one drawn over the other joins a and m
+    text = CHAIN.replace('name = "G1"\ncell = "nand2"', 'name = "G1"\ncell = "nor2"\nx = 0')
+    text = text.replace("row = 0\norder = 0\n", "row = 0\norder = 0\nx = 0\n", 1)
+    with pytest.raises(blocks.RouteError, match="net a and net m would short on met2"):
+        blocks.draw(load(tmp_path, text))
+
+
+def test_cells_closer_than_the_gap_are_refused(tmp_path, pdk_root):
+    width = blocks.draw_child(load(tmp_path, CHAIN).cell_instances[0].cell, {}).width
+    text = CHAIN.replace('name = "G1"\ncell = "nand2"', f'name = "G1"\ncell = "nand2"\nx = {(width + 500) / 1000}')
+    text = text.replace("row = 0\norder = 0\n", "row = 0\norder = 0\nx = 0\n", 1)
+    with pytest.raises(blocks.RouteError, match="G1 starts 0.5 um from I1 in row 0"):
+        blocks.draw(load(tmp_path, text))
+
+
+def test_an_instance_port_left_out_stops_the_build(tmp_path, monkeypatch, capsys, pdk_root):
+    text = CHAIN.replace('nets = { a = "m", y = "y", vdd = "vdd", vss = "vss" }', 'nets = { a = "m", vdd = "vdd", vss = "vss" }')
+    with pytest.raises(description.DescriptionError):
+        load(tmp_path, text)
+    monkeypatch.setattr("thorn_timer.__main__.CELLS", tmp_path)
+    assert main(["build", "--out", str(tmp_path / "out"), "chain"]) == 1
+    assert "port y of inv is left unconnected" in capsys.readouterr().err
+
+
+def test_a_block_of_an_undrawn_cell_is_refused(tmp_path, pdk_root):
+    inner = CHAIN.replace('name = "chain"', 'name = "inner"').replace("\n[layout]\ntop = [\"y\"]\nbottom = [\"a\", \"vdd\", \"vss\"]\n", "")
+    for key in ("row = 0\n", "row = 1\n", "order = 0\n", "order = 1\n", 'mirror = "x"\n'):
+        inner = inner.replace(key, "")
+    load(tmp_path, inner, "inner")
+    outer = ('[cell]\nname = "outer"\n\n[[port]]\nname = "a"\ndirection = "input"\n\n[[port]]\nname = "y"\n'
+             'direction = "output"\n\n[[port]]\nname = "vdd"\ndirection = "power"\n\n[[port]]\nname = "vss"\n'
+             'direction = "ground"\n\n[[instance]]\nname = "X1"\ncell = "inner"\n'
+             'nets = { a = "a", y = "y", vdd = "vdd", vss = "vss" }\nrow = 0\norder = 0\n\n'
+             '[layout]\ntop = ["y"]\nbottom = ["a", "vdd", "vss"]\n')
+    with pytest.raises(blocks.RouteError, match="cell inner has no"):
+        blocks.draw(load(tmp_path, outer, "outer"))
+
+
+# SHORTS
+@pytest.mark.parametrize("gap, short", [(295, True), (300, False)])
+def test_two_nets_closer_than_the_met3_spacing_short(gap, short):
+    first = ("met3", (0, 0, 300, 1000), "a", "route")
+    second = ("met3", (300 + gap, 0, 600 + gap, 1000), "b", "route")
+    for wires in ([first, second], [second, first]):
+        assert (blocks.shorts(wires) is not None) == short
+
+
+def test_one_net_may_touch_itself_and_a_child_keeps_its_own_metal():
+    assert blocks.shorts([("met3", (0, 0, 300, 1000), "a", "route"), ("met3", (200, 0, 500, 1000), "a", "route")]) is None
+    assert blocks.shorts([("met2", (0, 0, 300, 300), None, "X1"), ("met2", (0, 0, 300, 300), "a", "X1")]) is None
+    found = blocks.shorts([("met2", (0, 0, 300, 300), None, "X1"), ("met2", (100, 100, 200, 200), "a", "route")])
+    assert found is not None and found[0] == "met2"
+
+
+def test_the_tree_routes_with_balanced_leaf_paths(pdk_root):
+    cell = description.load(CELLS / "wta_tree.toml")
+    block = blocks.draw(cell)
+    lengths = wta_tree.leaf_paths(block, cell)
+    assert sorted(lengths) == [f"N1_{node}" for node in range(8)]
+    assert max(lengths.values()) < 1.3 * min(lengths.values())
+
+
+# DESCRIPTION
+@pytest.mark.parametrize("change, message", [
+    (("row = 1\norder = 0\n", "order = 0\n"), "missing row"),
+    (('mirror = "x"', 'mirror = "z"'), "mirror 'z' is not one of"),
+    (('bottom = ["a", "vdd", "vss"]', 'bottom = ["a", "vdd"]'), "port vss has no edge"),
+    (('top = ["y"]', 'top = ["y", "a"]'), "port a is on more than one edge"),
+    (("row = 1\norder = 0\n", "row = 0\norder = 1\n"), "instance G1: row 0 order 1 is taken by I2"),
+    (("row = 1\n", "row = -1\n"), "row must be a whole number from 0"),
+    (('top = ["y"]', 'top = ["y"]\nrow_gap = 1.0'), "row_gap: must be at least 1.3 um"),
+])
+def test_a_garbled_placement_is_refused(tmp_path, change, message, pdk_root):
+    old, new = change
+    assert old in CHAIN
+    with pytest.raises(description.DescriptionError, match=message):
+        load(tmp_path, CHAIN.replace(old, new, 1))
+
+
+def test_placement_without_a_layout_is_refused(tmp_path, pdk_root):
+    text = CHAIN[:CHAIN.index("[layout]")]
+    with pytest.raises(description.DescriptionError, match="place an instance, but the cell has no"):
+        load(tmp_path, text)
+
+
+# WIRE CAPACITANCE
+# Per-length capacitance to substrate from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef): area in aF/um2
+# and edge in aF/um, for the 330 nm met3 branches and the 300 nm met4 trunks
+MET3_AF_PER_UM = 0.33 * 12.3729 + 2 * 40.989
+MET4_AF_PER_UM = 0.30 * 8.41537 + 2 * 36.676
+MAGIC = """gds read {gds}
+load wta_tree
+extract all
+ext2spice cthresh 0
+ext2spice -o {out}
+quit -noprompt
+"""
+
+
+def test_the_longest_leaf_route_alone_has_the_capacitance_of_its_length(tmp_path, pdk_root):
+    import subprocess
+
+    import gdstk
+
+    from thorn_timer import views
+
+    cell = description.load(CELLS / "wta_tree.toml")
+    block = blocks.draw(cell)
+    lengths = wta_tree.leaf_paths(block, cell)
+    longest = max(lengths, key=lengths.get)
+    hops = wta_tree.leaf_routes(cell)[longest]
+
+    # Hand calculation from the router's lengths: every hop is a two-pin net
+    hand = 0.0
+    for net, _, _ in hops:
+        assert len(block.branches[net]) == 2
+        met3 = sum(abs(y_track - y_pin) for _, y_pin, y_track in block.branches[net].values()) / 1000
+        met4 = sum(high - low for _, low, high in block.trunks[net]) / 1000
+        hand += met3 * MET3_AF_PER_UM + met4 * MET4_AF_PER_UM
+
+    # Magic on the wires of the path alone, each net labelled on its trunk. Neighbours are left out, so the
+    # figure is the wire's own capacitance to substrate that the hand calculation gives.
+    library = gdstk.Library("thorn_timer", unit=1e-6, precision=views.DBU)
+    alone = primitives.Shapes()
+    for layer, box, net in block.wires:
+        if net in {hop[0] for hop in hops}:
+            alone.add(layer, *box)
+    top = views._gds_cell(library, "wta_tree", alone, {})
+    for net, _, _ in hops:
+        y, low, high = block.trunks[net][0]
+        top.add(gdstk.Label(net, ((low + high) / 2000, y / 1000), layer=71, texttype=16))
+    library.write_gds(str(tmp_path / "routes.gds"))
+    (tmp_path / "extract.tcl").write_text(MAGIC.format(gds=tmp_path / "routes.gds", out=tmp_path / "routes.spice"))
+    rc = pdk_root / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tmp_path / "extract.tcl")],
+                   cwd=tmp_path, check=True, capture_output=True, timeout=300)
+    extracted = {net: 0.0 for net, _, _ in hops}
+    for line in (tmp_path / "routes.spice").read_text().splitlines():
+        fields = line.split()
+        if line.startswith("C") and len(fields) >= 4:
+            value = float(fields[3].rstrip("fF")) * (1e3 if fields[3].endswith("f") else 1e18)
+            for node in fields[1:3]:
+                if node in extracted:
+                    extracted[node] += value
+    assert all(value > 0 for value in extracted.values()), extracted
+    ratio = sum(extracted.values()) / hand
+    print(f"longest leaf route {longest}: {lengths[longest] / 1000:.2f} um, Magic {sum(extracted.values()):.0f} aF, by hand {hand:.0f} aF")
+    assert 0.7 < ratio < 1.4, f"Magic {sum(extracted.values()):.0f} aF against {hand:.0f} aF by hand"

@@ -2,7 +2,7 @@
 
 wta_tree is the OR-tree of the tile. Fifteen or_node instances sit in four levels (8, 4, 2, 1), and node j of level 1 takes leaf 2j as a and leaf 2j+1 as b. Node j of a higher level takes the y outputs of nodes 2j and 2j+1 of the level below. The root's y drives nothing and is left open in the description. Beside the tree, static CMOS gates from the project's lvt devices form the winner vector, the address and valid.
 
-The cell is described in thorn_timer/cells/wta_tree.toml, which `python -m thorn_timer.wta_tree` writes from thorn_timer/wta_tree.py. A description may now instantiate other cells (`[[instance]]` with a cell name and a table of port nets). The generator writes the schematic of such a cell with the subcircuits of every cell it uses ahead of its own, and draws no layout for it yet. The layout of wta_tree is the next issue.
+The cell is described in thorn_timer/cells/wta_tree.toml, which `python -m thorn_timer.wta_tree` writes from thorn_timer/wta_tree.py. A description may now instantiate other cells (`[[instance]]` with a cell name and a table of port nets). The generator writes the schematic of such a cell with the subcircuits of every cell it uses ahead of its own. The placement of each instance is written into the description too, and the block generator (Blocks of cell instances) draws and routes it.
 
 ## Ports
 
@@ -76,9 +76,41 @@ An earlier form ran all patterns in one transient, one after another with a prec
 
 The judging lines of the bench are tested on ideal waveforms in tests/test_tree_bench.py: valid at 1.99 ns and 2.01 ns, a late and a wrong address bit, valid that never rises, and the worst of two patterns in both orders.
 
+## Layout
+
+The two halves of the tree sit in mirrored columns on either side of a middle column, seven rows high. In each half a node's row is its place in the in-order sequence of its subtree, so every level-1 node lies one row from its level-2 node, every level-2 node two rows from its level-3 node, and the two level-3 nodes meet the root in the middle row. Each or_node has its AND-OR gates and, at level 1, the winner gates of its two leaves beside it in its row, with the or_node innermost. The root is shifted so that its a and b pins lie halfway between the two halves, and its gates and the four n34 gates fill the rows above and below it.
+
+The leaves of the upper four rows and their winners come out on the top edge with valid and addr, and the others on the bottom edge with preb, eval, strobe and the supplies.
+
+| figure | value |
+| --- | --- |
+| outline | 281.6 um by 93.63 um |
+| area (wta_tree.area_um2) | 26366 um2 |
+| leaf-to-root wire, longest | 123.0 um (N1_4 to the root) |
+| leaf-to-root wire, shortest | 108.7 um (N1_3 to the root) |
+| wiring capacitance (wta_tree.wiring_fF) | 3085 fF, inside the cells and between them |
+
+The wire lengths add the branches and trunk of y1, y2 and y3 between the pins of each path, from `thorn_timer.wta_tree.leaf_paths`. tests/test_blocks.py checks the longest path against a hand calculation: its 123 um of met3 and met4 give 9.9 fF from the per-length capacitance of the kit's technology LEF, and Magic finds 10.9 fF on the same wires drawn alone.
+
+The netlist for the rows is extracted with wiring capacitance only (parasitics = "c"). With resistance the tree bench did not finish one corner at tt in 4.4 minutes, where the C-only netlist takes 61 s, and the Monte Carlo row alone would then take more than the CI budget.
+
 ## Figures
 
-`signoff run signoff/wta16.toml` holds time_resolution, time_resolution_mc and latency on the schematic of wta_tree (the items ROW/schematic), since the cell has no layout yet. Every item passed:
+The rows are judged on the netlist that signoff extracts from the layout. `signoff run signoff/wta16.toml --only drc,lvs,pex,lef,spec` on this change gave:
+
+| corner | tree.latency_ns | tree.resolution_ps |
+| --- | --- | --- |
+| tt | 2.412 | 10000 |
+| ss_1v0_m40 | 2.294 | 10000 |
+| ss_1v0_125 | 2.317 | 10000 |
+| ff_1v4_m40 | 1.365 | 56.25 |
+| ff_1v4_125 | 1.788 | 81.25 |
+| sf_1v0_m40 | 2.297 | 10000 |
+| fs_1v0_m40 | 2.361 | 10000 |
+
+All 20 Monte Carlo samples at tt gave 10000 ps. A latency above 2.29 ns is the length of the run less the first arrival, given when valid never rose, and 10000 ps means that no arrival difference up to 200 ps passed. Only the two ff corners meet both rows.
+
+Before the layout, the same rows on the schematic (the items ROW/schematic, with no wiring and no diffusion) were:
 
 | corner | tree.latency_ns | tree.resolution_ps |
 | --- | --- | --- |
@@ -90,13 +122,9 @@ The judging lines of the bench are tested on ideal waveforms in tests/test_tree_
 | sf_1v0_m40 | 1.632 | 37.5 |
 | fs_1v0_m40 | 1.783 | 50 |
 
-| row | limit | worst | where | margin |
-| --- | --- | --- | --- | --- |
-| latency | 2 ns | 1.987 ns | ss_1v0_m40 | 13 ps |
-| time_resolution | 100 ps | 81.25 ps | ss_1v0_m40, ss_1v0_125 | 18.75 ps |
-| time_resolution_mc | 100 ps | 37.5 ps | tt, 20 samples | 62.5 ps |
+with 25 ps to 37.5 ps over the 20 samples at tt. The slowest pattern at ss, -40 C, 1.0 V was s4b, leaf 15 against leaves 0 to 7, whose eight later inputs give the root a near tie.
 
-In the 20 samples at tt the resolution was 25 ps to 37.5 ps and the latency 0.961 ns to 0.986 ns. The slowest pattern at ss, -40 C, 1.0 V is s4b, leaf 15 against leaves 0 to 7, whose eight later inputs give the root a near tie. These figures have no wiring, and the 13 ps left in the latency row will not cover the wiring of the layout. The layout issue must find that time in the tree itself.
+The extracted tree is about twice as slow as its schematic. The study "Extracted or_node speed" traces the loss to the wiring inside the two-row cells, which about doubles the delay of each node's y and grant. The routes between the cells add little. Three attempts on or_node (a device order search, doubled widths and a wider channel) did not win it back, and the engine found no tree path under 1.696 ns at ss, -40 C, 1.0 V even without wiring. The three rows therefore stay open in signoff/pending with these figures until or_node gets a denser cell style and sizes chosen on its extracted loads.
 
 ## Engine prediction
 
@@ -111,4 +139,4 @@ The two planted faults of or_node are patches in tests/faults, built with `make 
 
 ## Crossings
 
-The tree bench was run once outside CI at ten supply and temperature crossings (the study "wta_tree bench", section "Crossings"). Every crossing passes both rows. The slowest is fs, 125 C, 1.0 V, with a latency of 1.894 ns and a resolution of 68.75 ps.
+Before the layout, the tree bench was run once on the schematic outside CI at ten supply and temperature crossings (the study "wta_tree bench", section "Crossings"). Every crossing passes both rows. The slowest is fs, 125 C, 1.0 V, with a latency of 1.894 ns and a resolution of 68.75 ps.
