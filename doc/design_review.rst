@@ -89,7 +89,10 @@ First review
      - Each issue times .ci/run under ``taskset -c 0,1`` and reports it in its closing note. The first tile issue
        times one extracted search before anything else. The tree bench runs each arrival pattern as a short
        transient of its own from the precharged operating point, and one bench run took 80 s to 130 s of one core
-       on the schematic (the wta_tree note, section "Tree bench").
+       on the schematic (the wta_tree note, section "Tree bench"). On the extracted wta_tree with wiring
+       capacitance only it took 61 s at tt (where valid never rose, so each bisection step stopped at its first
+       pattern), and with resistance too it had not finished after 4.4 minutes, so
+       the tree is extracted with capacitance only (the wta_tree note, section "Layout").
    * - R9
      - The budget had no line for sampled noise. kT/C on 100 fF at 125 C is 0.33 mV rms for a pair, and the plate
        lag line was undercounted, so 10% to 17% of 3.125 mV pairs would be decided wrongly on silicon.

@@ -41,7 +41,7 @@ def test_rows_stack_upward_with_their_gap_and_a_mirror_flips_a_cell(tmp_path, pd
     block = blocks.draw(cell)
     placed = {item.name: item for item in block.placed}
     first, second, gate = placed["I1"], placed["I2"], placed["G1"]
-    assert second.y == first.box[3] + blocks.ROW_GAP
+    assert second.y == first.box[3] + cell.row_gap == first.box[3] + 1300
     assert gate.x == first.box[2] + blocks.CELL_GAP and gate.y == first.y
     rails = first.drawn.rails
     assert second.place(rails["vdd"])[1] - second.y == first.drawn.height - rails["vdd"][3]
@@ -231,5 +231,4 @@ def test_the_longest_leaf_route_alone_has_the_capacitance_of_its_length(tmp_path
                     extracted[node] += value
     assert all(value > 0 for value in extracted.values()), extracted
     ratio = sum(extracted.values()) / hand
-    print(f"longest leaf route {longest}: {lengths[longest] / 1000:.2f} um, Magic {sum(extracted.values()):.0f} aF, by hand {hand:.0f} aF")
     assert 0.7 < ratio < 1.4, f"Magic {sum(extracted.values()):.0f} aF against {hand:.0f} aF by hand"

@@ -13,13 +13,11 @@ from thorn_timer.layout import rows
 
 COLUMN_PITCH = 680  # met3 columns
 TRACK_PITCH = 680  # met4 tracks
-WIRE = 300
-HALF = WIRE // 2
+TRUNK_HALF = 150
 BRANCH_HALF = 165  # as wide as the via2 pad, so no notch opens between two vias of one branch
 SPACE = {"met1": 140, "met2": 140, "met3": 300, "met4": 300}
 LEAST_LENGTH = 900  # a lone 300 nm wide piece of met3 or met4 holds the least area of 0.24 um2
 CELL_GAP = 1100  # n-wells of neighbouring cells stay 1.27 um apart
-ROW_GAP = 1300
 MARGIN = 2000
 PIN_LENGTH = 800
 VIA2_MET2 = (370, 280)  # met2 pad of a via2 on a horizontal pin
@@ -80,7 +78,8 @@ class Block:
     placed: list
     pins: dict  # port: (layer, box)
     wires: list = field(default_factory=list)  # (layer, box, net) of everything routed
-    lengths: dict = field(default_factory=dict)  # net: {owner: met3 branch length in nm}, and "trunk"
+    rails: dict = field(default_factory=dict)  # none: a block's supplies are pins like any other port
+    tracks: dict = field(default_factory=dict)
     trunks: dict = field(default_factory=dict)  # net: [(y, x0, x1)]
     branches: dict = field(default_factory=dict)  # net: {owner: (x, y_pin, y_track)}
 
@@ -303,7 +302,7 @@ def route_net(net, terminals, grid, block):
 def _draw_net(net, committed, block):
     wires = block.wires
     for y_track, chosen, (trunk_low, trunk_high) in committed:
-        wires.append(("met4", (trunk_low, y_track - HALF, trunk_high, y_track + HALF), net))
+        wires.append(("met4", (trunk_low, y_track - TRUNK_HALF, trunk_high, y_track + TRUNK_HALF), net))
         for terminal, x, low, high in chosen:
             if terminal.layer == "edge":
                 pin = (x - BRANCH_HALF, 0, x + BRANCH_HALF, PIN_LENGTH) if terminal.row == "bottom" else (
@@ -395,6 +394,8 @@ def draw(cell, cache=None):
         taken = set()
         for terminal in sorted(members, key=lambda t: (t.high - t.low, t.owner)):
             options = _columns_for(terminal, grid, (terminal.low + terminal.high) // 2)
+            if not options:
+                raise RouteError(f"net {terminal.net}: the pin of {terminal.owner} reaches no met3 column")
             free = [x for x in options if x not in taken] or options
             terminal.access = free[0]
             taken.add(free[0])
@@ -426,15 +427,7 @@ def draw(cell, cache=None):
     for layer, box, _ in block.wires:
         block.shapes.add(layer, *box)
     block.shapes.add("boundary", 0, 0, width, height)
-    _measure(block)
     return block
-
-
-def _measure(block):
-    for net, branches in block.branches.items():
-        lengths = {owner: abs(y_track - y_pin) for owner, (x, y_pin, y_track) in branches.items()}
-        lengths["trunk"] = sum(high - low for _, low, high in block.trunks[net])
-        block.lengths[net] = lengths
 
 
 def wire_length(block, net, source, sink):
