@@ -91,7 +91,7 @@ First review
        transient of its own from the precharged operating point, and one bench run took 80 s to 130 s of one core
        on the schematic (the wta_tree note, section "Tree bench"). On the extracted wta_tree with wiring
        capacitance only it took 61 s at tt (where valid never rose, so each bisection step stopped at its first
-       pattern), and with resistance too it had not finished after 4.4 minutes, so
+       pattern), and with resistance too it had not finished after 23 minutes, so
        the tree is extracted with capacitance only (the wta_tree note, section "Layout").
    * - R9
      - The budget had no line for sampled noise. kT/C on 100 fF at 125 C is 0.33 mV rms for a pair, and the plate

@@ -85,19 +85,32 @@ def test_a_nested_row_within_the_tracks_routes(tmp_path, pdk_root):
 
 
 def test_overlapping_cells_name_the_nets_that_would_short(tmp_path, pdk_root):
-    # The input pins of inv and nor2 lie on the same track, so one drawn over the other joins a and m
-    text = CHAIN.replace('name = "G1"\ncell = "nand2"', 'name = "G1"\ncell = "nor2"\nx = 0')
-    text = text.replace("row = 0\norder = 0\n", "row = 0\norder = 0\nx = 0\n", 1)
+    # Shifted back by its own offset, nor2 lies on the inverter, whose input pin shares a track with nor2's
+    width = blocks.draw_child(load(tmp_path, CHAIN).cell_instances[0].cell, {}).width
+    text = CHAIN.replace('name = "G1"\ncell = "nand2"', f'name = "G1"\ncell = "nor2"\nshift = {-(width + blocks.CELL_GAP) / 1000}')
     with pytest.raises(blocks.RouteError, match="net a and net m would short on met2"):
         blocks.draw(load(tmp_path, text))
 
 
 def test_cells_closer_than_the_gap_are_refused(tmp_path, pdk_root):
-    width = blocks.draw_child(load(tmp_path, CHAIN).cell_instances[0].cell, {}).width
-    text = CHAIN.replace('name = "G1"\ncell = "nand2"', f'name = "G1"\ncell = "nand2"\nx = {(width + 500) / 1000}')
-    text = text.replace("row = 0\norder = 0\n", "row = 0\norder = 0\nx = 0\n", 1)
+    text = CHAIN.replace('name = "G1"\ncell = "nand2"', 'name = "G1"\ncell = "nand2"\nshift = -0.6')
     with pytest.raises(blocks.RouteError, match="G1 starts 0.5 um from I1 in row 0"):
         blocks.draw(load(tmp_path, text))
+
+
+@pytest.mark.parametrize("alignment", ["left", "center", "right"])
+def test_a_column_aligns_its_cells_and_holds_their_shift(tmp_path, alignment, pdk_root):
+    text = CHAIN.replace("[layout]\n", f'[layout]\ncolumns = ["{alignment}"]\n')
+    text = text.replace('name = "I2"\ncell = "inv"', 'name = "I2"\ncell = "inv"\nshift = 0.5')
+    block = blocks.draw(load(tmp_path, text))
+    placed = {item.name: item for item in block.placed}
+    widest = placed["G1"].box[2] - placed["I1"].x
+    alone = placed["I2"].drawn.width
+    column = max(widest, alone + 500 * (2 if alignment == "center" else 1))
+    free = column - alone
+    expected = {"left": 500, "center": free // 2 + 500, "right": free}[alignment]
+    assert placed["I2"].x - blocks.MARGIN == expected
+    assert block.width == blocks.MARGIN + column + blocks.MARGIN
 
 
 def test_an_instance_port_left_out_stops_the_build(tmp_path, monkeypatch, capsys, pdk_root):
@@ -156,6 +169,9 @@ def test_the_tree_routes_with_balanced_leaf_paths(pdk_root):
     (("row = 1\norder = 0\n", "row = 0\norder = 1\n"), "instance G1: row 0 order 1 is taken by I2"),
     (("row = 1\n", "row = -1\n"), "row must be a whole number from 0"),
     (('top = ["y"]', 'top = ["y"]\nrow_gap = 1.0'), "row_gap: must be at least 1.3 um"),
+    (('top = ["y"]', 'top = ["y"]\ncolumns = ["middle"]'), "columns: must list the alignment of each column"),
+    (("row = 1\norder = 0\n", "row = 1\norder = 0\ncolumn = 1\n"), "column 1 is not among the 1 columns"),
+    (("row = 1\norder = 0\n", "row = 1\norder = 0\nshift = 0.0012\n"), "off the 5 nm grid"),
 ])
 def test_a_garbled_placement_is_refused(tmp_path, change, message, pdk_root):
     old, new = change

@@ -10,6 +10,7 @@ NET = re.compile(r"[a-z][a-z0-9_]*")
 TERMINALS = {"mos": ("d", "g", "s", "b"), "cap": ("top", "bottom")}
 MIRRORS = ("", "x", "y", "xy")
 EDGES = ("top", "bottom")
+ALIGNMENTS = ("left", "center", "right")
 LEAST_ROW_GAP = 1.3  # um, keeps n-wells of rows that face each other apart
 
 
@@ -43,7 +44,8 @@ class CellInstance:
     row: int = None
     order: int = None
     mirror: str = ""
-    x: float = None
+    column: int = 0
+    shift: int = 0  # nm
 
     def spice(self):
         return f"X{self.name} {' '.join(self.nets[port.name] for port in self.cell.ports)} {self.cell.name}"
@@ -60,6 +62,7 @@ class Cell:
     cell_instances: tuple = ()
     edges: dict = field(default_factory=dict)  # port: the block edge that carries its pin
     row_gap: int = 1300  # nm between the rows of a block
+    columns: tuple = ("left",)  # alignment of the cells of each column of a block within it
 
     @property
     def nets(self):
@@ -189,8 +192,9 @@ def parse(text, source="<description>", sizes=None, library=None):
     if "layout" not in data:
         return Cell(name, tuple(ports), tuple(instances), (), (), source, tuple(cell_instances))
     if cell_instances:
-        edges, row_gap = _block_layout(source, data["layout"], ports, cell_instances)
-        return Cell(name, tuple(ports), tuple(instances), (), (), source, tuple(cell_instances), edges, row_gap)
+        edges, row_gap, columns = _block_layout(source, data["layout"], ports, cell_instances)
+        return Cell(name, tuple(ports), tuple(instances), (), (), source, tuple(cell_instances), edges, row_gap,
+                    columns)
     _keys(source, "[layout]", data["layout"], ("nmos", "pmos"))
     rows = {}
     for row, polarity in (("nmos", "n"), ("pmos", "p")):
@@ -208,7 +212,7 @@ def parse(text, source="<description>", sizes=None, library=None):
 
 
 def _block_layout(source, table, ports, cell_instances):
-    _keys(source, "[layout]", table, ("top", "bottom"), ("row_gap",))
+    _keys(source, "[layout]", table, ("top", "bottom"), ("row_gap", "columns"))
     edges = {}
     for edge in EDGES:
         names = table[edge]
@@ -226,13 +230,19 @@ def _block_layout(source, table, ports, cell_instances):
     row_gap = _size(source, "[layout] row_gap", table.get("row_gap", LEAST_ROW_GAP))
     if row_gap < LEAST_ROW_GAP:
         _fail(source, "[layout] row_gap", f"must be at least {LEAST_ROW_GAP} um")
+    columns = table.get("columns", ["left"])
+    if not isinstance(columns, list) or not columns or any(column not in ALIGNMENTS for column in columns):
+        _fail(source, "[layout] columns", f"must list the alignment of each column, one of {', '.join(ALIGNMENTS)}")
     taken = {}
     for instance in cell_instances:
+        if instance.column >= len(columns):
+            _fail(source, f"instance {instance.name}", f"column {instance.column} is not among the {len(columns)} "
+                  "columns of [layout]")
         key = (instance.row, instance.order)
         if key in taken:
             _fail(source, f"instance {instance.name}", f"row {instance.row} order {instance.order} is taken by {taken[key]}")
         taken[key] = instance.name
-    return edges, _nm(row_gap)
+    return edges, _nm(row_gap), tuple(columns)
 
 
 def _nm(microns):
@@ -243,14 +253,14 @@ def _nm(microns):
 
 
 def _placement(source, where, entry, drawn):
-    keys = ("row", "order", "mirror", "x")
+    keys = ("row", "order", "mirror", "column", "shift")
     given = [key for key in keys if key in entry]
     if not drawn:
         if given:
             _fail(source, where, f"{', '.join(given)} place an instance, but the cell has no [layout]")
         return {}
-    for key in ("row", "order"):
-        value = entry.get(key)
+    for key in ("row", "order", "column"):
+        value = entry.get(key, 0 if key == "column" else None)
         if value is None:
             _fail(source, where, f"missing {key}, which a cell with a [layout] needs for every instance")
         if isinstance(value, bool) or not isinstance(value, int) or value < 0:
@@ -258,12 +268,9 @@ def _placement(source, where, entry, drawn):
     mirror = entry.get("mirror", "")
     if mirror not in MIRRORS:
         _fail(source, where, f"mirror {mirror!r} is not one of {', '.join(repr(m) for m in MIRRORS)}")
-    x = entry.get("x")
-    if x is not None:
-        x = _size(source, f"{where} x", x)
-        if x < 0:
-            _fail(source, where, "x must not be negative")
-    return {"row": entry["row"], "order": entry["order"], "mirror": mirror, "x": x}
+    shift = _nm(_size(source, f"{where} shift", entry.get("shift", 0)))
+    return {"row": entry["row"], "order": entry["order"], "mirror": mirror, "column": entry.get("column", 0),
+            "shift": shift}
 
 
 def _cell_instances(source, entries, library, supplies, device_names, drawn=False):
@@ -272,7 +279,7 @@ def _cell_instances(source, entries, library, supplies, device_names, drawn=Fals
     placed = []
     for index, entry in enumerate(entries):
         where = f"instance {entry.get('name', index + 1) if isinstance(entry, dict) else index + 1}"
-        _keys(source, where, entry, ("name", "cell", "nets"), ("open", "row", "order", "mirror", "x"))
+        _keys(source, where, entry, ("name", "cell", "nets"), ("open", "row", "order", "mirror", "column", "shift"))
         if not isinstance(entry["name"], str) or not re.fullmatch(r"[A-Z][A-Z0-9_]*", entry["name"]):
             _fail(source, where, "instance names are upper case letters, digits and _")
         if entry["name"] in device_names or entry["name"] in {i.name for i in placed}:

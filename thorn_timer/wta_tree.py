@@ -1,6 +1,5 @@
 import re
 import sys
-from functools import cache
 from pathlib import Path
 
 from thorn_timer import description
@@ -29,17 +28,6 @@ def _table(kind, name, cell, nets, left_open=()):
     return "\n".join(lines) + "\n"
 
 
-@cache
-def width(cell):
-    """Drawn width of a cell of devices in nm."""
-    return rows.draw(description.load(Path(__file__).parent / "cells" / f"{cell}.toml")).width
-
-
-def _level_and_node(name):
-    level, node = name[1:].split("_")
-    return int(level), int(node)
-
-
 def group(level, node):
     """Instances that sit in one row beside an or_node: its AND-OR gates and, at level 1, the winner gates of
     its two leaves. The root's group is placed apart, in the middle column."""
@@ -60,51 +48,32 @@ def floorplan_row(leaf):
     return 6 - 2 * index
 
 
-def floorplan(cells):
-    """{instance: (row, order, mirror, x)}: the two halves of the tree in mirrored columns, each node's row in
-    the in-order sequence of its half, so every node lies one row from its children at level 2, two at level 3,
-    and the roots of the halves meet the root in the middle row."""
+def floorplan():
+    """{instance: (row, order, mirror, column, shift in nm)}: the two halves of the tree in mirrored outer columns,
+    each node's row in the in-order sequence of its half, so every node lies one row from its children at level 2,
+    two at level 3, and the roots of the halves meet the root in the middle row of the middle column."""
     rows_of = {}
     for level in range(1, LEVELS):
         for node in range(LEAVES >> level):
             half, index = divmod(node, LEAVES >> (level + 1))
             in_order = (2 * index + 1) * (1 << (level - 1)) - 1
             rows_of[(level, node)] = (half, 6 - in_order)
-    gap = blocks.CELL_GAP
+    placed = {}
+    for (level, node), (half, row) in rows_of.items():
+        names = group(level, node)
+        order = names + [f"N{level}_{node}"] if half == 0 else [f"N{level}_{node}"] + names[::-1]
+        for index, name in enumerate(order):
+            placed[name] = (row, index + 100 * half, "y" if half else "", 2 * half, 0)
 
-    def span(names):
-        return sum(width(cells[name]) for name in names) + gap * (len(names) - 1)
-
-    groups = {key: group(*key) for key in rows_of}
-    side = max(span(names) + gap + width("or_node") for names in groups.values())
-    root_rows = {4: ["NVALID", "VALID", "NADDR0", "ADDR0", "N34_0", "N34_1"], 3: ["N4_0"],
-                 2: ["NADDR1", "ADDR1", "NADDR2", "ADDR2", "NADDR3", "ADDR3", "N34_2", "N34_3"]}
     # The root's a and b pins sit in the left part of or_node, so the root is shifted to centre them between the
     # two halves and make both level-3 wires equally long.
     node = rows.draw(description.load(Path(__file__).parent / "cells" / "or_node.toml"))
-    inputs = (node.tracks["a"][0] + node.tracks["b"][2]) // 2
-    middle = max([span(names) for names in root_rows.values()] + [2 * (node.width - inputs)])
-    placed = {}
-    for (level, node), (half, row) in rows_of.items():
-        names = groups[(level, node)]
-        if half == 0:
-            order = names + [f"N{level}_{node}"]
-            start = side - span(order)
-            mirror = ""
-        else:
-            order = [f"N{level}_{node}"] + names[::-1]
-            start = side + middle + 2 * gap
-            mirror = "y"
-        placed[order[0]] = (row, 0 if half == 0 else 100, mirror, start)
-        for index, name in enumerate(order[1:], 1):
-            placed[name] = (row, index if half == 0 else 100 + index, mirror, None)
+    shift = node.width // 2 - (node.tracks["a"][0] + node.tracks["b"][2]) // 2
+    root_rows = {4: ["NVALID", "VALID", "NADDR0", "ADDR0", "N34_0", "N34_1"], 3: ["N4_0"],
+                 2: ["NADDR1", "ADDR1", "NADDR2", "ADDR2", "NADDR3", "ADDR3", "N34_2", "N34_3"]}
     for row, names in root_rows.items():
-        start = side + gap + (middle - span(names)) // 2
-        if names == ["N4_0"]:
-            start = side + gap + middle // 2 - inputs
-        placed[names[0]] = (row, 50, "", start)
-        for index, name in enumerate(names[1:], 1):
-            placed[name] = (row, 50 + index, "", None)
+        for index, name in enumerate(names):
+            placed[name] = (row, 50 + index, "", 1, shift if name == "N4_0" else 0)
     return placed
 
 
@@ -172,15 +141,15 @@ def text():
 
     # PLACEMENT
     # Leaves of the upper rows and their winners come out on the top edge, the others on the bottom edge.
-    plan = floorplan(dict(re.findall(r'name = "([A-Z0-9_]+)"\ncell = "(\w+)"', body)))
+    plan = floorplan()
 
     def placed(match):
-        row, order, mirror, x = plan[match.group(1)]
-        lines = [f"row = {row}", f"order = {order}"]
+        row, order, mirror, column, shift = plan[match.group(1)]
+        lines = [f"row = {row}", f"order = {order}", f"column = {column}"]
         if mirror:
             lines.append(f'mirror = "{mirror}"')
-        if x is not None:
-            lines.append(f"x = {x / 1000:.3f}")
+        if shift:
+            lines.append(f"shift = {shift / 1000:.3f}")
         return match.group(0) + "\n".join(lines) + "\n"
 
     body = re.sub(r'\[\[instance\]\]\nname = "([A-Z0-9_]+)"\n(?:.*\n)*?nets = .*\n(?:open = .*\n)?', placed, body)
@@ -188,7 +157,7 @@ def text():
     top = [f"hit{leaf}" for leaf in upper] + [f"win{leaf}" for leaf in upper] + ["valid"] + [f"addr{k}" for k in range(LEVELS)]
     bottom = [name for name, _ in ports if name not in top]
     listed = lambda names: "[" + ", ".join(f'"{name}"' for name in names) + "]"
-    body += f"\n[layout]\ntop = {listed(top)}\nbottom = {listed(bottom)}\n"
+    body += f'\n[layout]\ncolumns = ["right", "center", "left"]\ntop = {listed(top)}\nbottom = {listed(bottom)}\n'
     return HEADER + body
 
 

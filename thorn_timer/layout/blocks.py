@@ -94,20 +94,42 @@ def draw_child(cell, cache):
 
 # PLACEMENT
 def place(cell, cache):
-    by_row = {}
-    for instance in cell.cell_instances:
-        by_row.setdefault(instance.row, []).append(instance)
+    """Rows stacked upward, each as tall as its tallest cell. In a row the cells of each column are packed in
+    order and aligned within the column, which is as wide as its widest row and any shift needs."""
+    drawn = {i.name: draw_child(i.cell, cache) for i in cell.cell_instances}
+    groups = {}
+    for instance in sorted(cell.cell_instances, key=lambda i: i.order):
+        groups.setdefault((instance.row, instance.column), []).append(instance)
+
+    def span(members):
+        return sum(drawn[i.name].width for i in members) + CELL_GAP * (len(members) - 1)
+
+    def needed(members, alignment):
+        grow = max(abs(i.shift) for i in members)
+        return span(members) + grow * (2 if alignment == "center" else 1)
+
+    widths = [max((needed(members, alignment) for (_, c), members in groups.items() if c == column), default=0)
+              for column, alignment in enumerate(cell.columns)]
+    starts = [MARGIN]
+    for width in widths[:-1]:
+        starts.append(starts[-1] + width + CELL_GAP)
+
     placed, y = [], MARGIN
-    for row in sorted(by_row):
-        members = sorted(by_row[row], key=lambda i: i.order)
-        drawn = [draw_child(i.cell, cache) for i in members]
-        x = MARGIN
-        for instance, child in zip(members, drawn):
-            if instance.x is not None:
-                x = MARGIN + p.nm(instance.x)
-            placed.append(Placed(instance.name, instance, child, x, y, instance.mirror, row))
-            x += child.width + CELL_GAP
-        y += max(child.height for child in drawn) + cell.row_gap
+    for row in sorted({i.row for i in cell.cell_instances}):
+        for column, alignment in enumerate(cell.columns):
+            members = groups.get((row, column), [])
+            free = widths[column] - span(members)
+            x = starts[column] + {"left": 0, "center": free // 2, "right": free}[alignment]
+            if alignment == "left":
+                x += max([-i.shift for i in members if i.shift < 0], default=0)
+            if alignment == "right":
+                x -= max([i.shift for i in members if i.shift > 0], default=0)
+            x = p.snap(x)
+            for instance in members:
+                placed.append(Placed(instance.name, instance, drawn[instance.name], x + instance.shift, y,
+                                     instance.mirror, row))
+                x += drawn[instance.name].width + CELL_GAP
+        y += max(drawn[i.name].height for i in cell.cell_instances if i.row == row) + cell.row_gap
     return placed
 
 

@@ -11,13 +11,14 @@ Each instance gives its place:
 | row | row number, 0 at the bottom |
 | order | position in the row, left to right |
 | mirror | "" (default), "x" (upside down), "y" (left to right) or "xy" |
-| x | optional left edge in um from the block's placement origin; later cells in the row follow it |
+| column | column number, 0 (default) at the left |
+| shift | optional move to the right in um (negative to the left) after the cell is aligned |
 
-`[layout]` lists every port under `top` or `bottom`, the edge that carries its pin, and may widen the gap between rows with `row_gap` (1.3 um at least). A cell with a `[layout]` must place every instance, and a cell without one may place none.
+`[layout]` lists every port under `top` or `bottom`, the edge that carries its pin. It gives the alignment of each column in `columns` ("left", "center" or "right"; one left-aligned column by default) and may widen the gap between rows with `row_gap` (1.3 um at least). A cell with a `[layout]` must place every instance, and a cell without one may place none.
 
 ## Placement
 
-Rows are stacked upward, each as tall as its tallest cell, with 1.3 um between rows and 1.1 um between cells in a row. These gaps keep the n-wells of neighbouring cells 1.27 um apart in every mirror, so no cell needs to know its neighbours. The block has a 2 um margin on every side for the edge pins.
+Rows are stacked upward, each as tall as its tallest cell, with 1.3 um between rows and 1.1 um between cells in a row. In each row the cells of one column are packed in order and aligned within the column, which is as wide as its widest row plus any shift. Positions come from the drawn widths when the block is drawn, so a child that grows (as or_node does under the planted faults) moves its neighbours instead of overlapping them. These gaps keep the n-wells of neighbouring cells 1.27 um apart in every mirror, so no cell needs to know its neighbours. The block has a 2 um margin on every side for the edge pins.
 
 ## Routing
 

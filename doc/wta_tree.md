@@ -78,7 +78,7 @@ The judging lines of the bench are tested on ideal waveforms in tests/test_tree_
 
 ## Layout
 
-The two halves of the tree sit in mirrored columns on either side of a middle column, seven rows high. In each half a node's row is its place in the in-order sequence of its subtree, so every level-1 node lies one row from its level-2 node, every level-2 node two rows from its level-3 node, and the two level-3 nodes meet the root in the middle row. Each or_node has its AND-OR gates and, at level 1, the winner gates of its two leaves beside it in its row, with the or_node innermost. The root is shifted so that its a and b pins lie halfway between the two halves, and its gates and the four n34 gates fill the rows above and below it.
+The two halves of the tree sit in mirrored columns (aligned right and left) on either side of a middle column, seven rows high. In each half a node's row is its place in the in-order sequence of its subtree, so every level-1 node lies one row from its level-2 node, every level-2 node two rows from its level-3 node, and the two level-3 nodes meet the root in the middle row. Each or_node has its AND-OR gates and, at level 1, the winner gates of its two leaves beside it in its row, with the or_node innermost. The root is shifted so that its a and b pins lie halfway between the two halves, and its gates and the four n34 gates fill the rows above and below it.
 
 The leaves of the upper four rows and their winners come out on the top edge with valid and addr, and the others on the bottom edge with preb, eval, strobe and the supplies.
 
@@ -92,7 +92,7 @@ The leaves of the upper four rows and their winners come out on the top edge wit
 
 The wire lengths add the branches and trunk of y1, y2 and y3 between the pins of each path, from `thorn_timer.wta_tree.leaf_paths`. tests/test_blocks.py checks the longest path against a hand calculation: its 123 um of met3 and met4 give 9.9 fF from the per-length capacitance of the kit's technology LEF, and Magic finds 10.9 fF on the same wires drawn alone.
 
-The netlist for the rows is extracted with wiring capacitance only (parasitics = "c"). With resistance the tree bench had not finished one corner at tt after 4.4 minutes, where the C-only netlist took 61 s (valid never rose there, so every bisection step stopped at its first pattern), and the 20-sample Monte Carlo row alone would then take more than the CI budget.
+The netlist for the rows is extracted with wiring capacitance only (parasitics = "c"). With resistance the tree bench had not finished one corner at tt after 23 minutes of one core, where the C-only netlist took 61 s (valid never rose there, so every bisection step stopped at its first pattern), and the 20-sample Monte Carlo row alone would then take more than the CI budget.
 
 ## Figures
 
@@ -124,7 +124,7 @@ Before the layout, the same rows on the schematic (the items ROW/schematic, with
 
 with 25 ps to 37.5 ps over the 20 samples at tt. The slowest pattern at ss, -40 C, 1.0 V was s4b, leaf 15 against leaves 0 to 7, whose eight later inputs give the root a near tie.
 
-The extracted tree is about twice as slow as its schematic. The study "Extracted or_node speed" traces the loss to the wiring inside the two-row cells, which about doubles the delay of each node's y and grant. The routes between the cells add little. Three attempts on or_node (a device order search, doubled widths and a wider channel) did not win it back, and the engine found no tree path under 1.696 ns at ss, -40 C, 1.0 V even without wiring. The three rows therefore stay open in signoff/pending with these figures until or_node gets a denser cell style and sizes chosen on its extracted loads.
+The extracted tree is about twice as slow as its schematic. The study "Extracted or_node speed" traces the loss to the wiring inside the two-row cells, which about doubles the delay of each node's y and grant. The routes between the cells add little. Four attempts on or_node (a device order search, doubled widths, a wider channel and multi-finger devices) did not win it back, and the engine found no tree path under 1.696 ns at ss, -40 C, 1.0 V even without wiring. The three rows therefore stay open in signoff/pending with these figures until or_node gets a denser cell style and sizes chosen on its extracted loads.
 
 ## Engine prediction
 
@@ -132,7 +132,7 @@ The extracted tree is about twice as slow as its schematic. The study "Extracted
 
 ## Faults
 
-The two planted faults of or_node are patches in tests/faults, built with `make views` and judged by signoff's faults check against spec:time_resolution.
+The two planted faults of or_node are patches in tests/faults, built with `make views` and judged by signoff's faults check against spec:time_resolution. On the extracted tree that row fails without any fault, so signoff counts neither fault as caught, and both stay open under wta16:faults in signoff/pending. The block placement takes its positions from the drawn widths, so the wider or_node of latch_shrunk (47.0 um) and the taller one of foot_oversized (26.27 um) still build and route. The figures below are from the schematic, before the layout.
 
 - latch_shrunk sets the four cross-coupled devices of the latch to 0.42 um by 2 um. At tt the tree then takes 2.45 ns from first arrival to valid, and no arrival difference up to 200 ps passes, where the clean tree passes 18.75 ps.
 - foot_oversized makes the foot ten times wider. It cannot fail the row at any width: with 17.4 um, 40 um and 100 um the resolution at tt moves from 18.75 ps to 43.75 ps, and at ss, 125 C, 1.0 V from 81.25 ps to 93.75 ps, 87.5 ps and 87.5 ps. An unlimited foot lets the later subtree of an s pattern gain at most the fall time of x at three levels, and it also speeds every level. The fault stays open under wta16:faults in signoff/pending, with the runs in the study "wta_tree bench".

@@ -21,6 +21,6 @@ Most of the loss is wiring inside the cells. The two-row generator gives every t
 - Device order. order.py searches the order of or_node's two rows for the least weighted met2 track length (seed 1, 6000 swaps and moves). It cut the weighted length from 424 um to 336 um, but ga4_0 came at 2.488 ns against 2.491 ns, so the order was not kept. That run also had the 1.8 um pins of the committed cells. Run `.venv/bin/python doc/studies/or_node_order/order.py`; `--write` puts the order into the description.
 - Wider devices. Doubling every width of or_node brought ga4_0 to 1.949 ns, still 0.65 ns behind the schematic, at twice the device area and twice the load on each y. It was not kept, because the engine chose the sizes of or_node for tau and the path together and must choose them again on extracted loads.
 - Wider channel. With TRACK_PITCH at 680 nm in place of 440 nm in thorn_timer/layout/rows.py (not committed), which cuts the coupling between neighbouring met2 tracks, ga4_0 came at 2.499 ns. The coupling that matters is elsewhere, most likely between the met1 columns of neighbouring terminals, which run 140 nm apart along the devices.
-- Multi-finger devices for the wide devices of or_node and the gate cells, to share drains, were studied apart from this change and are not part of it. Diffusion accounts for about 0.2 ns of the root's grant at tt in the table above, so fingers alone cannot close the gap.
+- Multi-finger devices. A separate branch, not merged, let a device be drawn as several fingers that share their drain columns, and drew MA, MB, MYP, MGA2P, MGB2P, MLNA, MLNB, MGA1N, MGB1N and MFOOT of or_node and the wide devices of the gate cells with 2, 3 and 4 fingers. Every variant passed DRC and LVS. On a tree of the extracted cells without the routes between them, with the tree bench's latency run lengthened to 12.1 ns at ss, -40 C, 1.0 V, pattern l0_1 took 4.54 ns unfingered and 4.55 ns to 7.79 ns in the eight fingerings tried. At the 0.8 um gate pitch a shared drain column is 1.45 um wide against 0.87 um for an outer one, so two fingers take only about 17% off the drain area, while narrower fingers carry less current per um at ss, -40 C and the wider cell lengthens its tracks (x went from 4.9 fF to 6.7 fF and 9.7 fF).
 
 Closing the gap needs the engine to size or_node against the wire capacitance of its own layout, and a denser cell style for the latch. Until then the three rows of wta_tree stay open in signoff/pending with their extracted figures.
