@@ -171,7 +171,7 @@ def test_the_tree_routes_with_balanced_leaf_paths(pdk_root):
     (('top = ["y"]', 'top = ["y"]\nrow_gap = 1.0'), "row_gap: must be at least 1.3 um"),
     (('top = ["y"]', 'top = ["y"]\ncolumns = ["middle"]'), "columns: must list the alignment of each column"),
     (("row = 1\norder = 0\n", "row = 1\norder = 0\ncolumn = 1\n"), "column 1 is not among the 1 columns"),
-    (("row = 1\norder = 0\n", "row = 1\norder = 0\nshift = 0.0012\n"), "off the 5 nm grid"),
+    (("row = 1\norder = 0\n", "row = 1\norder = 0\nshift = 0.0012\n"), "instance I2 shift: 0.0012 um is off the 5 nm grid"),
 ])
 def test_a_garbled_placement_is_refused(tmp_path, change, message, pdk_root):
     old, new = change

@@ -242,13 +242,13 @@ def _block_layout(source, table, ports, cell_instances):
         if key in taken:
             _fail(source, f"instance {instance.name}", f"row {instance.row} order {instance.order} is taken by {taken[key]}")
         taken[key] = instance.name
-    return edges, _nm(row_gap), tuple(columns)
+    return edges, _nm(source, "[layout] row_gap", row_gap), tuple(columns)
 
 
-def _nm(microns):
+def _nm(source, where, microns):
     value = round(microns * 1000)
     if value % 5:
-        raise DescriptionError(f"{microns} um is off the 5 nm grid")
+        _fail(source, where, f"{microns} um is off the 5 nm grid")
     return value
 
 
@@ -268,7 +268,7 @@ def _placement(source, where, entry, drawn):
     mirror = entry.get("mirror", "")
     if mirror not in MIRRORS:
         _fail(source, where, f"mirror {mirror!r} is not one of {', '.join(repr(m) for m in MIRRORS)}")
-    shift = _nm(_size(source, f"{where} shift", entry.get("shift", 0)))
+    shift = _nm(source, f"{where} shift", _size(source, f"{where} shift", entry.get("shift", 0)))
     return {"row": entry["row"], "order": entry["order"], "mirror": mirror, "column": entry.get("column", 0),
             "shift": shift}
 

@@ -9,17 +9,7 @@ DBU = 1e-9
 
 def write_gds(name, shapes, path):
     library = gdstk.Library("thorn_timer", unit=1e-6, precision=DBU)
-    cell = library.new_cell(name)
-    for layer, boxes in shapes.rects.items():
-        if layer.endswith(".pin"):
-            number, datatype = PIN_LAYERS[layer[:-4]]
-        else:
-            number, datatype = LAYERS[layer]
-        for x0, y0, x1, y1 in boxes:
-            cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=number, datatype=datatype))
-    for layer, text, x, y in shapes.labels:
-        number, datatype = PIN_LAYERS[layer]
-        cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=datatype))
+    _gds_cell(library, name, shapes, {})
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
 
