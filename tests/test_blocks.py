@@ -160,6 +160,16 @@ def test_the_tree_routes_with_balanced_leaf_paths(pdk_root):
     assert max(lengths.values()) < 1.3 * min(lengths.values())
 
 
+@pytest.mark.parametrize("lengths", [{"N1_0": 101, "N1_1": 100}, {"N1_1": 100, "N1_0": 101}])
+def test_the_longest_and_shortest_leaf_wire_are_picked_in_either_order(lengths):
+    assert wta_tree.extremes(lengths) == ("N1_0", "N1_1")
+
+
+def test_no_leaf_wire_is_refused():
+    with pytest.raises(ValueError, match="no leaf-to-root wire"):
+        wta_tree.extremes({})
+
+
 # DESCRIPTION
 @pytest.mark.parametrize("change, message", [
     (("row = 1\norder = 0\n", "order = 0\n"), "missing row"),

@@ -185,9 +185,21 @@ def leaf_paths(block, cell):
     return {node: sum(blocks.wire_length(block, *hop) for hop in route) for node, route in leaf_routes(cell).items()}
 
 
+def extremes(lengths):
+    """The nodes of the longest and the shortest leaf-to-root wire."""
+    if not lengths:
+        raise ValueError("no leaf-to-root wire was measured")
+    return max(lengths, key=lengths.get), min(lengths, key=lengths.get)
+
+
 def main(argv=None):
     TARGET.write_text(text())
     print(f"wrote {TARGET}")
+    cell = description.load(TARGET)
+    lengths = leaf_paths(blocks.draw(cell), cell)
+    longest, shortest = extremes(lengths)
+    print(f"leaf-to-root wire: longest {lengths[longest] / 1000:.1f} um from {longest}, "
+          f"shortest {lengths[shortest] / 1000:.1f} um from {shortest}")
     return 0
 
 
