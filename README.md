@@ -18,7 +18,7 @@ make size     # sizes or_node over the corner grid and writes its sizes (WORKERS
 
 A sizing run is not part of `make check`. Its figures and run time are in the study "or_node sized by the engine".
 
-`make` sets up its own virtual environment in .venv with the pinned packages of requirements.txt. Nothing under build/ is committed. `make check` is the test command, and CI runs it on a clean clone. A whole CI run took 28.6 minutes on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME): 3.9 minutes of tests (347), 17.3 minutes of signoff's spec check, which runs the tree bench at seven corners and 20 samples, and 7.1 minutes of its faults check.
+`make` sets up its own virtual environment in .venv with the pinned packages of requirements.txt. Nothing under build/ is committed. `make check` is the test command, and CI runs it on a clean clone. A whole CI run took 25.1 minutes on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, on the first commit of the block generator): 4.7 minutes of tests (370), 12.2 minutes of signoff's spec check, which runs the tree bench on the extracted wta_tree at seven corners and 20 samples, and 7.8 minutes of its faults check.
 
 ## What the machine must have
 
