@@ -213,14 +213,12 @@ quit -noprompt
 def test_the_longest_leaf_route_alone_has_the_capacitance_of_its_length(tmp_path, pdk_root):
     import subprocess
 
-    import gdstk
-
     from thorn_timer import views
 
     cell = description.load(CELLS / "wta_tree.toml")
     block = blocks.draw(cell)
     lengths = wta_tree.leaf_paths(block, cell)
-    longest = max(lengths, key=lengths.get)
+    longest, _ = wta_tree.extremes(lengths)
     hops = wta_tree.leaf_routes(cell)[longest]
 
     # Hand calculation from the router's lengths: every hop is a two-pin net
@@ -233,16 +231,14 @@ def test_the_longest_leaf_route_alone_has_the_capacitance_of_its_length(tmp_path
 
     # Magic on the wires of the path alone, each net labelled on its trunk. Neighbours are left out, so the
     # figure is the wire's own capacitance to substrate that the hand calculation gives.
-    library = gdstk.Library("thorn_timer", unit=1e-6, precision=views.DBU)
     alone = primitives.Shapes()
     for layer, box, net in block.wires:
         if net in {hop[0] for hop in hops}:
             alone.add(layer, *box)
-    top = views._gds_cell(library, "wta_tree", alone, {})
     for net, _, _ in hops:
         y, low, high = block.trunks[net][0]
-        top.add(gdstk.Label(net, ((low + high) / 2000, y / 1000), layer=71, texttype=16))
-    library.write_gds(str(tmp_path / "routes.gds"))
+        alone.labels.append(("met4", net, (low + high) // 2, y))
+    views.write_gds("wta_tree", alone, tmp_path / "routes.gds")
     (tmp_path / "extract.tcl").write_text(MAGIC.format(gds=tmp_path / "routes.gds", out=tmp_path / "routes.spice"))
     rc = pdk_root / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tmp_path / "extract.tcl")],

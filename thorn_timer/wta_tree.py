@@ -41,23 +41,18 @@ def group(level, node):
     return names
 
 
-def floorplan_row(leaf):
-    """Row of the level-1 node of a leaf."""
-    node = leaf // 2
-    index = node % (LEAVES >> 2)
-    return 6 - 2 * index
+def node_row(level, node):
+    """(half, row) of a node below the root: its half of the tree, and its place in the in-order sequence of that
+    half counted down from the top row."""
+    half, index = divmod(node, LEAVES >> (level + 1))
+    return half, 2 * LEVELS - 2 - ((2 * index + 1) * (1 << (level - 1)) - 1)
 
 
 def floorplan():
     """{instance: (row, order, mirror, column, shift in nm)}: the two halves of the tree in mirrored outer columns,
     each node's row in the in-order sequence of its half, so every node lies one row from its children at level 2,
     two at level 3, and the roots of the halves meet the root in the middle row of the middle column."""
-    rows_of = {}
-    for level in range(1, LEVELS):
-        for node in range(LEAVES >> level):
-            half, index = divmod(node, LEAVES >> (level + 1))
-            in_order = (2 * index + 1) * (1 << (level - 1)) - 1
-            rows_of[(level, node)] = (half, 6 - in_order)
+    rows_of = {(level, node): node_row(level, node) for level in range(1, LEVELS) for node in range(LEAVES >> level)}
     placed = {}
     for (level, node), (half, row) in rows_of.items():
         names = group(level, node)
@@ -153,7 +148,7 @@ def text():
         return match.group(0) + "\n".join(lines) + "\n"
 
     body = re.sub(r'\[\[instance\]\]\nname = "([A-Z0-9_]+)"\n(?:.*\n)*?nets = .*\n(?:open = .*\n)?', placed, body)
-    upper = [leaf for leaf in range(LEAVES) if floorplan_row(leaf) > 3]
+    upper = [leaf for leaf in range(LEAVES) if node_row(1, leaf // 2)[1] > LEVELS - 1]
     top = [f"hit{leaf}" for leaf in upper] + [f"win{leaf}" for leaf in upper] + ["valid"] + [f"addr{k}" for k in range(LEVELS)]
     bottom = [name for name, _ in ports if name not in top]
     listed = lambda names: "[" + ", ".join(f'"{name}"' for name in names) + "]"

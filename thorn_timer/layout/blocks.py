@@ -78,7 +78,7 @@ class Block:
     placed: list
     pins: dict  # port: (layer, box)
     wires: list = field(default_factory=list)  # (layer, box, net) of everything routed
-    rails: dict = field(default_factory=dict)  # none: a block's supplies are pins like any other port
+    rails: dict = field(default_factory=dict)  # empty, since a block carries its supplies on edge pins
     tracks: dict = field(default_factory=dict)
     trunks: dict = field(default_factory=dict)  # net: [(y, x0, x1)]
     branches: dict = field(default_factory=dict)  # net: {owner: (x, y_pin, y_track)}
