@@ -145,6 +145,25 @@ def test_two_nets_closer_than_the_met3_spacing_short(gap, short):
         assert (blocks.shorts(wires) is not None) == short
 
 
+@pytest.mark.parametrize("layer, size, space", [
+    ("via", primitives.VIA, primitives.VIA_SPACE),
+    ("via2", primitives.VIA2, primitives.VIA2_SPACE),
+    ("via3", primitives.VIA3, primitives.VIA3_SPACE),
+])
+@pytest.mark.parametrize("closer, short", [(primitives.GRID, True), (0, False)])
+def test_two_cuts_closer_than_their_spacing_short(layer, size, space, closer, short):
+    gap = space - closer
+    first = (layer, (0, 0, size, size), "a", "route")
+    second = (layer, (size + gap, 0, 2 * size + gap, size), "b", "route")
+    for wires in ([first, second], [second, first]):
+        assert (blocks.shorts(wires) is not None) == short
+
+
+def test_a_layer_without_a_spacing_rule_is_refused():
+    with pytest.raises(blocks.RouteError, match="no spacing rule for mcon"):
+        blocks.shorts([("mcon", (0, 0, 170, 170), "a", "route")])
+
+
 def test_one_net_may_touch_itself_and_a_child_keeps_its_own_metal():
     assert blocks.shorts([("met3", (0, 0, 300, 1000), "a", "route"), ("met3", (200, 0, 500, 1000), "a", "route")]) is None
     assert blocks.shorts([("met2", (0, 0, 300, 300), None, "X1"), ("met2", (0, 0, 300, 300), "a", "X1")]) is None

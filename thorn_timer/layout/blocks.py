@@ -14,7 +14,8 @@ from thorn_timer.layout import rows
 COLUMN_PITCH = 680  # met3 columns
 TRACK_PITCH = 680  # met4 tracks
 TRUNK_HALF = 150
-SPACE = {"met1": 140, "met2": 140, "met3": 300, "met4": 300}
+SPACE = {"met1": 140, "met2": 140, "met3": 300, "met4": 300,
+         "via": p.VIA_SPACE, "via2": p.VIA2_SPACE, "via3": p.VIA3_SPACE}
 LEAST_LENGTH = 900  # a lone 300 nm wide piece of met3 or met4 holds the least area of 0.24 um2
 CELL_GAP = 1100  # n-wells of neighbouring cells stay 1.27 um apart
 MARGIN = 2000
@@ -155,7 +156,7 @@ def _child_pins(placed):
 
 # SHORTS
 def shorts(wires):
-    """The first pair of shapes of different nets on one metal that touch or lie closer than its spacing, or None.
+    """The first pair of shapes of different nets on one layer that touch or lie closer than its spacing, or None.
 
     wires holds (layer, box, net, owner). A net of None is metal of a child that no routed net owns, and two
     shapes of one child are never compared, since the child's own checks cover them."""
@@ -163,7 +164,9 @@ def shorts(wires):
     for layer, box, net, owner in wires:
         by_layer.setdefault(layer, []).append((box, net, owner))
     for layer, items in sorted(by_layer.items()):
-        space = SPACE.get(layer, 0)
+        if layer not in SPACE:
+            raise RouteError(f"no spacing rule for {layer}, so its shapes cannot be checked for shorts")
+        space = SPACE[layer]
         items.sort(key=lambda item: item[0][0])
         active = []
         for box, net, owner in items:
