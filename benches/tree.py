@@ -79,14 +79,31 @@ def _circuit():
 
 
 def _judge(pattern, latency):
-    """Control lines that judge one pattern's run. misses counts a pattern without valid and the right
-    address within the window. With latency set, latency becomes the worst time from first arrival to valid
-    and the right address over the patterns so far."""
+    """Control lines that judge one pattern's run. misses counts a pattern without valid, the right address and
+    the right winner within the window. With latency set, latency becomes the worst time from first arrival to
+    valid and the right address over the patterns so far."""
     address = winner(pattern)
-    lines = [f"meas tran t0_{pattern} when v(hit{address})=$&half rise=1",
+    lines = [f"meas tran mh_{pattern} max v(hit{address})",
+             f"if mh_{pattern} > half",
+             f"  meas tran t0_{pattern} when v(hit{address})=$&half rise=1",
+             "else",
+             # A winner's hit that never rose is a miss. The window then starts at the ideal edge, so the
+             # measures below still run, and the pattern takes the whole run as its latency.
+             f"  let t0_{pattern} = {START_NS:g}e-9",
+             "  let misses = misses + 1",
+             "  let wrong = wrong + 1",
+             "end",
              f"let until = t0_{pattern} + {WINDOW_NS:g}e-9",
              f"meas tran mv_{pattern} find v(valid) at=$&until",
-             f"if mv_{pattern} < half", "  let misses = misses + 1", "end"]
+             f"if mv_{pattern} < half", "  let misses = misses + 1", "end",
+             f"meas tran mw_{pattern} find v(win{address}) at=$&until",
+             f"if mw_{pattern} < half", "  let misses = misses + 1", "end"]
+    # Every other winner is held low over the whole run, so a second winner counts even where its address
+    # bits are a subset of the right ones.
+    for leaf in range(LEAVES):
+        if leaf != address:
+            lines += [f"meas tran mx_{pattern}_{leaf} max v(win{leaf})",
+                      f"if mx_{pattern}_{leaf} > half", "  let misses = misses + 1", "  let wrong = wrong + 1", "end"]
     rising = ["valid"]
     for bit in range(4):
         net = f"addr{bit}"
@@ -140,8 +157,8 @@ def _run(indent):
 
 
 def text():
-    saved = " ".join(f"v({net})" for net in [f"hit{leaf}" for leaf in range(LEAVES)] + [f"addr{bit}" for bit in range(4)]
-                     + ["valid", "vdd"])
+    saved = " ".join(f"v({net})" for net in [f"hit{leaf}" for leaf in range(LEAVES)] + [f"win{leaf}" for leaf in range(LEAVES)]
+                     + [f"addr{bit}" for bit in range(4)] + ["valid", "vdd"])
     lines = [
         "tree bench: latency at 100 ps and time resolution by bisection over fourteen arrival patterns",
         "* Written by `python3 benches/tree.py` from benches/tree.py; edit that, not this deck.",

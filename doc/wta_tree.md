@@ -65,16 +65,16 @@ benches/tree.sp is written by `python3 benches/tree.py`. It simulates one wta_tr
 | s3a, s3b | 0, 7 | 4 to 7, 0 to 3 |
 | s4a, s4b | 0, 15 | 8 to 15, 0 to 7 |
 
-A pattern passes when valid and every address bit that must be high are above half of vdd 2 ns after the early hit crosses half of vdd, and no address bit that must stay low ever rises in the run. The bench prints:
+A pattern passes when valid, the early leaf's win and every address bit that must be high are above half of vdd 2 ns after the early hit crosses half of vdd, and no other win and no address bit that must stay low ever rises in the run. A second winner therefore fails a pattern even where its address bits are a subset of the right ones, as in l8_0, l15_14 and s3b. A pattern whose early hit never rises fails too, and its window then starts at the ideal edge. The bench prints:
 
-- tree.latency_ns, the worst time over the patterns from the early hit to valid and the last address bit, with the second arrival 100 ps later. A pattern whose address ends wrong is given the whole 2.6 ns run.
+- tree.latency_ns, the worst time over the patterns from the early hit to valid and the last address bit, with the second arrival 100 ps later. A pattern with a wrong address bit, a second winner or no early hit is given the whole 2.6 ns run.
 - tree.resolution_ps, the least arrival difference at which every pattern passes. The run at 100 ps is the first step of a bisection of four more steps, below 100 ps when it passed, or between 100 ps and 200 ps once 200 ps has passed. The figure is the least difference that passed, so it is at most 6.25 ps above the true least. When 200 ps fails too the bench prints 10000.
 
 The time step is 50 ps. At ss, -40 C, 1.0 V the same bench with a 20 ps step gave the same resolution (81.25 ps) and latencies 5 ps to 10 ps shorter for every pattern (1.982 ns against 1.987 ns worst), so the 50 ps step errs on the slow side. One bench run took 80 s to 130 s on one core of the development machine. In the CI run under `taskset -c 0,1` the seven corners took 9.2 core-minutes and the 20 samples at tt 27.4 core-minutes, against about 10 core-minutes that the plan allowed for both, and the two faults another 14.8.
 
 An earlier form ran all patterns in one transient, one after another with a precharge between them. The reset of the tree needs 6 ns at ss, -40 C, 1.0 V, and that form took about twice as long. A form with fourteen trees side by side spent 115 s of each run building the circuit, and 5 GB of memory. Neither earlier form is kept in the repository.
 
-The judging lines of the bench are tested on ideal waveforms in tests/test_tree_bench.py: valid at 1.99 ns and 2.01 ns, a late and a wrong address bit, valid that never rises, and the worst of two patterns in both orders.
+The judging lines of the bench are tested on ideal waveforms in tests/test_tree_bench.py: valid at 1.99 ns and 2.01 ns, a late and a wrong address bit, valid that never rises, an early hit that never rises, a missing and a second winner, and the worst of two patterns in both orders. The resolution figure is tested on the whole bench with an ideal tree in place of wta_tree, which decides only once the arrival difference passes a set threshold. A threshold of 97 ps prints 100 ps, one of 103 ps prints 106.25 ps, and one of 250 ps prints 10000.
 
 ## Layout
 
