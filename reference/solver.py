@@ -285,6 +285,9 @@ def trip_point_v(gate_v, drain_a, transconductance_s, bias_a):
                                           for values in (gate_v, drain_a, transconductance_s))
     if not gate_v.size == drain_a.size == transconductance_s.size or gate_v.size < 2:
         raise SolverError("a trip point needs at least two points of gate voltage, id and gm, of equal count")
+    if not (numpy.all(numpy.isfinite(gate_v)) and numpy.all(numpy.isfinite(drain_a))
+            and numpy.all(numpy.isfinite(transconductance_s)) and numpy.isfinite(bias_a)):
+        raise SolverError("a trip point needs finite gate voltages, currents, gm and bias")
     if bias_a <= 0 or numpy.any(numpy.diff(gate_v) <= 0):
         raise SolverError("the bias must be positive and the gate voltage rising")
     above = drain_a >= bias_a

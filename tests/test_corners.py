@@ -61,12 +61,32 @@ def test_a_grid_of_chosen_processes():
     ("garbled.toml", "not valid TOML"),
     ("no_vdd.toml", "corner 1: missing vdd"),
     ("unknown_process.toml", "corner 2: process 'xx'"),
+    ("no_corners.toml", r"no \[\[corner\]\] entries"),
+    ("typical_res.toml", "corner 1: res = 'typical' is not low, high or nominal"),
+    ("vdd_string.toml", "corner 1: vdd must be a finite number"),
+    ("vdd_bool.toml", "corner 1: vdd must be a finite number"),
+    ("temp_string.toml", "corner 2: temp must be a finite number"),
+    ("temp_bool.toml", "corner 1: temp must be a finite number"),
+    ("high_res_alone.toml", "corner 1: res and cap must be both nominal or both low or high"),
+    ("low_cap_nominal_res.toml", "corner 2: res and cap must be both nominal or both low or high"),
+    ("repeated_name.toml", "a corner name is used twice"),
+    ("name_list.toml", "corner 1: name must be a word"),
+    ("corner_number.toml", "corner 1: not a table"),
+    ("vdd_nan.toml", "corner 1: vdd must be a finite number"),
+    ("temp_infinite.toml", "corner 1: temp must be a finite number"),
 ])
 def test_a_bad_limits_file_raises(file, words):
     with pytest.raises(CornerError, match=words):
         corners.locked(LIMITS / file)
     with pytest.raises(CornerError, match=words):
         corners.grid(LIMITS / file)
+
+
+def test_low_resistors_with_high_capacitors_are_kept():
+    # The kit carries res_low__cap_high, so only a nominal side paired with a corner side is refused.
+    corner = Corner("ff_1v4_m40", "ff", 1.4, -40, "low", "high")
+    assert corners.locked(LIMITS / "low_res_high_cap.toml") == (corner,)
+    assert corners.grid(LIMITS / "low_res_high_cap.toml") == (corner,)
 
 
 def test_one_process_with_two_sets_of_passives_raises():

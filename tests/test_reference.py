@@ -231,3 +231,108 @@ def test_the_picker_takes_the_faster_regenerative_mode(matrix):
 def test_the_picker_raises_without_a_positive_real_eigenvalue(matrix):
     with pytest.raises(solver.SolverError, match="no positive real eigenvalue"):
         solver.regenerative_rate(numpy.array(matrix))
+
+
+# REFUSALS
+
+SWEEP_V = numpy.arange(0.0, 0.45, 0.05)
+SWEEP_A = 1e-9 * numpy.exp(SWEEP_V / 0.04)   # crosses BIAS_A once, at 0.04 V x ln(1000)
+SWEEP_S = SWEEP_A / 0.04
+
+
+def test_an_exponential_sweep_gives_its_exact_trip_point():
+    assert solver.trip_point_v(SWEEP_V, SWEEP_A, SWEEP_S, BIAS_A) == pytest.approx(0.04 * math.log(1000), abs=1e-9)
+
+
+def test_a_bias_on_the_last_point_is_its_gate_voltage():
+    assert solver.trip_point_v(SWEEP_V, SWEEP_A, SWEEP_S, SWEEP_A[-1]) == pytest.approx(SWEEP_V[-1], abs=1e-9)
+
+
+def dipped(values, at):
+    """The sweep's currents with the point at the given index pulled well under the bias."""
+    values = values.copy()
+    values[at] = 1e-9
+    return values
+
+
+@pytest.mark.parametrize("gate_v, drain_a, transconductance_s, bias_a, words", [
+    (SWEEP_V[:1], SWEEP_A[:1], SWEEP_S[:1], BIAS_A, "at least two points"),
+    (SWEEP_V, SWEEP_A[:-1], SWEEP_S, BIAS_A, "of equal count"),
+    (SWEEP_V, SWEEP_A, SWEEP_S, 0.0, "the bias must be positive"),
+    (SWEEP_V, SWEEP_A, SWEEP_S, -BIAS_A, "the bias must be positive"),
+    (numpy.r_[SWEEP_V[:4], 0.1, SWEEP_V[5:]], SWEEP_A, SWEEP_S, BIAS_A, "the gate voltage rising"),
+    (numpy.r_[SWEEP_V[:4], SWEEP_V[3], SWEEP_V[5:]], SWEEP_A, SWEEP_S, BIAS_A, "the gate voltage rising"),
+    (SWEEP_V, SWEEP_A, SWEEP_S, 1e-3, "from 0 V to 0.4 V does not cross 0.001 A once"),
+    (SWEEP_V, SWEEP_A, SWEEP_S, SWEEP_A[0], "does not cross 1e-09 A once"),
+    (SWEEP_V, dipped(SWEEP_A, 7), SWEEP_S, BIAS_A, "does not cross 1e-06 A once"),
+    (SWEEP_V, dipped(SWEEP_A, 8), SWEEP_S, BIAS_A, "does not cross 1e-06 A once"),
+    (SWEEP_V, numpy.r_[2e-6, SWEEP_A[1:]], SWEEP_S, BIAS_A, "does not cross 1e-06 A once"),
+    (SWEEP_V, numpy.r_[SWEEP_A[:5], 0.0, SWEEP_A[6:]], SWEEP_S, BIAS_A, "id or gm is not positive beside 0.25 V"),
+    (SWEEP_V, numpy.r_[SWEEP_A[:5], -1e-9, SWEEP_A[6:]], SWEEP_S, BIAS_A, "id or gm is not positive beside 0.25 V"),
+    (SWEEP_V, SWEEP_A, numpy.r_[SWEEP_S[:5], 0.0, SWEEP_S[6:]], BIAS_A, "id or gm is not positive beside 0.25 V"),
+    (SWEEP_V, SWEEP_A, numpy.r_[SWEEP_S[:6], -1e-6, SWEEP_S[7:]], BIAS_A, "id or gm is not positive beside 0.25 V"),
+    (numpy.r_[SWEEP_V[:4], numpy.nan, SWEEP_V[5:]], SWEEP_A, SWEEP_S, BIAS_A, "finite gate voltages"),
+    (SWEEP_V, SWEEP_A, SWEEP_S, numpy.nan, "finite gate voltages"),
+], ids=["one point", "unequal counts", "zero bias", "negative bias", "falling gate", "repeated gate",
+        "bias over the sweep", "bias on the first point", "crossing twice", "falling back under", "starting over",
+        "zero id", "negative id", "zero gm", "negative gm", "nan gate", "nan bias"])
+def test_a_trip_point_refuses_a_bad_sweep(gate_v, drain_a, transconductance_s, bias_a, words):
+    with pytest.raises(solver.SolverError, match=words):
+        solver.trip_point_v(gate_v, drain_a, transconductance_s, bias_a)
+
+
+def test_a_trip_point_refuses_an_interpolation_with_three_roots():
+    # A slope of 20 per step at both ends bends ln(id) into an S that passes ln(bias) three times.
+    drain_a = BIAS_A * numpy.exp([-0.5, 0.5])
+    with pytest.raises(solver.SolverError, match=r"the interpolation beside 0 V gives the roots \[.*,.*,.*\]"):
+        solver.trip_point_v([0.0, 0.1], drain_a, 200 * drain_a, BIAS_A)
+
+
+LATCH = """.subckt latch vss
+XM1 a b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM2 b a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+.ends latch
+"""
+
+
+def latch_vectors(subcircuit, junction_f):
+    """An operating point of the cross-coupled pair whose only capacitances are the drain junctions given."""
+    items = {}
+    for device, capbd in zip(subcircuit.devices, junction_f):
+        value = dict.fromkeys(solver.PARAMETERS, 0.0) | {"gm": 1e-4, "gds": 1e-5, "vds": 0.6, "capbd": capbd}
+        items |= {device.parameter("xlatch", name): numpy.array([value[name]]) for name in solver.PARAMETERS}
+    return solver.Vectors("<test>", "op", items)
+
+
+def test_a_latch_with_capacitance_on_every_node_gives_its_tau():
+    subcircuit = solver.parse_subcircuit(LATCH, "latch")
+    tau = solver.latch_tau_s(subcircuit, "xlatch", latch_vectors(subcircuit, (2e-15, 2e-15)))
+    assert tau == pytest.approx(2e-15 / (1e-4 - 1e-5), rel=1e-9)
+
+
+def test_a_latch_node_without_capacitance_raises():
+    subcircuit = solver.parse_subcircuit(LATCH, "latch")
+    with pytest.raises(solver.SolverError, match="singular, a node carries no capacitance"):
+        solver.latch_tau_s(subcircuit, "xlatch", latch_vectors(subcircuit, (2e-15, 0.0)))
+
+
+def spiral(rate, ratio):
+    """A 2x2 matrix with the eigenvalues rate +- j y, where y / |lambda| is the given ratio."""
+    imaginary = rate * ratio / math.sqrt(1 - ratio ** 2)
+    return numpy.array([[rate, -imaginary], [imaginary, rate]])
+
+
+def test_an_eigenvalue_just_inside_the_tolerance_is_real():
+    assert solver.regenerative_rate(spiral(5e9, 0.5 * solver.REAL_TOLERANCE)) == pytest.approx(5e9)
+
+
+def test_an_eigenvalue_just_past_the_tolerance_is_refused():
+    with pytest.raises(solver.SolverError, match="no positive real eigenvalue"):
+        solver.regenerative_rate(spiral(5e9, 2 * solver.REAL_TOLERANCE))
+
+
+def test_a_slower_real_mode_is_taken_past_a_complex_pair():
+    matrix = numpy.zeros((3, 3))
+    matrix[:2, :2] = spiral(5e9, 2 * solver.REAL_TOLERANCE)
+    matrix[2, 2] = 1e9
+    assert solver.regenerative_rate(matrix) == pytest.approx(1e9)

@@ -1,4 +1,5 @@
 import itertools
+import math
 import tomllib
 from pathlib import Path
 
@@ -35,14 +36,18 @@ def locked(path=LIMITS):
     corners = []
     for index, entry in enumerate(entries):
         where = f"{path}: corner {index + 1}"
+        if not isinstance(entry, dict):
+            raise CornerError(f"{where}: not a table")
         missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
         if missing:
             raise CornerError(f"{where}: missing {', '.join(missing)}")
+        if not isinstance(entry["name"], str) or not entry["name"]:
+            raise CornerError(f"{where}: name must be a word")
         if entry["process"] not in PROCESSES:
             raise CornerError(f"{where}: process {entry['process']!r} is not one of {', '.join(PROCESSES)}")
         for key in ("vdd", "temp"):
-            if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
-                raise CornerError(f"{where}: {key} must be a number")
+            if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)) or not math.isfinite(entry[key]):
+                raise CornerError(f"{where}: {key} must be a finite number")
         res, cap = _passive(entry, "res", where), _passive(entry, "cap", where)
         if "nom" in (res, cap) and res != cap:
             raise CornerError(f"{where}: res and cap must be both nominal or both low or high")

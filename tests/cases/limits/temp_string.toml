@@ -1,0 +1,13 @@
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "ss_1v0_m40"
+process = "ss"
+vdd = 1.0
+temp = "-40"
+res = "high"
+cap = "high"

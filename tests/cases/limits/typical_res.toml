@@ -1,0 +1,7 @@
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+res = "typical"
+cap = "nom"

@@ -1,0 +1,5 @@
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = true
+temp = 27
