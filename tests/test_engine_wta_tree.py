@@ -19,6 +19,11 @@ def test_the_root_grant_drives_four_and_or_gates_and_two_nands(pdk_root):
     assert wta_tree.root_grant_load_f() == pytest.approx(4 * one_aoi + 2 * one_nand - 5e-15, rel=1e-9)
 
 
+def test_a_grant_net_that_drives_nothing_raises(pdk_root):
+    with pytest.raises(ValueError, match="no gate is driven by the net ga9_9"):
+        wta_tree.root_grant_load_f(net="ga9_9")
+
+
 def test_the_prediction_holds_against_one_tree_at_the_slow_corner(tmp_path, pdk_root):
     """The engine's latency against a plain run of the tree with one early leaf, within a factor that a
     factor of 2 or a lost stage would break."""

@@ -37,16 +37,17 @@ def _devices(cell):
     return {instance.name: instance.device for instance in description.load(CELLS / f"{cell}.toml").instances}
 
 
-def root_grant_load_f():
+def root_grant_load_f(path=CELLS / "wta_tree.toml", net="ga4_0"):
     """What the root's ga drives in wta_tree, less the 5 fF that the engine's or_node deck puts on it."""
-    tree = description.load(CELLS / "wta_tree.toml")
-    total = 0.0
+    tree = description.load(path)
+    gates = []
     for instance in tree.cell_instances:
-        for port, net in instance.nets.items():
-            if net == "ga4_0":
-                devices = {i.name: i for i in instance.cell.instances}
-                total += sum(gate_f(d.device) for d in devices.values() if d.nets.get("g") == port)
-    return total - 5e-15
+        for port, name in instance.nets.items():
+            if name == net:
+                gates += [d.device for d in instance.cell.instances if d.nets.get("g") == port]
+    if not gates:
+        raise ValueError(f"{path}: no gate is driven by the net {net}")
+    return sum(gate_f(device) for device in gates) - 5e-15
 
 
 def currents(corner, folder):
