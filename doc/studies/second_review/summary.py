@@ -25,6 +25,8 @@ def table(prefix, columns):
     print()
 
 
+print("Written by doc/studies/second_review/run.sh, which runs summary.py on the logs in runs/.")
+print()
 table("az_", ["trip_settled", "k", "node1_min", "out_min", "residual_mv", "residual_in_mv", "settle_ns",
                 "gm_trip", "tau_ns", "out_below_ns"])
 table("noise_", ["idn", "vtrip", "gmn", "gmp", "gain", "hand_nv", "sim_1meg_nv", "sim_10meg_nv", "gamma_fit",
