@@ -79,7 +79,8 @@ First review
      - The plan held az high for 1 us after power-up. The second review (case 4 below) showed that this does not
        charge the boost capacitors either, and the sequence is now az and ramp_en low for 1 us, then az high for
        1 us, then the first ramp.
-     - Not built yet. The first search from a vdd ramp runs in ``make characterise`` with vtc. Open as
+     - Not built yet. The first search from a vdd ramp comes with wta16 and its search bench, which follows the
+       power-up sequence of case 4 below. There is no ``make characterise`` target yet. Open as
        wta16:spec:resolution.
    * - R8
      - The bench forms needed about 376 tile searches a run, over 71 minutes on two cores for the searches alone.
