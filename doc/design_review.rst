@@ -3,7 +3,7 @@ Design review of the WTA16 plan
 
 This table follows the findings of the first design review of the WTA16 plan (findings R1 to R9) and the cases of
 the second review. Each row gives the failing case, its severity, what the design does about it and the test or run
-that covers it. Where that test is not built yet, the row says so and names the cell whose issue builds it, and
+that covers it. Where that test is not built yet, the row says so and names the cell that will carry it, and
 signoff/pending holds an open row for it.
 
 First review
@@ -87,9 +87,9 @@ First review
      - high
      - Six close-pair searches and one spread search per corner in CI, every channel winning in turn in
        ``make characterise``, transients that stop once valid has risen, and Monte Carlo at tt in CI.
-     - Each issue times .ci/run under ``taskset -c 0,1`` and reports it in its closing note. The first tile issue
-       times one extracted search before anything else. The tree bench runs each arrival pattern as a short
-       transient of its own from the precharged operating point, and one bench run took 80 s to 130 s of one core
+     - .ci/run is timed on a clean clone under ``taskset -c 0,1``, and the README gives the last figure. One
+       extracted search of the tile is to be timed before any tile bench is written. The tree bench runs each
+       arrival pattern as a short transient of its own from the precharged operating point, and one bench run took 80 s to 130 s of one core
        on the schematic (the wta_tree note, section "Tree bench"). On the extracted wta_tree with wiring
        capacitance only it took 61 s at tt (where valid never rose, so each bisection step stopped at its first
        pattern), and with resistance too it had not finished after 23 minutes, so
@@ -100,7 +100,8 @@ First review
      - medium
      - C1 is 400 fF and the budget carries a noise line at 3 sigma. S_ramp is sized for about 1 kohm. The second
        review (case 2 below) adds the comparator's own noise.
-     - Not built yet. The vtc issue sizes C1 and S_ramp and states the error rate. Open as wta16:spec:resolution.
+     - Not built yet. C1 and S_ramp are sized with vtc, whose datasheet states the error rate. Open as
+       wta16:spec:resolution.
 
 Second review
 -------------
@@ -109,7 +110,7 @@ The second review read the plan and the specification and simulated nothing. Non
 concern is built yet, so each case was checked with a stand-in or by calculation (the study "Second review, cases 1
 to 5" in doc/studies/second_review, run with ``doc/studies/second_review/run.sh``). The stand-in for stage 1 is one
 current-biased lvt inverter with an ideal bias current, an ideal auto-zero switch and an ideal plate drive, so its
-figures are for the stand-in and not for the real vtc cell. Each rule below binds the cell whose issue builds it.
+figures are for the stand-in and not for the real vtc cell. Each rule below binds the cell that it names.
 
 .. list-table::
    :header-rows: 1
@@ -175,4 +176,4 @@ figures are for the stand-in and not for the real vtc cell. Each rule below bind
 The same study found that the tt, ss, ff, sf and fs sections of the kit's combined library all load the nominal MIM
 values. Cap corners come only with the ll, hh, hl and lh sections, which use typical transistors. signoff swaps in the cap
 corner of each locked corner in place for its own runs, but the project's own ngspice runs (the engine and the
-characterisation outside CI) must load it apart. The signoff part was read in its source and not simulated here. This is recorded for the ramp_gen issue.
+characterisation outside CI) must load it apart. The signoff part was read in its source and not simulated here. ramp_gen is the first cell that this concerns.

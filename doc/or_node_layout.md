@@ -35,4 +35,4 @@ These are for the sizes that the engine chose.
 | pex | 78.84 fF of wiring |
 | lef | 10 pins, all metal under a PIN or OBS, 43.8 um by 11.69 um |
 
-The cell is long and flat because the nMOS row holds 18 devices against 13 pMOS devices, and the channel is 6 tracks high. A denser layout, with shared diffusion in the series stacks, is left for the tree issue, which sets the pitch at which 15 nodes are placed.
+The cell is long and flat because the nMOS row holds 18 devices against 13 pMOS devices, and the channel is 6 tracks high. A denser layout, with shared diffusion in the series stacks, is not drawn yet. It comes with the dense row style that the tree needs, which also sets the pitch at which the 15 nodes are placed.

@@ -156,7 +156,7 @@ With az held high from power-up:
 - S_in, S_az1 and S_az2 are closed, so their capacitors are never charged. S_in then has its gate tied to its source through an empty capacitor and stays off, and the S_az1 gate never goes below vss. The first auto-zero is therefore unboosted, the condition that R7 of the first review found, and the plan's fix does not cure it.
 - S_ramp is open during az, so its capacitor does charge. That is the only switch the plan's 1 us of az covers.
 
-The reviewer's sequence works, provided all four switches are open when az = ramp_en = 0. The plan does not say what S_ramp does in the read phase. The long first auto-zero is still needed, because node 1 starts from an arbitrary voltage, and case 1 shows that 1 uA needs about 440 ns for 0.8 V.
+The sequence below, with az and ramp_en low for 1 us before the first auto-zero, works, provided all four switches are open when az = ramp_en = 0. The plan does not say what S_ramp does in the read phase. The long first auto-zero is still needed, because node 1 starts from an arbitrary voltage, and case 1 shows that 1 uA needs about 440 ns for 0.8 V.
 
 Rule for vtc:
 
