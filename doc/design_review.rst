@@ -1,10 +1,10 @@
 Design review of the WTA16 plan
 ===============================
 
-This table follows the findings of the first design review of the WTA16 plan (findings R1 to R9) and the cases of
-the second review. Each row gives the failing case, its severity, what the design does about it and the test or run
-that covers it. Where that test is not built yet, the row says so and names the cell that will carry it, and
-signoff/pending holds an open row for it.
+This table follows the findings of the first design review of the WTA16 plan (findings R1 to R9), the cases of
+the second review and the findings of the review of the tree redesign (T1 to T5). Each row gives the failing case,
+its severity, what the design does about it and the test or run that covers it. Where that test is not built yet,
+the row says so and names the cell that will carry it, and signoff/pending holds an open row for it.
 
 First review
 ------------
@@ -177,3 +177,59 @@ The same study found that the tt, ss, ff, sf and fs sections of the kit's combin
 values. Cap corners come only with the ll, hh, hl and lh sections, which use typical transistors. signoff swaps in the cap
 corner of each locked corner in place for its own runs, but the project's own ngspice runs (the engine and the
 characterisation outside CI) must load it apart. The signoff part was read in its source and not simulated here. ramp_gen is the first cell that this concerns.
+
+Review of the tree redesign
+---------------------------
+
+The first drawn tree missed its latency and resolution rows after extraction, and the plan gained rules for
+drawing the tree on its parasitics. A review of those rules found the cases below, worked at ss, -40 C, 1.0 V with
+short decks. None of the fixes is built yet, and the tree's rows stay open with their measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A wider foot speeds each OR level and costs head start at the root. With 8 fF on x a 0.84 um foot gives
+       491 ps and 10 ps of skew a level, a 17.4 um foot 276 ps and 38 ps, and an 80 ps floor would cost over 1 ns.
+     - high
+     - The floor on the root's head start is 40 ps, set together with the foot width and the OR levels' share of
+       the latency from one sweep of the foot at drawn parasitics.
+     - Not built yet. The tree bench prints no tree.head_start_ps, and foot_oversized is judged against
+       spec:time_resolution, which it cannot fail. Open as ``wta16:faults:*``.
+   * - T2
+     - The latency split did not add up. The fastest latch probed grants 687 ps after a 100 ps lead into 10 fF, and
+       three OR levels take 1.07 ns with 8 fF on x.
+     - high
+     - The path from a leaf to valid is simulated with drawn junctions, wiring, route capacitance and real fan-out
+       before anything is drawn, and must come within 1.7 ns. Levels may alternate between footed dynamic ORs and
+       static NANDs, and the grant path has at most two stages after the latch node.
+     - Not built yet. Open as wta16:spec:latency and wta16:spec:time_resolution.
+   * - T3
+     - A compact tree under a wide comparator row gives hit routes about 100 um longer at the end leaves than at
+       the middle ones, about 115 ps of skew, which the tree bench cannot see because it drives the tree's pins.
+     - high
+     - wta_tree is as wide as the comparator row, each leaf under its comparator, with hit routes equal within
+       10 um, and at most 35 um high.
+     - Not built yet. wta_tree is 281.6 um by 93.63 um (the wta_tree note, section "Layout"). The skew is seen
+       only by the search and pair benches of wta16. Open as wta16:spec:resolution.
+   * - T4
+     - The CI budget of the tree was measured on its schematic. With resistance the extracted tree bench did not
+       finish one corner in 23 minutes.
+     - high
+     - One tile search is timed on C and on R and C extractions before any tile bench, and the tree's share of CI
+       is measured again once its extracted netlist passes.
+     - wta_tree is extracted with wiring capacitance only, with the reason in signoff/wta16.toml. The tile search
+       is not timed yet (wta16).
+   * - T5
+     - tree.head_start_ps is read at the root's inputs, which the layout of wta_tree does not label, so the foot
+       fault's row would have no figure on the extracted netlist.
+     - medium
+     - Every node's output is labelled in the top cell of wta_tree, and the bench reads the root's inputs by
+       those names.
+     - Not built yet. Open as ``wta16:faults:*``.
