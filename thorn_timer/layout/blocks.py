@@ -1,16 +1,9 @@
-"""Placement of cell instances in rows and routing of their nets over the cells on met3 and met4.
-
-Cells leave met3 and met4 free, so every net runs on a met4 trunk along a horizontal track, with a met3 branch
-down a vertical column to each pin. A via2 lands a branch on a met2 pin and a via stack on a met1 rail. A net whose
-pins lie in more than two rows gets a trunk in each row and a met3 spine that joins the trunks. Each port of the
-block reaches the top or the bottom edge on a met3 column, which carries its pin.
-"""
-
 from dataclasses import dataclass, field
 
 from thorn_timer.layout import primitives as p
 from thorn_timer.layout import rows
 
+# Child cells leave met3 and met4 free, so routes run over them.
 COLUMN_PITCH = 680  # met3 columns
 TRACK_PITCH = 680  # met4 tracks
 TRUNK_HALF = 150

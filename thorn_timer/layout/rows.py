@@ -1,15 +1,9 @@
-"""Two-row placement and a one-layer channel between the rows.
-
-nMOS devices sit in a row above the substrate tap and vss rail, pMOS devices in a row below the n-well tap and vdd
-rail, and every net that is not a rail runs on a met2 track in the channel between the two rows. Every source, drain
-and gate has a met1 column of its own: nMOS terminals lie on even multiples of COLUMN and pMOS terminals on odd ones,
-so columns that come from the two rows never meet in the channel.
-"""
-
 from dataclasses import dataclass, field
 
 from thorn_timer.layout import primitives as p
 
+# nMOS terminals sit on even multiples of COLUMN and pMOS terminals on odd ones, so the met1 columns of the
+# two rows never meet in the channel.
 COLUMN = 400
 TRACK_PITCH = 440
 TRACK_WIDTH = p.METAL_WIDTH
