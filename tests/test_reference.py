@@ -95,8 +95,11 @@ def test_the_stamps_of_one_device_match_an_ac_run(device_ac, kind, instance, pre
         ac = solver.read_raw(folder / f"device_ac_{driven}.raw")
         for row, node in enumerate(nodes):
             admittance[row, column] = -ac.scalar(f"i(v{prefix}{node})")
-    assert numpy.abs(admittance.real - conductance).max() <= STAMP * numpy.abs(conductance).max()
-    assert numpy.abs(admittance.imag / omega - capacitance).max() <= STAMP * numpy.abs(capacitance).max()
+    conductance_error = numpy.abs(admittance.real - conductance).max() / numpy.abs(conductance).max()
+    capacitance_error = numpy.abs(admittance.imag / omega - capacitance).max() / numpy.abs(capacitance).max()
+    print(f"stamps against the ac run, of the largest entry: G {conductance_error:.2e}, C {capacitance_error:.2e}")
+    assert conductance_error <= STAMP
+    assert capacitance_error <= STAMP
 
 
 # LATCH TAU
@@ -108,11 +111,14 @@ def test_the_reference_latch_sits_at_its_metastable_point(latch):
 
 def test_the_engine_tau_matches_the_reference(latch):
     engine, _, _, tau = latch
+    print(f"engine tau {engine['tau_equation_ns']:.4f} ns, reference {tau * 1e9:.4f} ns, "
+          f"ratio {engine['tau_equation_ns'] / (tau * 1e9):.4f}")
     assert engine["tau_equation_ns"] == pytest.approx(tau * 1e9, rel=TAU_ENGINE)
 
 
 def test_the_simulated_tau_matches_the_reference(latch):
     engine, _, _, tau = latch
+    print(f"simulated tau {engine['tau_ns']:.4f} ns, reference {tau * 1e9:.4f} ns, ratio {engine['tau_ns'] / (tau * 1e9):.4f}")
     assert engine["tau_ns"] == pytest.approx(tau * 1e9, rel=TAU_AC)
 
 
@@ -146,16 +152,19 @@ def test_the_diode_connected_device_carries_the_bias(inverter):
 
 def test_the_reference_trip_point_is_the_diode_voltage(inverter):
     _, op, sweep = inverter
+    print(f"reference less diode: {(reference_trip_v(sweep) - op.scalar('v(trip)')) * 1e3:+.4f} mV")
     assert reference_trip_v(sweep) * 1e3 == pytest.approx(op.scalar("v(trip)") * 1e3, abs=TRIP_REFERENCE_MV)
 
 
 def test_the_engine_trip_point_matches_the_reference(inverter):
     corner, _, sweep = inverter
+    print(f"engine less reference: {(engine_trip_v(corner, sweep) - reference_trip_v(sweep)) * 1e3:+.3f} mV")
     assert engine_trip_v(corner, sweep) * 1e3 == pytest.approx(reference_trip_v(sweep) * 1e3, abs=TRIP_ENGINE_MV)
 
 
 def test_the_engine_trip_point_matches_the_diode_voltage(inverter):
     corner, op, sweep = inverter
+    print(f"engine less diode: {(engine_trip_v(corner, sweep) - op.scalar('v(trip)')) * 1e3:+.3f} mV")
     assert engine_trip_v(corner, sweep) * 1e3 == pytest.approx(op.scalar("v(trip)") * 1e3, abs=TRIP_ENGINE_MV)
 
 
