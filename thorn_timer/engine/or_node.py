@@ -22,7 +22,7 @@ PATH_BUDGET_NS = 1.7     # 2 ns latency less 0.3 ns for the winner AND, the enco
 HOLD_FRACTION = 0.9      # x may droop by a tenth of vdd in 300 ns
 FIGHT_FRACTION = 0.1     # x with an input high and the keeper on stays under a tenth of vdd
 FIRST_SKEW_PS = 5.0      # the foot equation aims at half the skew limit
-X_STAGE_PS = 41.0        # a to x at ss, -40 C, 1.0 V, from the hand calculation of the or_node sizing note
+X_STAGE_PS = 41.0        # a to x at ss, -40 C, 1.0 V, hand calculation of the or_node sizing note at 924a391
 
 LIMITS = (
     Limit("foot_skew_ps", max=SKEW_LIMIT_PS, min=-SKEW_LIMIT_PS, scale=SKEW_LIMIT_PS),
