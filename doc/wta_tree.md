@@ -132,10 +132,10 @@ The extracted tree is about twice as slow as its schematic. The study "Extracted
 
 ## Faults
 
-The two planted faults of or_node are patches in tests/faults, built with `make views` and judged by signoff's faults check against spec:time_resolution. On the extracted tree that row fails without any fault, so signoff counts neither fault as caught, and both stay open under wta16:faults in signoff/pending. The block placement takes its positions from the drawn widths, so the wider or_node of latch_shrunk (47.0 um) and the taller one of foot_oversized (26.27 um) still build and route. The figures below are from the schematic, before the layout.
+The two planted faults of or_node are patches in tests/faults, built with `make views` and judged by signoff's faults check against spec:time_resolution. On the extracted tree that row fails without any fault, so signoff counts neither fault as caught, and both stay open under wta16:faults in signoff/pending. The block placement takes its positions from the drawn widths, so the wider or_node of latch_shrunk (47.0 um) and the taller one of foot_oversized (26.27 um) still build and route. The figures below are from the schematic at tt, from the study "wta_tree bench", section "Faults".
 
-- latch_shrunk sets the four cross-coupled devices of the latch to 0.42 um by 2 um. At tt the tree then takes 2.45 ns from first arrival to valid, and no arrival difference up to 200 ps passes, where the clean tree passes 18.75 ps.
-- foot_oversized makes the foot ten times wider. It cannot fail the row at any width: with 17.4 um, 40 um and 100 um the resolution at tt moves from 18.75 ps to 43.75 ps, and at ss, 125 C, 1.0 V from 81.25 ps to 93.75 ps, 87.5 ps and 87.5 ps. An unlimited foot lets the later subtree of an s pattern gain at most the fall time of x at three levels, and it also speeds every level. The fault stays open under wta16:faults in signoff/pending, with the runs in the study "wta_tree bench".
+- latch_shrunk sets the four cross-coupled devices of the latch to 0.42 um by 2 um. The tree then takes 2.453 ns from first arrival to valid, and no arrival difference up to 200 ps passes, where the clean tree passes 18.75 ps (`.venv/bin/python doc/studies/wta_tree/faults.py 2`).
+- foot_oversized makes the foot ten times wider. With 17.4 um, 40 um and 100 um feet the resolution at tt moves from 18.75 ps to 43.75 ps, below the 100 ps row, and at ss, 125 C, 1.0 V the tree gives 10000 ps with the sized foot and with every oversized one (`.venv/bin/python doc/studies/wta_tree/foot_widths.py 8`). An unlimited foot lets the later subtree of an s pattern gain at most the fall time of x at three levels, and it also speeds every level.
 
 ## Crossings
 
