@@ -16,6 +16,7 @@ xd early h0 vdd 0 hit_driver
 xt h0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 preb eval strobe w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 a0 a1 a2 a3 valid vdd 0 wta_tree
 cv valid 0 {load}
 ca0 a0 0 {load}
+cw0 w0 0 {load}
 .control
 set num_threads=1
 tran 10p 4n
@@ -27,6 +28,7 @@ meas tran ty3 when v(xt.y3_0)=$&half rise=1
 meas tran tg4 when v(xt.ga4_0)=$&half rise=1
 meas tran tnv when v(xt.nvalid)=$&half fall=1
 meas tran tv when v(valid)=$&half rise=1
+meas tran tw when v(w0)=$&half rise=1
 let d1 = (ty1-th)*1e12
 let d2 = (ty2-ty1)*1e12
 let d3 = (ty3-ty2)*1e12
@@ -34,6 +36,7 @@ let dg = (tg4-ty3)*1e12
 let dnv = (tnv-tg4)*1e12
 let dv = (tv-tnv)*1e12
 let tot = (tv-th)*1e12
+let win = (tw-th)*1e12
 echo "level1_ps = $&d1"
 echo "level2_ps = $&d2"
 echo "level3_ps = $&d3"
@@ -41,5 +44,6 @@ echo "root_grant_ps = $&dg"
 echo "and_or_ps = $&dnv"
 echo "inverter_ps = $&dv"
 echo "leaf_to_valid_ps = $&tot"
+echo "leaf_to_win_ps = $&win"
 .endc
 .end

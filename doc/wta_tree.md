@@ -126,6 +126,10 @@ with 25 ps to 37.5 ps over the 20 samples at tt. The slowest pattern at ss, -40 
 
 The extracted tree is about twice as slow as its schematic. The study "Extracted or_node speed" traces the loss to the wiring inside the two-row cells, which about doubles the delay of each node's y and grant. The routes between the cells add little. Four attempts on or_node (a device order search, doubled widths, a wider channel and multi-finger devices) did not win it back, and the engine found no tree path under 1.696 ns at ss, -40 C, 1.0 V even without wiring. The three rows therefore stay open in signoff/pending with these figures until or_node gets a denser cell style and sizes chosen on its extracted loads.
 
+## Winner outputs
+
+Each win is a nor2 whose two series pMOS (1.26 um by 0.35 um) drive the output alone, while valid and the address bits end in an inverter with a 5.04 um pMOS. With 10 fF on each output, win0 rises 114 ps to 546 ps after valid for leaf 0 alone on the schematic, the most at sf and ss at -40 C and 1.0 V (`.venv/bin/python doc/studies/wta_tree/win_lag.py 7`, the study "wta_tree bench", section "Winner outputs"). valid therefore rises before win holds the decision, which the port table does not allow, and the tree bench, which judges win at the end of the 2 ns window, fails the corners where valid comes close to that end.
+
 ## Engine prediction
 
 `thorn_timer.engine.wta_tree.predict` adds to the engine's or_node path (three a-to-y delays and one a-to-ga from the or_node sizing deck, with 5 fF on each grant) three stage delays of the form C·(vdd/2)/I: the root's grant into its real load of four aoi22 and two nand2 inputs, the aoi22 stack into the inverter, and the inverter into 10 fF. Currents come from one operating point of the devices at the corner, and capacitances from the drawn sizes (8.4 fF/um² of gate oxide, 0.25 fF/um of overlap per side, 1 fF/um of drain). At ss, -40 C, 1.0 V it predicts 2.04 ns (1.714 ns path, 0.113 ns grant load, 0.148 ns aoi22, 0.063 ns inverter), where the tree with leaf 0 alone and an ideal 80 ps edge takes 1.78 ns. tests/test_engine_wta_tree.py holds the two within a factor of 1.33.
@@ -139,4 +143,4 @@ The two planted faults of or_node are patches in tests/faults, built with `make 
 
 ## Crossings
 
-Before the layout, the tree bench was run once on the schematic outside CI at ten supply and temperature crossings (the study "wta_tree bench", section "Crossings"). Every crossing passes both rows. The slowest is fs, 125 C, 1.0 V, with a latency of 1.894 ns and a resolution of 68.75 ps.
+`.venv/bin/python doc/studies/wta_tree/crossings.py 5` runs the tree bench on the schematic outside CI at ten supply and temperature crossings (the study "wta_tree bench", section "Crossings"). Nine pass both rows. fs, 125 C, 1.0 V gives a latency of 1.894 ns and no passing arrival difference up to 200 ps, because win0 to win15 come after the window there, and it is listed as thorn:crossings:wta_tree in signoff/pending.
