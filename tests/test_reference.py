@@ -25,12 +25,13 @@ BIAS_A = 1e-6
 # The engine's tau is c_diff / (gm_n + gm_p - gds_n - gds_p) of the latch pair alone, with c_diff read at 10 MHz.
 # It leaves out the filter pfets, whose gates and sources sit on o1 and o2, every other conductance on the latch
 # nodes, and the capacitance of n1 and n2 behind the degeneration. The reference leaves out the kit's drain and
-# source resistances and the 50 ohm body resistors, which ngspice does not report. We saw the two within 4 %.
-TAU_ENGINE = 0.10
-TAU_AC = 0.05        # seen within 2.5 %
-TRIP_ENGINE_MV = 5.0     # seen within 3.6 mV, where a factor of 2 in current is 20 mV to 32 mV
-TRIP_REFERENCE_MV = 0.1  # seen within 0.001 mV
-STAMP = 0.002            # of the largest entry, seen within 0.03 %
+# source resistances and the 50 ohm body resistors, which ngspice does not report. The figures after each limit
+# are what `.venv/bin/python -m pytest tests/test_reference.py -rP` printed at commit 534fa27.
+TAU_ENGINE = 0.10        # ratios 0.967 to 1.001
+TAU_AC = 0.05            # ratios 1.001 to 1.026
+TRIP_ENGINE_MV = 5.0     # -3.65 mV to -1.56 mV, where a factor of 2 in current is 20 mV to 32 mV
+TRIP_REFERENCE_MV = 0.1  # within 0.0005 mV
+STAMP = 0.002            # of the largest entry, within 7.4e-5
 
 
 def checked(deck, folder):

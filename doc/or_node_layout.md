@@ -26,13 +26,13 @@ The predicted area is 43.8 um x 11.69 um = 512.02 um2 with the sizes that the en
 
 These are for the sizes that the engine chose.
 
-`signoff run signoff/wta16.toml` on this layout gives the results below. The extraction is with capacitance only (the default "c"), since or_node is signed off alone and the tile is extracted with R and C.
+`signoff run signoff/wta16.toml -j 4` at commit 164f98c gives the results below. The extraction is with capacitance only (the default "c"), since or_node is signed off alone and the tile is extracted with R and C.
 
 | check | result |
 |---|---|
 | drc | no violation in the kit's KLayout deck and Magic's full rules |
 | lvs | 31 devices and 10 ports match |
-| pex | 78.84 fF of wiring |
+| pex | 79.57 fF of wiring |
 | lef | 10 pins, all metal under a PIN or OBS, 43.8 um by 11.69 um |
 
 The cell is long and flat because the nMOS row holds 18 devices against 13 pMOS devices, and the channel is 6 tracks high. A denser layout, with shared diffusion in the series stacks, is not drawn yet. It comes with the dense row style that the tree needs, which also sets the pitch at which the 15 nodes are placed.

@@ -69,7 +69,7 @@ The figures come from the worst-corner sizing run, `.venv/bin/python -m thorn_ti
 | x held 300 ns | above 0.9 vdd | 1.0000 vdd | 1.0000 vdd | 0.9993 vdd at ff_1v0_125 |
 | x in keeper fight | below 0.1 vdd | 0.0062 vdd | 0.0025 vdd | 0.0176 vdd at fs_1v0_125 |
 
-`signoff run signoff/wta16.toml` finds no drc violation, matches 31 devices and 10 ports and extracts 78.84 fF of wiring on a cell of 43.8 um by 11.69 um (the note "or_node layout"). `make check` runs benches/or_node.sp at tt and at ss, -40 C, 1.0 V (tests/test_or_node.py), and it passes with these sizes (the study "or_node sized by the engine").
+`signoff run signoff/wta16.toml -j 4` at commit 164f98c finds no drc violation, matches 31 devices and 10 ports and extracts 79.57 fF of wiring on a cell of 43.8 um by 11.69 um (the note "or_node layout"). `make check` runs benches/or_node.sp at tt and at ss, -40 C, 1.0 V (tests/test_or_node.py), and it passes with these sizes (the study "or_node sized by the engine").
 
 ## Crossings
 

@@ -70,7 +70,9 @@ A pattern passes when valid, the early leaf's win and every address bit that mus
 - tree.latency_ns, the worst time over the patterns from the early hit to valid and the last address bit, with the second arrival 100 ps later. A pattern with a wrong address bit, a second winner or no early hit is given the whole 2.6 ns run.
 - tree.resolution_ps, the least arrival difference at which every pattern passes. The run at 100 ps is the first step of a bisection of four more steps, below 100 ps when it passed, or between 100 ps and 200 ps once 200 ps has passed. The figure is the least difference that passed, so it is at most 6.25 ps above the true least. When 200 ps fails too the bench prints 10000.
 
-The time step is 50 ps. At ss, -40 C, 1.0 V the same bench with a 20 ps step gave the same resolution (81.25 ps) and latencies 5 ps to 10 ps shorter for every pattern (1.982 ns against 1.987 ns worst), so the 50 ps step errs on the slow side. One bench run took 80 s to 130 s on one core of the development machine. In the CI run under `taskset -c 0,1` the seven corners took 9.2 core-minutes and the 20 samples at tt 27.4 core-minutes, against about 10 core-minutes that the plan allowed for both, and the two faults another 14.8.
+The time step is 50 ps. At ss, -40 C, 1.0 V the bench as it stood before it judged win0 to win15, with its step changed to 20 ps, gave the same resolution (81.25 ps) and latencies 5 ps to 10 ps shorter for every pattern (1.982 ns against 1.987 ns worst), so the 50 ps step errs on the slow side. That run is not kept as a script.
+
+While signoff judged the schematic, `taskset -c 0,1 bash .ci/run` on a clean clone of commit 136a64f spent 9.2 core-minutes of tree bench on the seven corners (52 s to 107 s a corner), 27.4 on the 20 samples at tt and about 14.8 on the two faults, against about 10 core-minutes that the plan allowed for the corners and samples together. On the extracted netlist valid never rises at most corners, so each bisection step stops at its first pattern, and `signoff run signoff/wta16.toml -j 4` at commit 164f98c took 258 s for the spec check and 144 s for the faults check.
 
 An earlier form ran all patterns in one transient, one after another with a precharge between them. The reset of the tree needs 6 ns at ss, -40 C, 1.0 V, and that form took about twice as long. A form with fourteen trees side by side spent 115 s of each run building the circuit, and 5 GB of memory. Neither earlier form is kept in the repository.
 
@@ -96,33 +98,21 @@ The netlist for the rows is extracted with wiring capacitance only (parasitics =
 
 ## Figures
 
-The rows are judged on the netlist that signoff extracts from the layout. `signoff run signoff/wta16.toml --only drc,lvs,pex,lef,spec` on this change gave:
+The rows are judged on the netlist that signoff extracts from the layout. The table gives `signoff run signoff/wta16.toml -j 4` at commit 164f98c on the extracted netlist, and `signoff sim signoff/wta16.toml tree --schematic -j 3` at the same commit on the schematic, with no wiring and no diffusion.
 
-| corner | tree.latency_ns | tree.resolution_ps |
-| --- | --- | --- |
-| tt | 2.412 | 10000 |
-| ss_1v0_m40 | 2.294 | 10000 |
-| ss_1v0_125 | 2.317 | 10000 |
-| ff_1v4_m40 | 1.365 | 56.25 |
-| ff_1v4_125 | 1.788 | 81.25 |
-| sf_1v0_m40 | 2.297 | 10000 |
-| fs_1v0_m40 | 2.361 | 10000 |
+| corner | latency, extracted | resolution, extracted | latency, schematic | resolution, schematic |
+| --- | --- | --- | --- | --- |
+| tt | 2.412 ns | 10000 ps | 0.967 ns | 18.75 ps |
+| ss_1v0_m40 | 2.294 ns | 10000 ps | 1.987 ns | 10000 ps |
+| ss_1v0_125 | 2.317 ns | 10000 ps | 1.970 ns | 10000 ps |
+| ff_1v4_m40 | 1.365 ns | 62.5 ps | 0.545 ns | 18.75 ps |
+| ff_1v4_125 | 1.788 ns | 10000 ps | 0.684 ns | 18.75 ps |
+| sf_1v0_m40 | 2.297 ns | 10000 ps | 1.632 ns | 10000 ps |
+| fs_1v0_m40 | 2.361 ns | 10000 ps | 1.783 ns | 137.5 ps |
 
-All 20 Monte Carlo samples at tt gave 10000 ps. A latency above 2.29 ns is the length of the run less the first arrival, given when valid never rose, and 10000 ps means that no arrival difference up to 200 ps passed. Only the two ff corners meet both rows.
+The 20 Monte Carlo samples at tt gave 10000 ps each on the extracted netlist and 25 ps to 37.5 ps on the schematic. A latency above 2.29 ns is the length of the run less the first arrival, given when valid never rose, and 10000 ps means that no arrival difference up to 200 ps passed. On the extracted netlist only ff_1v4_m40 meets both rows. On the schematic the latency row holds at every corner, with 13 ps to spare at ss, -40 C, 1.0 V, and the resolution fails at both ss corners, sf and fs, where win0 to win15 come after the 2 ns window (section "Winner outputs").
 
-Before the layout, the same rows on the schematic (the items ROW/schematic, with no wiring and no diffusion) were:
-
-| corner | tree.latency_ns | tree.resolution_ps |
-| --- | --- | --- |
-| tt | 0.967 | 18.75 |
-| ss_1v0_m40 | 1.987 | 81.25 |
-| ss_1v0_125 | 1.970 | 81.25 |
-| ff_1v4_m40 | 0.545 | 18.75 |
-| ff_1v4_125 | 0.684 | 18.75 |
-| sf_1v0_m40 | 1.632 | 37.5 |
-| fs_1v0_m40 | 1.783 | 50 |
-
-with 25 ps to 37.5 ps over the 20 samples at tt. The slowest pattern at ss, -40 C, 1.0 V was s4b, leaf 15 against leaves 0 to 7, whose eight later inputs give the root a near tie.
+Before the bench judged win0 to win15, signoff's ROW/schematic items in `taskset -c 0,1 bash .ci/run` at commit d93afdf gave the same latencies and 81.25 ps at both ss corners, 37.5 ps at sf and 50 ps at fs, and `taskset -c 0,1 bash .ci/run` on a clean clone of commit 96d09b7 gave 56.25 ps at ff_1v4_m40 and 81.25 ps at ff_1v4_125 on the extracted netlist. The slowest pattern at ss, -40 C, 1.0 V was s4b, leaf 15 against leaves 0 to 7, whose eight later inputs give the root a near tie.
 
 The extracted tree is about twice as slow as its schematic. The study "Extracted or_node speed" traces the loss to the wiring inside the two-row cells, which about doubles the delay of each node's y and grant. The routes between the cells add little. Four attempts on or_node (a device order search, doubled widths, a wider channel and multi-finger devices) did not win it back, and the engine found no tree path under 1.696 ns at ss, -40 C, 1.0 V even without wiring. The three rows therefore stay open in signoff/pending with these figures until or_node gets a denser cell style and sizes chosen on its extracted loads.
 
