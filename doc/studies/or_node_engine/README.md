@@ -54,7 +54,7 @@ Over the 45 corners, from worst_corner.md:
 
 The tree path misses its budget by 14 ps, 0.8%, at ss, -40 C, 1.0 V. The first sizing missed it by 654 ps (2.354 ns), mostly because every node carries the diffusion that the layout draws (0.87 um beyond the gate of a 0.15 um device), which the hand sizing did not count. The engine bought the path back with wider input, foot, driver and grant devices, and paid with the latch: tau went from 1.688 ns at the first sizing to 2.127 ns. The run stopped after its fifth round, which lowered the merit by less than 1%, so COBYLA had settled from two fresh starts at the same point. The skew sits at its limit because a wider foot speeds up y and costs skew.
 
-The engine therefore traded latch speed for propagation, because the merit weighs a missed path far above tau. The tree bench of wta_tree has since shown that this suits the specification's 100 ps resolution. At ss, -40 C, 1.0 V a pair meeting at level 1 takes 1.91 ns from first arrival to valid at 50 ps apart and 1.89 ns at 20 ps, and regeneration adds time only below about 10 ps (the study "wta_tree bench", section "Decision time").
+The engine therefore traded latch speed for propagation, because the merit weighs a missed path far above tau. On the schematic of wta_tree, with no wiring, a pair meeting at level 1 takes 1.91 ns from first arrival to valid at 50 ps apart and 1.89 ns at 20 ps at ss, -40 C, 1.0 V, and regeneration adds time only below about 10 ps (`.venv/bin/python doc/studies/wta_tree/decision.py`, the study "wta_tree bench", section "Decision time"). Whether the trade suits the specification's 100 ps resolution is not shown. The tree bench, which also judges win0 to win15, gives 10000 ps at both ss corners on the schematic (`signoff sim signoff/wta16.toml tree --schematic` at commit 164f98c), and the extracted tree gives 10000 ps at six of the seven corners (`signoff run signoff/wta16.toml` at the same commit).
 
 ## A tighter path budget
 
@@ -62,7 +62,7 @@ The tree bench found 0.27 ns from the root's grant to valid and up to 0.08 ns mo
 
 ## Checks of the sized cell
 
-- `make check` passes with the sized cell: the behaviour tests of or_node at tt and at ss, -40 C, 1.0 V, and signoff's drc, lvs (31 devices, 10 ports), pex (78.84 fF of wiring) and lef of or_node. The cell is 43.8 um by 11.69 um, 512.02 um2 (`signoff run signoff/wta16.toml`).
+- The behaviour tests of or_node at tt and at ss, -40 C, 1.0 V (tests/test_or_node.py) are part of `make check`. At commit 164f98c, `signoff run signoff/wta16.toml -j 4` passes the sized cell's drc, lvs (31 devices, 10 ports), pex (79.57 fF of wiring) and lef. The cell is 43.8 um by 11.69 um, 512.02 um2.
 - The behaviour bench at the 14 supply and temperature crossings, `python3 doc/studies/or_node_sizing/crossings.py` (the .venv interpreter, after `make`), on the schematic without diffusion. Every case passes at every crossing, with a foot skew of -1.2 ps to +2.6 ps and a strobe droop of 59 mV to 162 mV on a node decided for b. Nothing is listed under thorn:crossings for or_node.
 - The diffusion in the engine's netlist against signoff's extraction of the layout (build/signoff/wta16/netlists/or_node.spice after `signoff run signoff/wta16.toml`). For MLNA and MLNB (W = 2.37 um, L = 0.15 um) the extraction gives ad = 2.0619 um2 and pd = 6.48 um, the engine 2.37 x 0.87 = 2.0619 um2 and 2 x (2.37 + 0.87) = 6.48 um. For MLNA2 (L = 0.27 um) both give 0.3402 um2 and for MTS (L = 1 um) both 0.1869 um2. This was compared once by reading the two netlists and is not a test.
 
@@ -72,7 +72,7 @@ The worst-corner sizing took 33.2 minutes with 2 workers under `taskset -c 0,1` 
 
 ## Open items
 
-- The tree path is 14 ps over its 1.7 ns budget at ss, -40 C, 1.0 V. In wta_tree on the schematic the latency row holds there with 13 ps to spare and the resolution row with 18.75 ps (the wta_tree note), before any wiring.
+- The tree path is 14 ps over its 1.7 ns budget at ss, -40 C, 1.0 V. In wta_tree on the schematic, before any wiring, the latency row holds there with 13 ps to spare, and the resolution row fails because win0 to win15 come after the 2 ns window (the wta_tree note, section "Figures").
 - The tau of 2.13 ns at ss, -40 C, 1.0 V is 35 times the plan's 60 ps aim. The latch is below threshold there at any size.
 - A layout with shared diffusion would give the same sizes more speed. The engine reads the diffusion from the layout's rules, so a denser layout changes the figures above and calls for a new sizing run.
-- The figures are for the schematic with drawn diffusion, with no wiring. The tree bench on the extracted netlist comes with the layout of wta_tree.
+- The figures are for the schematic with drawn diffusion, with no wiring. On the extracted wta_tree the tree bench misses the latency at five corners and the resolution at six (the wta_tree note, section "Figures").
