@@ -91,9 +91,9 @@ First review
        extracted search of the tile is to be timed before any tile bench is written. The tree bench runs each
        arrival pattern as a short transient of its own from the precharged operating point. On the schematic one
        bench run took 52 s to 107 s of one core in CI at commit 136a64f (the wta_tree note, section "Tree
-       bench"). On the extracted wta_tree with wiring capacitance only it took 61 s at tt (where valid never rose,
-       so each bisection step stopped at its first pattern), and with resistance too it had not finished after 23
-       minutes, so the tree is extracted with capacitance only (the wta_tree note, section "Layout").
+       bench"). On the extracted wta_tree at tt it took 33 s with wiring capacitance only and 24.8 minutes with
+       resistance too, where valid never rose and the bisection stopped at its first pattern, so the tree is
+       extracted with capacitance only (the wta_tree note, section "Layout").
    * - R9
      - The budget had no line for sampled noise. kT/C on 100 fF at 125 C is 0.33 mV rms for a pair, and the plate
        lag line was undercounted, so 10% to 17% of 3.125 mV pairs would be decided wrongly on silicon.

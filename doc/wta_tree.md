@@ -94,7 +94,7 @@ The leaves of the upper four rows and their winners come out on the top edge wit
 
 The wire lengths add the branches and trunk of y1, y2 and y3 between the pins of each path, as `python -m thorn_timer.wta_tree` prints them. The outline, area and wiring capacitance are from `signoff run signoff/wta16.toml`. tests/test_blocks.py checks the longest path against a hand calculation: its 123 um of met3 and met4 give 9.9 fF from the per-length capacitance of the kit's technology LEF, and Magic finds 10.9 fF on the same wires drawn alone.
 
-The netlist for the rows is extracted with wiring capacitance only (parasitics = "c"). With resistance the tree bench had not finished one corner at tt after 23 minutes of one core, where the C-only netlist took 61 s (valid never rose there, so every bisection step stopped at its first pattern), and the 20-sample Monte Carlo row alone would then take more than the CI budget.
+The netlist for the rows is extracted with wiring capacitance only (parasitics = "c"). `signoff sim signoff/wta16.toml tree --corner tt --samples 0 -j 1` at commit 164f98c took 24.8 minutes of one core with resistance and 33 s with capacitance only, and both gave 2.413 ns and 10000 ps within 2 ps (valid never rose there, so the bisection stopped at its first pattern). At that cost the 20-sample Monte Carlo row alone would take more than the CI budget.
 
 ## Figures
 
