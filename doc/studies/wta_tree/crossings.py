@@ -5,8 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from thorn_timer import description, ngspice  # noqa: E402
-from thorn_timer.engine import corners  # noqa: E402
+from tree_runs import tree_bench  # noqa: E402
 
 HERE = Path(__file__).parent
 # The supply and temperature crossings that the locked corners leave out. The tree has no resistor or MIM
@@ -17,12 +16,8 @@ LIMITS = {"latency_ns": 2.0, "resolution_ps": 100.0}
 
 
 def run(name):
-    corner = corners.by_name(corners.grid(), name)
     folder = Path("/tmp") / "wta_tree_crossings" / name
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = description.write_spice(ROOT / "thorn_timer" / "cells" / "wta_tree.toml", folder)
-    deck = ngspice.bench((ROOT / "benches" / "tree.sp").read_text(), corner, [netlist])
-    return name, ngspice.run(deck, folder, tuple(LIMITS), minutes=30)
+    return name, tree_bench(ROOT / "thorn_timer" / "cells" / "wta_tree.toml", name, folder)
 
 
 if __name__ == "__main__":

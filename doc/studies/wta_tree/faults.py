@@ -8,22 +8,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from thorn_timer import description, ngspice  # noqa: E402
-from thorn_timer.engine import corners  # noqa: E402
+from tree_runs import tree_bench  # noqa: E402
 
 HERE = Path(__file__).parent
 PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
-FIGURES = ("latency_ns", "resolution_ps")
 
 
 def run(patch):
     folder = Path(tempfile.mkdtemp(prefix=f"fault_{patch.stem}_"))
     shutil.copytree(ROOT / "thorn_timer" / "cells", folder / "thorn_timer" / "cells")
     subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=folder, check=True)
-    netlist = description.write_spice(folder / "thorn_timer" / "cells" / "wta_tree.toml", folder)
-    corner = corners.by_name(corners.grid(), "tt")
-    deck = ngspice.bench((ROOT / "benches" / "tree.sp").read_text(), corner, [netlist])
-    return patch.stem, ngspice.run(deck, folder / "run", FIGURES, minutes=30)
+    return patch.stem, tree_bench(folder / "thorn_timer" / "cells" / "wta_tree.toml", "tt", folder)
 
 
 if __name__ == "__main__":

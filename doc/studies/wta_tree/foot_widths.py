@@ -8,13 +8,11 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
 from gate_sizes import set_width  # noqa: E402
-from thorn_timer import description, ngspice  # noqa: E402
-from thorn_timer.engine import corners  # noqa: E402
+from tree_runs import tree_bench  # noqa: E402
 
 HERE = Path(__file__).parent
 WIDTHS = (1.74, 17.4, 40, 100)  # MFOOT in um: the sized cell, the planted fault and two wider feet
 CORNERS = ("tt", "ss_1v0_125")
-FIGURES = ("latency_ns", "resolution_ps")
 
 
 def run(case):
@@ -23,10 +21,7 @@ def run(case):
     cells = folder / "cells"
     shutil.copytree(ROOT / "thorn_timer" / "cells", cells)
     set_width(cells / "or_node.toml", "MFOOT", width)
-    netlist = description.write_spice(cells / "wta_tree.toml", folder)
-    corner = corners.by_name(corners.grid(), name)
-    deck = ngspice.bench((ROOT / "benches" / "tree.sp").read_text(), corner, [netlist])
-    return case, ngspice.run(deck, folder / "run", FIGURES, minutes=30)
+    return case, tree_bench(cells / "wta_tree.toml", name, folder)
 
 
 if __name__ == "__main__":
