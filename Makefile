@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := $(basename $(notdir $(wildcard thorn_timer/cells/*.toml)))
 SOURCES := $(wildcard thorn_timer/*.py thorn_timer/*/*.py thorn_timer/cells/*.toml)
 DRAWN := $(basename $(notdir $(shell grep -l '^\[layout\]' thorn_timer/cells/*.toml)))
-VIEWS := $(foreach cell,$(CELLS),build/spice/$(cell).spice) $(foreach cell,$(DRAWN),build/gds/$(cell).gds build/lef/$(cell).lef)
+VIEWS := $(foreach cell,$(CELLS),build/spice/$(cell).spice build/standin/$(cell).spice) $(foreach cell,$(DRAWN),build/gds/$(cell).gds build/lef/$(cell).lef)
 
 .PHONY: all views check test signoff size clean
 

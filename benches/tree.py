@@ -10,6 +10,8 @@ HELD_NS = 2.6        # the arrivals and the latency run last this long after the
 WINDOW_NS = 2.0      # valid and the right address within this time of the first arrival
 CHECK_NS = 2.9       # length of a bisection run, past the window of the slowest first arrival
 STEP_PS = 50
+ROOT_INPUTS = ("xtree.y3_0", "xtree.y3_1")  # labelled in the top cell of wta_tree
+UNREACHED_PS = -10000  # head start given to a pattern whose root input never rose
 
 # PATTERNS
 # name: (early leaves, late leaves); the winner is the single early leaf. The order is that of the latency at
@@ -131,6 +133,24 @@ def _judge(pattern, latency):
     return lines
 
 
+def _head_start(pattern, inputs=ROOT_INPUTS):
+    """Control lines that take the head start left at the root's inputs in one pattern, the late input's
+    crossing less the early one's, and keep the least over the patterns so far in head_start."""
+    early, late = inputs if winner(pattern) < LEAVES // 2 else inputs[::-1]
+    lines = [f"meas tran re_{pattern} max v({early})",
+             f"meas tran rl_{pattern} max v({late})",
+             f"let lead = {UNREACHED_PS}e-12",
+             f"if re_{pattern} > half",
+             f"  if rl_{pattern} > half",
+             f"    meas tran te_{pattern} when v({early})=$&half rise=1",
+             f"    meas tran tl_{pattern} when v({late})=$&half rise=1",
+             f"    let lead = tl_{pattern} - te_{pattern}",
+             "  end",
+             "end",
+             "if lead < const.head_start", "  let const.head_start = lead", "end"]
+    return lines
+
+
 def _patterns(indent, latency):
     """Every pattern once, each from the precharged operating point. A bisection step stops at its first
     missed pattern, since one miss decides it; the latency run goes through every pattern."""
@@ -139,6 +159,8 @@ def _patterns(indent, latency):
     for index, pattern in enumerate(PATTERNS):
         block = [f"* {pattern}", *_choose(pattern), f"tran {STEP_PS:g}p {stop:g}n", "let half = half_supply",
                  *_judge(pattern, latency), "let const.misses = misses", "let const.wrong = wrong"]
+        if latency and pattern.startswith("s4"):
+            block += _head_start(pattern)
         if latency or index == 0:
             lines += block
         else:
@@ -158,7 +180,7 @@ def _run(indent):
 
 def text():
     saved = " ".join(f"v({net})" for net in [f"hit{leaf}" for leaf in range(LEAVES)] + [f"win{leaf}" for leaf in range(LEAVES)]
-                     + [f"addr{bit}" for bit in range(4)] + ["valid", "vdd"])
+                     + [f"addr{bit}" for bit in range(4)] + ["valid", "vdd"] + list(ROOT_INPUTS))
     lines = [
         "tree bench: latency at 100 ps and time resolution by bisection over fourteen arrival patterns",
         "* Written by `python3 benches/tree.py` from benches/tree.py; edit that, not this deck.",
@@ -184,6 +206,7 @@ def text():
         "let found = 1",
         "let trial = 0",
         "let latency = 0",
+        "let head_start = 1",
         "let misses = 0",
         "let wrong = 0",
         "op",
@@ -198,6 +221,9 @@ def text():
         "end",
         "let latency_ns = latency * 1e9",
         'echo "latency_ns = $&latency_ns"',
+        "* The least head start at the root's inputs over the patterns of one leaf against a whole half",
+        "let head_start_ps = head_start * 1e12",
+        'echo "head_start_ps = $&head_start_ps"',
         "",
         "* RESOLUTION",
         f"* Bisection in {STEPS} steps below 100 ps when 100 ps passed, or between 100 and {HIGHEST_PS} ps once",

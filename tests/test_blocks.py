@@ -12,8 +12,9 @@ CHAIN = (CASES / "blocks" / "chain.toml").read_text()
 
 
 def load(tmp_path, text, name="chain"):
+    # Gates of fixed sizes, so the placement cases hold while the tree's gates are resized
     for cell in ("inv", "nand2", "nor2"):
-        shutil.copy(CELLS / f"{cell}.toml", tmp_path / f"{cell}.toml")
+        shutil.copy(CASES / "blocks" / f"{cell}.toml", tmp_path / f"{cell}.toml")
     (tmp_path / f"{name}.toml").write_text(text)
     return description.load(tmp_path / f"{name}.toml")
 

@@ -63,7 +63,8 @@ def test_sizes_snap_to_the_grid_stay_in_bounds_and_keep_pairs_equal():
     assert sizes["MFOOT"] == {"w": 6.0}
     assert sizes["MLPA2"] == sizes["MLPB2"] == {"w": 0.42}
     assert sizes["MLNA2"] == sizes["MLNB2"] == {"l": 0.33}
-    assert sizes["MGA2P"] == sizes["MGB2P"] == {"w": 1.5} and sizes["MKEEP"] == {"l": 1.0}
+    assert sizes["MFPA"] == sizes["MFPB"] == {"w": 1.0} and sizes["MFNA"] == sizes["MFNB"] == {"w": 0.9}
+    assert sizes["MGAN"] == sizes["MGBN"] == {"w": 1.5} and sizes["MKEEP"] == {"l": 1.0}
 
 
 def test_the_first_foot_comes_from_the_foot_equation(pdk_root):

@@ -11,17 +11,17 @@ def test_gate_capacitance_by_hand(pdk_root):
     assert wta_tree.gate_f(device) == pytest.approx(2.957e-15, rel=1e-3)
 
 
-def test_the_root_grant_drives_four_and_or_gates_and_two_nands(pdk_root):
-    aoi = {i.name: i.device for i in description.load(ROOT / "thorn_timer" / "cells" / "aoi22.toml").instances}
-    nand = {i.name: i.device for i in description.load(ROOT / "thorn_timer" / "cells" / "nand2.toml").instances}
-    one_aoi = wta_tree.gate_f(aoi["MNA1"]) + wta_tree.gate_f(aoi["MPA1"])
-    one_nand = wta_tree.gate_f(nand["MNA"]) + wta_tree.gate_f(nand["MPA"])
-    assert wta_tree.root_grant_load_f() == pytest.approx(4 * one_aoi + 2 * one_nand - 5e-15, rel=1e-9)
+def test_the_root_grant_drives_four_or_and_gates_and_eight_winner_nors(pdk_root):
+    oai = {i.name: i.device for i in description.load(ROOT / "thorn_timer" / "cells" / "oai22.toml").instances}
+    nor = {i.name: i.device for i in description.load(ROOT / "thorn_timer" / "cells" / "nor2.toml").instances}
+    one_oai = wta_tree.gate_f(oai["MNA1"]) + wta_tree.gate_f(oai["MPA1"])
+    one_nor = wta_tree.gate_f(nor["MNA"]) + wta_tree.gate_f(nor["MPA"])
+    assert wta_tree.root_grant_load_f() == pytest.approx(4 * one_oai + 8 * one_nor - 5e-15, rel=1e-9)
 
 
 def test_a_grant_net_that_drives_nothing_raises(pdk_root):
-    with pytest.raises(ValueError, match="no gate is driven by the net ga9_9"):
-        wta_tree.root_grant_load_f(net="ga9_9")
+    with pytest.raises(ValueError, match="no gate is driven by the net gan9_9"):
+        wta_tree.root_grant_load_f(net="gan9_9")
 
 
 def test_the_prediction_holds_against_one_tree_at_the_slow_corner(tmp_path, pdk_root):

@@ -15,7 +15,8 @@ def run(request, tmp_path_factory, pdk_root):
     deck = ngspice.bench((ROOT / "benches" / "or_node.sp").read_text(), corner, [netlist])
     wanted = ["supply", "a_to_y", "b_to_y", "both_to_y", "a_to_ga", "b_to_gb", "strobe_to_ga", "strobe_droop_mv"]
     wanted += [f"{level}_{case}" for case in CASES
-               for level in ("end_y", "end_ga", "end_gb", "overlap", "before_ga", "before_gb", "peak_y", "peak_ga", "peak_gb")]
+               for level in ("end_y", "end_gan", "end_gbn", "overlap", "before_gan", "before_gbn", "peak_y", "least_gan",
+                             "least_gbn")]
     return corner, ngspice.run(deck, folder / "run", wanted)
 
 
@@ -43,31 +44,32 @@ def test_y_stays_low_when_no_input_arrives(run):
     assert low(run, "end_y_none") and low(run, "peak_y_none")
 
 
-@pytest.mark.parametrize("case, winner, loser", [("a", "ga", "gb"), ("b", "gb", "ga"), ("alead", "ga", "gb"), ("blead", "gb", "ga")])
+@pytest.mark.parametrize("case, winner, loser", [("a", "gan", "gbn"), ("b", "gbn", "gan"), ("alead", "gan", "gbn"),
+                                                  ("blead", "gbn", "gan")])
 def test_the_grant_goes_to_the_earlier_input(run, case, winner, loser):
-    assert high(run, f"end_{winner}_{case}") and low(run, f"end_{loser}_{case}")
-    assert high(run, f"peak_{winner}_{case}") and low(run, f"peak_{loser}_{case}")
+    assert low(run, f"end_{winner}_{case}") and high(run, f"end_{loser}_{case}")
+    assert low(run, f"least_{winner}_{case}") and high(run, f"least_{loser}_{case}")
 
 
 @pytest.mark.parametrize("case", CASES)
-def test_the_grants_are_never_high_together(run, case):
-    assert low(run, f"overlap_{case}")
+def test_the_grants_are_never_low_together(run, case):
+    assert high(run, f"overlap_{case}")
 
 
 def test_the_strobe_resolves_an_exact_tie_toward_a(run):
-    assert low(run, "before_ga_held") and low(run, "before_gb_held")
-    assert high(run, "end_ga_held") and low(run, "end_gb_held")
+    assert high(run, "before_gan_held") and high(run, "before_gbn_held")
+    assert low(run, "end_gan_held") and high(run, "end_gbn_held")
 
 
 def test_an_exact_tie_left_to_itself_gives_one_grant(run):
-    assert high(run, "end_ga_both") != high(run, "end_gb_both")
+    assert low(run, "end_gan_both") != low(run, "end_gbn_both")
 
 
 def test_the_strobe_does_not_flip_a_node_decided_for_b(run):
-    assert high(run, "before_gb_bfirst") and low(run, "before_ga_bfirst")
-    assert high(run, "end_gb_bfirst") and low(run, "end_ga_bfirst") and low(run, "peak_ga_bfirst")
+    assert low(run, "before_gbn_bfirst") and high(run, "before_gan_bfirst")
+    assert low(run, "end_gbn_bfirst") and high(run, "end_gan_bfirst") and high(run, "least_gan_bfirst")
 
 
 def test_the_strobe_leaves_a_node_no_input_reached(run):
-    assert low(run, "end_ga_none") and low(run, "end_gb_none")
-    assert low(run, "peak_ga_none") and low(run, "peak_gb_none")
+    assert high(run, "end_gan_none") and high(run, "end_gbn_none")
+    assert high(run, "least_gan_none") and high(run, "least_gbn_none")

@@ -160,6 +160,12 @@ def _ideal_tree(threshold_ps):
         lines += [f"baddr{bit} bit{bit} 0 v=v(valid)*({leaves})", f"raddr{bit} bit{bit} addr{bit} 1k"]
     for leaf in range(tree.LEAVES):
         lines += [f"bwin{leaf} chosen{leaf} 0 v=v(valid)*v(se{leaf})", f"rwin{leaf} chosen{leaf} win{leaf} 1k"]
+    # Each root input is the first arrival in its half
+    for side, net in enumerate(tree.ROOT_INPUTS):
+        first = "0"
+        for leaf in range(8 * side, 8 * side + 8):
+            first = f"max({first}, v(in{leaf}))"
+        lines.append(f"broot{side} {net} 0 v={first}")
     return lines
 
 
@@ -191,3 +197,47 @@ def test_a_bisection_step_stops_at_its_first_miss():
         assert step[index].startswith("  ") and "end" not in step[opened + 1:index]
     latency = tree._patterns("", True)
     assert "if misses < 1" not in latency and sum(line.startswith("tran ") for line in latency) == len(tree.PATTERNS)
+
+
+# HEAD START
+# Each pattern's root inputs are ideal edges of their own, so several patterns are judged in one run.
+
+def _head_start_ps(tmp_path, crossings):
+    """head_start_ps that the bench prints for {pattern: (early input ns, late input ns)}, None for an input
+    that never rises."""
+    sources, lines = [], []
+    for index, (pattern, (early, late)) in enumerate(crossings.items()):
+        inputs = (f"early{index}", f"late{index}")
+        sources += [_edge(inputs[0], early), _edge(inputs[1], late)]
+        lines += tree._head_start(pattern, inputs if tree.winner(pattern) < tree.LEAVES // 2 else inputs[::-1])
+    deck = "\n".join(["head start of the tree bench on ideal waveforms", *sources, ".control", "set num_threads=1",
+                      "let head_start = 1", "tran 1p 3n", "let half = 0.5", *lines,
+                      "let head_start_ps = head_start * 1e12", 'echo "head_start_ps = $&head_start_ps"',
+                      ".endc", ".end"]) + "\n"
+    return ngspice.run(deck, tmp_path, ("head_start_ps",))["head_start_ps"]
+
+
+def _floor_ps():
+    import tomllib
+    rows = tomllib.loads((ROOT / "signoff" / "wta16.toml").read_text())["spec"]
+    return next(row["min"] for row in rows if row["figure"] == "tree.head_start_ps")
+
+
+@pytest.mark.parametrize("lead_ps, passes", [(41, True), (39, False)])
+def test_a_head_start_just_either_side_of_the_floor(tmp_path, pdk_root, lead_ps, passes):
+    figure = _head_start_ps(tmp_path, {"s4a": (1.0, 1.0 + lead_ps / 1000)})
+    assert figure == pytest.approx(lead_ps, abs=0.5)
+    assert (figure >= _floor_ps()) == passes
+
+
+@pytest.mark.parametrize("first, second", [(41, 39), (39, 41)])
+def test_the_head_start_is_the_least_over_the_patterns(tmp_path, pdk_root, first, second):
+    figure = _head_start_ps(tmp_path, {"s4a": (1.0, 1.0 + first / 1000), "s4b": (1.2, 1.2 + second / 1000)})
+    assert figure == pytest.approx(39, abs=0.5)
+
+
+@pytest.mark.parametrize("early, late", [(None, 1.1), (1.0, None)])
+def test_a_root_input_that_never_rises_fails_the_floor(tmp_path, pdk_root, early, late):
+    figure = _head_start_ps(tmp_path, {"s4b": (1.2, 1.3), "s4a": (early, late)})
+    assert figure == tree.UNREACHED_PS
+    assert figure < _floor_ps()

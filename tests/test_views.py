@@ -34,12 +34,12 @@ vb b 0 0
 vpre preb 0 1.2
 vev eval 0 1.2
 vst strobe 0 0
-xdut a b preb eval strobe y ga gb vdd 0 or_node
+xdut a b preb eval strobe x y gan gbn vdd 0 or_node
 .control
 set num_threads=1
 op
 echo "y = $&v(y)"
-echo "x = $&v(xdut.x)"
+echo "x = $&v(x)"
 .endc
 .end
 """

@@ -1,6 +1,7 @@
 import pytest
 
 from thorn_timer import description, ngspice, wta_tree
+from thorn_timer.layout import blocks
 from thorn_timer.engine import corners
 from conftest import CASES, ROOT
 
@@ -12,10 +13,10 @@ def test_the_description_is_what_its_generator_writes():
 
 
 @pytest.mark.parametrize("leaf, grants", [
-    (0, ["ga1_0", "ga2_0", "ga3_0", "ga4_0"]),
-    (5, ["gb1_2", "ga2_1", "gb3_0", "ga4_0"]),
-    (10, ["ga1_5", "gb2_2", "ga3_1", "gb4_0"]),
-    (15, ["gb1_7", "gb2_3", "gb3_1", "gb4_0"]),
+    (0, ["gan1_0", "gan2_0", "gan3_0", "gan4_0"]),
+    (5, ["gbn1_2", "gan2_1", "gbn3_0", "gan4_0"]),
+    (10, ["gan1_5", "gbn2_2", "gan3_1", "gbn4_0"]),
+    (15, ["gbn1_7", "gbn2_3", "gbn3_1", "gbn4_0"]),
 ])
 def test_grants_toward_a_leaf(leaf, grants):
     assert [wta_tree.grant(level, leaf) for level in range(1, 5)] == grants
@@ -23,12 +24,27 @@ def test_grants_toward_a_leaf(leaf, grants):
 
 def test_the_tree_has_fifteen_nodes_in_four_levels(pdk_root):
     cell = description.load(CELLS / "wta_tree.toml")
-    nodes = [i for i in cell.cell_instances if i.cell.name == "or_node"]
-    assert sorted(i.name for i in nodes) == sorted(f"N{level}_{n}" for level in range(1, 5) for n in range(16 >> level))
-    first = {i.name: i.nets for i in nodes}
-    assert (first["N1_3"]["a"], first["N1_3"]["b"]) == ("hit6", "hit7")
-    assert (first["N3_1"]["a"], first["N3_1"]["b"]) == ("y2_2", "y2_3")
-    assert next(i for i in nodes if i.name == "N4_0").open == ("y",)
+    nodes = {i.name: i for i in cell.cell_instances if i.cell.name.startswith("or_")}
+    assert sorted(nodes) == sorted(f"N{level}_{n}" for level in range(1, 5) for n in range(16 >> level))
+    kinds = {name: nodes[name].cell.name for name in nodes}
+    assert {kinds[f"N{level}_0"] for level in (1, 3)} == {"or_node"}
+    assert kinds["N2_0"] == "or_nand" and kinds["N4_0"] == "or_root"
+    assert (nodes["N1_3"].nets["a"], nodes["N1_3"].nets["b"]) == ("hit6", "hit7")
+    assert (nodes["N2_1"].nets["xa"], nodes["N2_1"].nets["xb"]) == ("x1_2", "x1_3")
+    assert (nodes["N2_1"].nets["a"], nodes["N2_1"].nets["b"]) == ("y1_2", "y1_3")
+    assert (nodes["N3_1"].nets["a"], nodes["N3_1"].nets["b"]) == ("y2_2", "y2_3")
+    assert (nodes["N4_0"].nets["a"], nodes["N4_0"].nets["b"]) == ("y3_0", "y3_1")
+    assert nodes["N3_0"].open == ("x",)
+
+
+def test_every_node_output_is_named_in_the_top_cell(pdk_root):
+    cell = description.load(CELLS / "wta_tree.toml")
+    block = blocks.draw(cell)
+    named = {text for _, text, _, _ in block.shapes.names}
+    outputs = {net for i in cell.cell_instances if i.cell.name.startswith("or_")
+               for port, net in i.nets.items() if i.cell.port(port).direction == "output" and port not in i.open}
+    assert {"y3_0", "y3_1", "gan4_0", "x1_0"} <= outputs <= named
+    assert not named & {port.name for port in cell.ports}
 
 
 @pytest.fixture(scope="module")

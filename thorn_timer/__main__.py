@@ -3,7 +3,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from thorn_timer import description, views
+from thorn_timer import description, standin, views, wta_tree
 from thorn_timer.engine import corners as grids
 from thorn_timer.layout import blocks, rows
 
@@ -13,9 +13,11 @@ CELLS = Path(__file__).parent / "cells"
 def build(names, out):
     for name in names:
         cell = description.load(CELLS / f"{name}.toml")
-        for folder in ("spice", "gds", "lef"):
+        for folder in ("spice", "standin", "gds", "lef"):
             (out / folder).mkdir(parents=True, exist_ok=True)
         (out / "spice" / f"{name}.spice").write_text(description.spice(cell))
+        routes = wta_tree.routes(cell, standin.LEAF_PITCH) if name == "wta_tree" else {}
+        (out / "standin" / f"{name}.spice").write_text(standin.spice(cell, routes))
         if not cell.drawable:
             print(f"{name}: schematic only, {len(cell.cell_instances)} cell instances and {len(cell.instances)} devices")
             continue

@@ -10,6 +10,7 @@ MODEL_FILES = {
     "capacitor": "libs.tech/combined/continuous/models_capacitors.spice",
     "drc": "libs.tech/klayout/drc/sky130A_mr.drc",
     "lib": "libs.tech/combined/sky130.lib.spice",
+    "tlef": "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef",
 }
 
 
@@ -76,6 +77,21 @@ def drc_value(kit, rule):
     if not found:
         raise KitError(f"rule {rule} is not in the kit's KLayout deck")
     return float(found.group(1))
+
+
+@functools.lru_cache(maxsize=None)
+def wire_capacitance(kit, layer, width):
+    """Capacitance of a wire to substrate in fF per um of length, from the area and edge capacitance of the
+    layer in the kit's technology LEF."""
+    text = kit_path(kit, "tlef").read_text()
+    found = re.search(rf"^LAYER {re.escape(layer)}\s*$(.*?)^END {re.escape(layer)}\s*$", text, re.M | re.S)
+    if not found:
+        raise KitError(f"the technology LEF of {kit} has no layer {layer}")
+    area = re.search(r"CAPACITANCE CPERSQDIST\s+([-+0-9.eE]+)", found.group(1))
+    edge = re.search(r"EDGECAPACITANCE\s+([-+0-9.eE]+)", found.group(1))
+    if not area or not edge:
+        raise KitError(f"the layer {layer} in the technology LEF of {kit} gives no area or edge capacitance")
+    return 1000 * (float(area.group(1)) * width + 2 * float(edge.group(1)))
 
 
 PASSIVE_CORNERS = ("nom", "low", "high")

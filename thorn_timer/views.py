@@ -2,7 +2,7 @@ from pathlib import Path
 
 import gdstk
 
-from thorn_timer.layout.layers import LAYERS, LEF_NAMES, PIN_LAYERS
+from thorn_timer.layout.layers import LABEL_LAYERS, LAYERS, LEF_NAMES, PIN_LAYERS
 
 DBU = 1e-9
 
@@ -54,6 +54,9 @@ def _gds_cell(library, name, shapes, made):
             cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=number, datatype=datatype))
     for layer, text, x, y in shapes.labels:
         number, datatype = PIN_LAYERS[layer]
+        cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=datatype))
+    for layer, text, x, y in shapes.names:
+        number, datatype = LABEL_LAYERS[layer]
         cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=datatype))
     made[name] = cell
     return cell

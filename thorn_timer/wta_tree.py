@@ -9,15 +9,16 @@ LEAVES = 16
 LEVELS = 4
 TARGET = Path(__file__).parent / "cells" / "wta_tree.toml"
 HEADER = ("# Written by `python -m thorn_timer.wta_tree` from thorn_timer/wta_tree.py; edit that, not this file.\n"
-          "# win(i) is the AND of the grants toward leaf i at the four levels, and addr and valid are the binary\n"
-          "# encoding and the OR of win. addr and valid are built as a tree of AND-OR gates beside the OR-tree,\n"
-          "# so the root's grant, which comes last, passes through two gates on its way to them.\n\n")
+          "# Levels 1 and 3 are dynamic ORs and level 2 a static NAND of the falling dynamic nodes below it, so the\n"
+          "# path to the root has four stages. Every grant is active low. win(i) is the AND of the grants toward leaf i\n"
+          "# at the four levels, and addr and valid are the binary encoding and the OR of win, built as a tree of\n"
+          "# OR-AND-invert gates beside the OR-tree, so the root's grants reach valid, addr and win through one gate.\n\n")
 
 
 def grant(level, leaf):
     """The net of the grant toward leaf at level (1 to 4)."""
     node, side = leaf >> level, (leaf >> (level - 1)) & 1
-    return f"{'gb' if side else 'ga'}{level}_{node}"
+    return f"{'gbn' if side else 'gan'}{level}_{node}"
 
 
 def _table(kind, name, cell, nets, left_open=()):
@@ -32,12 +33,12 @@ def group(level, node):
     """Instances that sit in one row beside an or_node: its AND-OR gates and, at level 1, the winner gates of
     its two leaves. The root's group is placed apart, in the middle column."""
     if level == 1:
-        names = [f"NV1_{node}", f"V1_{node}"]
+        names = [f"V1_{node}", f"NV1_{node}"]
         for leaf in (2 * node, 2 * node + 1):
-            names += [f"N12_{leaf}", f"WIN{leaf}"]
+            names += [f"P123_{leaf}", f"N123_{leaf}", f"WIN{leaf}"]
         return names
-    names = [f"NV{level}_{node}", f"V{level}_{node}"]
-    names += [name for bit in range(level) for name in (f"NA{bit}_{level}_{node}", f"A{bit}_{level}_{node}")]
+    names = [f"V{level}_{node}", f"NV{level}_{node}"]
+    names += [name for bit in range(level) for name in (f"A{bit}_{level}_{node}", f"NA{bit}_{level}_{node}")]
     return names
 
 
@@ -60,12 +61,11 @@ def floorplan():
         for index, name in enumerate(order):
             placed[name] = (row, index + 100 * half, "y" if half else "", 2 * half, 0)
 
-    # The root's a and b pins sit in the left part of or_node, so the root is shifted to centre them between the
-    # two halves and make both level-3 wires equally long.
-    node = rows.draw(description.load(Path(__file__).parent / "cells" / "or_node.toml"))
+    # The root is shifted to centre its a and b pins between the two halves, so both level-3 wires are equally
+    # long.
+    node = rows.draw(description.load(Path(__file__).parent / "cells" / "or_root.toml"))
     shift = node.width // 2 - (node.tracks["a"][0] + node.tracks["b"][2]) // 2
-    root_rows = {4: ["NVALID", "VALID", "NADDR0", "ADDR0", "N34_0", "N34_1"], 3: ["N4_0"],
-                 2: ["NADDR1", "ADDR1", "NADDR2", "ADDR2", "NADDR3", "ADDR3", "N34_2", "N34_3"]}
+    root_rows = {4: ["VALID", "ADDR0"], 3: ["N4_0"], 2: ["ADDR1", "ADDR2", "ADDR3"]}
     for row, names in root_rows.items():
         for index, name in enumerate(names):
             placed[name] = (row, 50 + index, "", 1, shift if name == "N4_0" else 0)
@@ -76,13 +76,18 @@ def _gate(cell, output, **inputs):
     return _table("instance", output.upper(), cell, {**inputs, "y": output, "vdd": "vdd", "vss": "vss"})
 
 
-def _and_or(output, late_a, early_a, late_b, early_b):
-    """output = late_a and early_a or late_b and early_b; the late inputs sit next to the output node."""
-    return [_gate("aoi22", f"n{output}", a1=late_a, a2=early_a, b1=late_b, b2=early_b), _gate("inv", output, a=f"n{output}")]
+def _grants(level, node):
+    return {"gan": f"gan{level}_{node}", "gbn": f"gbn{level}_{node}", "vdd": "vdd", "vss": "vss"}
 
 
-def _and(output, late, early):
-    return [_gate("nand2_fast", f"n{output}", a=late, b=early), _gate("inv", output, a=f"n{output}")]
+def _or_and(output, root_output, late_a, early_a, late_b, early_b):
+    """The AND-OR of two active-low grants and the inverted forms from below: output and its inverse n<output>
+    below the root, or root_output alone at the root. The late inputs sit next to the output node."""
+    name = output or root_output
+    gates = [_gate("oai22", name, a1=late_a, a2=early_a, b1=late_b, b2=early_b)]
+    if output:
+        gates.append(_gate("inv", f"n{output}", a=output))
+    return gates
 
 
 def text():
@@ -94,44 +99,52 @@ def text():
 
     # OR-TREE
     parts.append("# OR-TREE\n")
-    for level in range(1, LEVELS + 1):
-        for node in range(LEAVES >> level):
-            a, b = ((f"hit{2 * node}", f"hit{2 * node + 1}") if level == 1
-                    else (f"y{level - 1}_{2 * node}", f"y{level - 1}_{2 * node + 1}"))
-            root = level == LEVELS
-            nets = {"a": a, "b": b, "preb": "preb", "eval": "eval", "strobe": "strobe"}
-            if not root:
-                nets["y"] = f"y{level}_{node}"
-            nets.update({"ga": f"ga{level}_{node}", "gb": f"gb{level}_{node}", "vdd": "vdd", "vss": "vss"})
-            parts.append(_table("instance", f"N{level}_{node}", "or_node", nets, ("y",) if root else ()))
+    for node in range(LEAVES >> 1):
+        nets = {"a": f"hit{2 * node}", "b": f"hit{2 * node + 1}", "preb": "preb", "eval": "eval", "strobe": "strobe",
+                "x": f"x1_{node}", "y": f"y1_{node}", **_grants(1, node)}
+        parts.append(_table("instance", f"N1_{node}", "or_node", nets))
+    for node in range(LEAVES >> 2):
+        left, right = 2 * node, 2 * node + 1
+        nets = {"xa": f"x1_{left}", "xb": f"x1_{right}", "a": f"y1_{left}", "b": f"y1_{right}", "strobe": "strobe",
+                "y": f"y2_{node}", **_grants(2, node)}
+        parts.append(_table("instance", f"N2_{node}", "or_nand", nets))
+    for node in range(LEAVES >> 3):
+        nets = {"a": f"y2_{2 * node}", "b": f"y2_{2 * node + 1}", "preb": "preb", "eval": "eval", "strobe": "strobe",
+                "y": f"y3_{node}", **_grants(3, node)}
+        parts.append(_table("instance", f"N3_{node}", "or_node", nets, ("x",)))
+    parts.append(_table("instance", "N4_0", "or_root", {"a": "y3_0", "b": "y3_1", "strobe": "strobe", **_grants(4, 0)}))
 
     # VALID AND ADDRESS
     # v<level>_<node> is high once a leaf below the node holds every grant up to that level, and
-    # a<bit>_<level>_<node> once that leaf has the bit set in its index.
+    # a<bit>_<level>_<node> once that leaf has the bit set in its index. Each is the OR-AND-invert of the
+    # node's active-low grants and the inverted forms from below, and is inverted again for the level above.
     parts.append("# VALID AND ADDRESS\n")
     for node in range(LEAVES >> 1):
-        parts += [_gate("nor2", f"nv1_{node}", a=f"ga1_{node}", b=f"gb1_{node}"), _gate("inv", f"v1_{node}", a=f"nv1_{node}")]
+        parts += [_gate("nand2", f"v1_{node}", a=f"gan1_{node}", b=f"gbn1_{node}"), _gate("inv", f"nv1_{node}", a=f"v1_{node}")]
     for level in range(2, LEVELS + 1):
         for node in range(LEAVES >> level):
             root = level == LEVELS
-            ga, gb = f"ga{level}_{node}", f"gb{level}_{node}"
+            ga, gb = f"gan{level}_{node}", f"gbn{level}_{node}"
             left, right = 2 * node, 2 * node + 1
             below = level - 1
-            parts += _and_or("valid" if root else f"v{level}_{node}", ga, f"v{below}_{left}", gb, f"v{below}_{right}")
+            parts += _or_and(None if root else f"v{level}_{node}", "valid" if root else None,
+                             ga, f"nv{below}_{left}", gb, f"nv{below}_{right}")
             for bit in range(level - 1):
-                low, high = ((f"gb1_{left}", f"gb1_{right}") if below == 1
-                             else (f"a{bit}_{below}_{left}", f"a{bit}_{below}_{right}"))
-                parts += _and_or(f"addr{bit}" if root else f"a{bit}_{level}_{node}", ga, low, gb, high)
-            parts += _and(f"addr{level - 1}" if root else f"a{level - 1}_{level}_{node}", gb, f"v{below}_{right}")
+                low, high = ((f"gbn1_{left}", f"gbn1_{right}") if below == 1
+                             else (f"na{bit}_{below}_{left}", f"na{bit}_{below}_{right}"))
+                parts += _or_and(None if root else f"a{bit}_{level}_{node}", f"addr{bit}" if root else None,
+                                 ga, low, gb, high)
+            top = f"addr{level - 1}" if root else f"a{level - 1}_{level}_{node}"
+            parts.append(_gate("nor2", top, a=gb, b=f"nv{below}_{right}"))
+            if not root:
+                parts.append(_gate("inv", f"na{level - 1}_{level}_{node}", a=top))
 
     # WINNER
     parts.append("# WINNER\n")
-    for quarter in range(LEAVES // 4):
-        leaf = 4 * quarter
-        parts.append(_gate("nand2", f"n34_{quarter}", a=grant(4, leaf), b=grant(3, leaf)))
     for leaf in range(LEAVES):
-        parts.append(_gate("nand2", f"n12_{leaf}", a=grant(2, leaf), b=grant(1, leaf)))
-        parts.append(_gate("nor2", f"win{leaf}", a=f"n12_{leaf}", b=f"n34_{leaf // 4}"))
+        parts.append(_gate("nor3", f"p123_{leaf}", a=grant(3, leaf), b=grant(2, leaf), c=grant(1, leaf)))
+        parts.append(_gate("inv", f"n123_{leaf}", a=f"p123_{leaf}"))
+        parts.append(_gate("nor2", f"win{leaf}", a=grant(4, leaf), b=f"n123_{leaf}"))
     body = "\n".join(parts)
 
     # PLACEMENT
@@ -156,18 +169,53 @@ def text():
     return HEADER + body
 
 
+def positions():
+    """{instance: place along the comparator row in leaf pitches} in the floorplan of the plan's rule 8: each
+    node at the centre of its leaves with the gates of its group, and the winner gates under their leaf."""
+    placed = {}
+    for level in range(1, LEVELS + 1):
+        for node in range(LEAVES >> level):
+            centre = (node + 0.5) * (1 << level)
+            placed[f"N{level}_{node}"] = centre
+            if level < LEVELS:
+                for name in group(level, node):
+                    placed[name] = centre
+    for leaf in range(LEAVES):
+        for name in (f"P123_{leaf}", f"N123_{leaf}", f"WIN{leaf}"):
+            placed[name] = leaf + 0.5
+    for name in ["VALID"] + [f"ADDR{bit}" for bit in range(LEVELS)]:
+        placed[name] = LEAVES / 2
+    return placed
+
+
+def routes(cell, pitch):
+    """{net: route length in um} of the nets between the tree's instances and of the hit inputs, each the span
+    of the places it touches. The phases, the supplies and the outputs, which the bench loads, carry none."""
+    placed = positions()
+    unplaced = [instance.name for instance in cell.cell_instances if instance.name not in placed]
+    if unplaced:
+        raise ValueError(f"{cell.name}: no place in the floorplan for {', '.join(unplaced)}")
+    skipped = {port.name for port in cell.ports if not port.name.startswith("hit")}
+    spans = {f"hit{leaf}": [leaf + 0.5] for leaf in range(LEAVES)}
+    for instance in cell.cell_instances:
+        for net in instance.nets.values():
+            if net not in skipped:
+                spans.setdefault(net, []).append(placed[instance.name])
+    return {net: (max(places) - min(places)) * pitch for net, places in spans.items() if max(places) > min(places)}
+
+
 def leaf_routes(cell):
     """{level-1 node: [(y net, its driving pin, its receiving pin), ...]} up to the root."""
-    nodes = [i for i in cell.cell_instances if i.cell.name == "or_node"]
+    nodes = [i for i in cell.cell_instances if i.cell.name.startswith("or_")]
     takers = {i.nets[port]: f"{i.name}.{port}" for i in nodes for port in ("a", "b")}
-    outputs = {i.nets["y"] for i in nodes if "y" not in i.open}
+    outputs = {i.nets["y"] for i in nodes if "y" in i.nets}
     nets = {i.name: i.nets for i in nodes}
     routes = {}
     for instance in nodes:
         if instance.nets["a"] in outputs:
             continue
         name, route = instance.name, []
-        while nets[name]["y"] in takers:
+        while nets[name].get("y") in takers:
             net = nets[name]["y"]
             route.append((net, f"{name}.y", takers[net]))
             name = takers[net].split(".")[0]

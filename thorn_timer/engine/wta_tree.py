@@ -17,11 +17,10 @@ class Prediction:
     path_ns: float       # three OR levels and the root's grant, from the engine's or_node deck
     grant_load_ns: float
     and_or_ns: float
-    output_ns: float
 
     @property
     def latency_ns(self):
-        return self.path_ns + self.grant_load_ns + self.and_or_ns + self.output_ns
+        return self.path_ns + self.grant_load_ns + self.and_or_ns
 
 
 def gate_f(device):
@@ -37,8 +36,8 @@ def _devices(cell):
     return {instance.name: instance.device for instance in description.load(CELLS / f"{cell}.toml").instances}
 
 
-def root_grant_load_f(path=CELLS / "wta_tree.toml", net="ga4_0"):
-    """What the root's ga drives in wta_tree, less the 5 fF that the engine's or_node deck puts on it."""
+def root_grant_load_f(path=CELLS / "wta_tree.toml", net="gan4_0"):
+    """What the root's gan drives in wta_tree, less the 5 fF that the engine's or_node deck puts on it."""
     tree = description.load(path)
     gates = []
     for instance in tree.cell_instances:
@@ -52,23 +51,21 @@ def root_grant_load_f(path=CELLS / "wta_tree.toml", net="ga4_0"):
 
 def currents(corner, folder):
     """Saturation currents of the devices that carry the root's grant to valid, at a corner."""
-    aoi, inv, node = _devices("aoi22"), _devices("inv"), _devices("or_node")
-    text = DECK.read_text().format(n_w=aoi["MNA1"].w, n_l=aoi["MNA1"].l, p_w=inv["MP"].w, p_l=inv["MP"].l,
-                                   g_w=node["MGA2P"].w, g_l=node["MGA2P"].l)
-    return ngspice.run(ngspice.bench(text, corner), folder, ("i_stack", "i_inverter", "i_grant"))
+    oai, root = _devices("oai22"), _devices("or_root")
+    text = DECK.read_text().format(p1_w=oai["MPA1"].w, p1_l=oai["MPA1"].l, p2_w=oai["MPA2"].w, p2_l=oai["MPA2"].l,
+                                   g_w=root["MGAN"].w, g_l=root["MGAN"].l)
+    return ngspice.run(ngspice.bench(text, corner), folder, ("i_stack", "i_grant"))
 
 
 def predict(corner, folder):
-    """Latency of the tree for one early input: the engine's or_node path, then the root's grant through the
-    AND-OR gate and the output inverter to valid."""
+    """Latency of the tree for one early input: the engine's or_node path, then the root's falling grant
+    through the pull-up of the OR-AND-invert gate that drives valid."""
     folder = Path(folder)
     path = or_node.evaluate(None, [corner], folder / "or_node", workers=1)[corner.name]["tree_path_ns"]
     drawn = currents(corner, folder / "gates")
-    aoi, inv = _devices("aoi22"), _devices("inv")
+    oai = _devices("oai22")
     swing = corner.vdd / 2
     grant = equations.rc_stage_delay_s(root_grant_load_f(), swing, drawn["i_grant"])
-    inner = gate_f(inv["MP"]) + gate_f(inv["MN"]) + 2 * drain_f(aoi["MNA1"]) + 2 * drain_f(aoi["MPB1"])
-    and_or = equations.rc_stage_delay_s(inner, swing, drawn["i_stack"])
-    outer = OUTPUT_LOAD_F + drain_f(inv["MP"]) + drain_f(inv["MN"])
-    output = equations.rc_stage_delay_s(outer, swing, drawn["i_inverter"])
-    return Prediction(path, grant * 1e9, and_or * 1e9, output * 1e9)
+    output = OUTPUT_LOAD_F + sum(drain_f(oai[name]) for name in ("MPA1", "MPB1", "MNA1", "MNA2"))
+    and_or = equations.rc_stage_delay_s(output, swing, drawn["i_stack"])
+    return Prediction(path, grant * 1e9, and_or * 1e9)

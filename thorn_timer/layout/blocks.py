@@ -439,6 +439,17 @@ def draw(cell, cache=None):
         layer, box = block.pins[port.name]
         block.shapes.pin(layer, port.name, box)
 
+    # NET NAMES
+    # Every net between the children is named on its own metal, so the extracted netlist keeps the names that
+    # benches probe inside the block, such as the root's inputs.
+    ports = {port.name for port in cell.ports}
+    for net in order:
+        if net in ports or net in supplies:
+            continue
+        layer, box = next((layer, box) for wanted in ("met4", "met3") for layer, box, owner in block.wires
+                          if owner == net and layer == wanted)
+        block.shapes.names.append((layer, net, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2))
+
     routed = [(layer, box, net, "route") for layer, box, net in block.wires]
     _refuse_shorts(routed + obstructions + [(layer, box, net, item.name) for layer, box, net, item, _ in pins],
                    "after routing")

@@ -60,6 +60,7 @@ def snap(value):
 class Shapes:
     rects: dict = field(default_factory=dict)
     labels: list = field(default_factory=list)
+    names: list = field(default_factory=list)  # text that names a net, not a pin
 
     def add(self, layer, x0, y0, x1, y1):
         if layer not in LAYERS and layer not in {f"{name}.pin" for name in PIN_LAYERS}:
@@ -88,6 +89,8 @@ class Shapes:
                 self.add(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
         for layer, text, x, y in other.labels:
             self.labels.append((layer, text, x + dx, y + dy))
+        for layer, text, x, y in other.names:
+            self.names.append((layer, text, x + dx, y + dy))
 
     def bbox(self, layers=None):
         boxes = [box for layer, found in self.rects.items() if layers is None or layer in layers for box in found]

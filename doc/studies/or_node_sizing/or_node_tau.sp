@@ -14,12 +14,12 @@ veval eval 0 {supply}
 vstrobe strobe 0 0
 
 * FREE LATCH
-xfree a b preb eval strobe yfree gafree gbfree vdd 0 or_node
+xfree a b preb eval strobe xn_free yfree gafree gbfree vdd 0 or_node
 cyfree yfree 0 5f
 iinj 0 xfree.o1 pwl(0 0 1n 0 1.01n 0.1u 1.03n 0.1u 1.04n 0)
 
 * HELD LATCH
-xheld a b preb eval strobe yheld gaheld gbheld vdd 0 or_node
+xheld a b preb eval strobe xn_held yheld gaheld gbheld vdd 0 or_node
 cyheld yheld 0 5f
 vhold1 xheld.o1 0 dc 0.5 ac 1
 vhold2 xheld.o2 0 dc 0.5 ac 0

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
 
 * METASTABLE NODE
-xnode high high high high 0 y ga gb vdd 0 or_node
+xnode high high high high 0 x y gan gbn vdd 0 or_node
 cy y 0 5f
 
 .control

@@ -7,9 +7,9 @@ vdd vdd 0 {supply}
 vhigh high 0 {supply}
 
 * METASTABLE LATCH, FREE AND HELD
-xfree high high high high 0 yfree gafree gbfree vdd 0 or_node
+xfree high high high high 0 x_free yfree ganfree gbnfree vdd 0 or_node
 cyfree yfree 0 5f
-xheld high high high high 0 yheld gaheld gbheld vdd 0 or_node
+xheld high high high high 0 x_held yheld ganheld gbnheld vdd 0 or_node
 cyheld yheld 0 5f
 vhold1 xheld.o1 0 dc 0.5 ac 1
 vhold2 xheld.o2 0 dc 0.5 ac 0
@@ -18,22 +18,23 @@ vhold2 xheld.o2 0 dc 0.5 ac 0
 vpreb preb 0 pwl(0 0 1n 0 {1n+edge} {supply})
 veval eval 0 pwl(0 0 2n 0 {2n+edge} {supply})
 vin in 0 pwl(0 0 4n 0 {4n+edge} {supply})
-* Each y drives the a input of a parent node, as in the tree, so its load follows the sizes.
-xone in 0 preb eval 0 yone gaone gbone vdd 0 or_node
-xtwo in in preb eval 0 ytwo gatwo gbtwo vdd 0 or_node
-xparentone yone 0 preb eval 0 ypone gapone gbpone vdd 0 or_node
-xparenttwo ytwo 0 preb eval 0 yptwo gaptwo gbptwo vdd 0 or_node
-cgaone gaone 0 5f
-cgbone gbone 0 5f
-cgatwo gatwo 0 5f
-cgbtwo gbtwo 0 5f
+* Each y drives the a input of a parent or_node, so its load follows the sizes. In the tree the parents are
+* or_nand and or_root, whose a drives the latch alone, so this load is the larger. Each x is open, as at level 3.
+xone in 0 preb eval 0 x_one yone ganone gbnone vdd 0 or_node
+xtwo in in preb eval 0 x_two ytwo gantwo gbntwo vdd 0 or_node
+xparentone yone 0 preb eval 0 x_pone ypone ganpone gbnpone vdd 0 or_node
+xparenttwo ytwo 0 preb eval 0 x_ptwo yptwo ganptwo gbnptwo vdd 0 or_node
+cganone ganone 0 5f
+cgbnone gbnone 0 5f
+cgantwo gantwo 0 5f
+cgbntwo gbntwo 0 5f
 
 * KEEPER HOLD AND FIGHT
 * The hold node keeps the foot on with both inputs low for 300 ns. The fight node has a high and its keeper
 * fully on, with y held at 0.
-xhold 0 0 preb eval 0 yhold gahold gbhold vdd 0 or_node
+xhold 0 0 preb eval 0 x_hold yhold ganhold gbnhold vdd 0 or_node
 cyhold yhold 0 5f
-xfight high 0 high high 0 yfight gafight gbfight vdd 0 or_node
+xfight high 0 high high 0 x_fight yfight ganfight gbnfight vdd 0 or_node
 vfight yfight 0 0
 
 .control
@@ -48,7 +49,7 @@ echo "gds_n = $&@m.xfree.xmlna2.msky130_fd_pr__nfet_01v8_lvt[gds]"
 echo "gds_input = $&@m.xfree.xmlna.msky130_fd_pr__nfet_01v8_lvt[gds]"
 echo "gm_p = $&@m.xfree.xmlpa2.msky130_fd_pr__pfet_01v8_lvt[gm]"
 echo "gds_p = $&@m.xfree.xmlpa2.msky130_fd_pr__pfet_01v8_lvt[gds]"
-let fight_x = v(xfight.x)
+let fight_x = v(x_fight)
 echo "fight_x = $&fight_x"
 alter vhold1 dc = vm
 alter vhold2 dc = vm
@@ -65,9 +66,9 @@ meas tran supply find v(vdd) at=1n
 let half = supply / 2
 meas tran one_to_y trig v(in) val=$&half rise=1 targ v(yone) val=$&half rise=1
 meas tran two_to_y trig v(in) val=$&half rise=1 targ v(ytwo) val=$&half rise=1
-meas tran one_to_ga trig v(in) val=$&half rise=1 targ v(gaone) val=$&half rise=1
+meas tran one_to_ga trig v(in) val=$&half rise=1 targ v(ganone) val=$&half fall=1
 tran 1n 302n
-meas tran hold_min min v(xhold.x) from=2n to=302n
+meas tran hold_min min v(x_hold) from=2n to=302n
 * END OF EACH CORNER
 .endc
 .end

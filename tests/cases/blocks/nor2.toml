@@ -1,5 +1,5 @@
 [cell]
-name = "nand2_fast"
+name = "nor2"
 
 [[port]]
 name = "a"
@@ -21,14 +21,12 @@ direction = "power"
 name = "vss"
 direction = "ground"
 
-# Skewed for a fast falling output, with the pull-down of aoi22, for the address ANDs
-
 [[device]]
 name = "MPA"
 model = "pfet_01v8_lvt"
-w = 0.42
+w = 1.26
 l = 0.35
-d = "y"
+d = "m"
 g = "a"
 s = "vdd"
 b = "vdd"
@@ -36,29 +34,29 @@ b = "vdd"
 [[device]]
 name = "MPB"
 model = "pfet_01v8_lvt"
-w = 0.42
+w = 1.26
 l = 0.35
 d = "y"
 g = "b"
-s = "vdd"
+s = "m"
 b = "vdd"
 
 [[device]]
 name = "MNA"
 model = "nfet_01v8_lvt"
-w = 1.68
+w = 0.42
 l = 0.15
 d = "y"
 g = "a"
-s = "m"
+s = "vss"
 b = "vss"
 
 [[device]]
 name = "MNB"
 model = "nfet_01v8_lvt"
-w = 1.68
+w = 0.42
 l = 0.15
-d = "m"
+d = "y"
 g = "b"
 s = "vss"
 b = "vss"

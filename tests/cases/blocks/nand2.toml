@@ -1,0 +1,68 @@
+[cell]
+name = "nand2"
+
+[[port]]
+name = "a"
+direction = "input"
+
+[[port]]
+name = "b"
+direction = "input"
+
+[[port]]
+name = "y"
+direction = "output"
+
+[[port]]
+name = "vdd"
+direction = "power"
+
+[[port]]
+name = "vss"
+direction = "ground"
+
+# Skewed for a fast falling output
+
+[[device]]
+name = "MPA"
+model = "pfet_01v8_lvt"
+w = 0.42
+l = 0.35
+d = "y"
+g = "a"
+s = "vdd"
+b = "vdd"
+
+[[device]]
+name = "MPB"
+model = "pfet_01v8_lvt"
+w = 0.42
+l = 0.35
+d = "y"
+g = "b"
+s = "vdd"
+b = "vdd"
+
+[[device]]
+name = "MNA"
+model = "nfet_01v8_lvt"
+w = 0.84
+l = 0.15
+d = "y"
+g = "a"
+s = "m"
+b = "vss"
+
+[[device]]
+name = "MNB"
+model = "nfet_01v8_lvt"
+w = 0.84
+l = 0.15
+d = "m"
+g = "b"
+s = "vss"
+b = "vss"
+
+[layout]
+nmos = ["MNA", "MNB"]
+pmos = ["MPA", "MPB"]

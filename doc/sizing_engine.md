@@ -39,11 +39,13 @@ The sizing deck is thorn_timer/engine/decks/or_node.sp. The netlist carries each
 | --- | --- | --- |
 | tau | the latch held at its metastable point, self and cross admittance at 10 MHz (the objective) | lowest |
 | foot skew | delay to y with both inputs rising together, less that with a alone, y loaded by the a input of a parent node | -10 ps to +10 ps |
-| tree path | three a-to-y delays and the a-to-ga delay, the latest grant of a four-level tree | 1.7 ns, leaving 0.3 ns of the 2 ns latency for the winner AND, the encoder and their wiring |
+| tree path | three a-to-y delays and the a-to-gan delay (gan falling), the latest grant of a four-level tree | 1.7 ns, leaving 0.3 ns of the 2 ns latency for the winner AND, the encoder and their wiring |
 | hold | lowest x over 300 ns with the foot on and both inputs low | above 0.9 vdd |
 | fight | x with a high and the keeper fully on | below 0.1 vdd |
 
-The sized devices are the inputs (MA, MB), the foot (MFOOT), the y driver (MYP), the latch pfets (MLPA2, MLPB2), the length of the latch nfets (MLNA2, MLNB2), the NAND inputs (MLNA, MLNB), the filter (MFPA, MFPB), the grant buffers (MGA1N, MGB1N, MGA2P, MGB2P) and the keeper length (MKEEP). The first sizing takes the foot from `foot_width_um` for half the skew limit, with the 41 ps a-to-x delay of the hand calculation, and the rest from the description.
+Level 2 of the tree is or_nand, a static NAND of the children's x, which the or_node deck cannot time, so the tree path counts it as one more a-to-y delay of or_node. The root is or_root, whose latch and grant path are drawn as or_node's, so its grant is timed as or_node's.
+
+The sized devices are the inputs (MA, MB), the foot (MFOOT), the y driver (MYP), the latch pfets (MLPA2, MLPB2), the length of the latch nfets (MLNA2, MLNB2), the NAND inputs (MLNA, MLNB), the filter pfets (MFPA, MFPB) and nfets (MFNA, MFNB), the nfets of the grant inverters (MGAN, MGBN), which pull the active-low grants down, and the keeper length (MKEEP). The first sizing takes the foot from `foot_width_um` for half the skew limit, with the 41 ps a-to-x delay of the hand calculation, and the rest from the description.
 
 The command writes the chosen sizes into thorn_timer/cells/or_node.toml, so `make` builds the sized cell. `make size` runs it with two workers.
 
@@ -55,7 +57,7 @@ The command writes the chosen sizes into thorn_timer/cells/or_node.toml, so `mak
 
 ## Tree latency
 
-`thorn_timer.engine.wta_tree.predict(corner, folder)` predicts the latency of wta_tree for one early input. It takes the tree path of or_node from the engine's or_node deck at the corner (three a-to-y delays and one a-to-ga, with 5 fF on each grant) and adds three stages of C (vdd/2) / I: the root's grant into the part of its load beyond those 5 fF (four aoi22 and two nand2 inputs), the aoi22 stack into the output inverter, and the inverter into the 10 fF of a pin. The currents are saturation currents from one operating point of the devices at the corner, and the capacitances come from the drawn sizes. At ss, -40 C, 1.0 V it gives 2.04 ns, where the tree takes 1.78 ns with an ideal 80 ps edge at leaf 0 (the wta_tree note, section "Engine prediction").
+`thorn_timer.engine.wta_tree.predict(corner, folder)` predicts the latency of wta_tree for one early input. It takes the tree path of or_node from the engine's or_node deck at the corner (three a-to-y delays and one a-to-gan, with 5 fF on each grant) and adds two stages of C (vdd/2) / I: the falling grant gan4_0 of or_root, pulled down by its MGAN, into the part of its load beyond those 5 fF (four oai22 and eight nor2 inputs), and the pull-up of the oai22, two pfets in series, into valid with the 10 fF of a pin. The currents are saturation currents from one operating point of the devices at the corner, and the capacitances come from the drawn sizes. At ss, -40 C, 1.0 V it gives 2.21 ns, where the tree takes 1.98 ns with an ideal 80 ps edge at leaf 0.
 
 ## Checks of the engine
 
