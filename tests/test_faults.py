@@ -8,7 +8,7 @@ from conftest import ROOT
 
 FAULTS = ROOT / "tests" / "faults"
 PLANTED = {
-    "foot_oversized.patch": {"MFOOT": (17.4, None)},
+    "foot_oversized.patch": {"MFOOT": (12.6, None)},
     "latch_shrunk.patch": {name: (0.42, 2.0) for name in ("MLPA2", "MLPB2", "MLNA2", "MLNB2")},
 }
 

@@ -20,10 +20,10 @@ def _line(text, name):
 # strip's end, and 210 nm between two gates without a contact (poly.2).
 
 def test_an_outer_diffusion(or_node):
-    # MFOOT opens the nMOS row, so its source on vss is the end of the strip
+    # MFOOT (1.26 um) opens the nMOS row, so its source on vss is the end of the strip
     sizes = _line(standin.spice(or_node), "MFOOT")
-    assert sizes["as"] == pytest.approx(1.74 * 0.285, abs=1e-4)
-    assert sizes["ps"] == pytest.approx(2 * (1.74 + 0.285), abs=1e-3)
+    assert sizes["as"] == pytest.approx(1.26 * 0.285, abs=1e-4)
+    assert sizes["ps"] == pytest.approx(2 * (1.26 + 0.285), abs=1e-3)
 
 
 def test_a_shared_contacted_diffusion(or_node):
@@ -37,8 +37,8 @@ def test_a_shared_contacted_diffusion(or_node):
 
 def test_a_series_node_has_no_contact_and_no_wire(or_node):
     sizes = _line(standin.spice(or_node), "MLNA2")
-    assert sizes["as"] == pytest.approx(0.42 * 0.21 / 2, abs=1e-4)
-    assert sizes["ps"] == pytest.approx(0.42 + 0.21, abs=1e-3)
+    assert sizes["as"] == pytest.approx(1.18 * 0.21 / 2, abs=1e-4)
+    assert sizes["ps"] == pytest.approx(1.18 + 0.21, abs=1e-3)
     assert "n1" not in standin.wired_nets(or_node)
 
 

@@ -27,14 +27,12 @@ def test_the_tree_has_fifteen_nodes_in_four_levels(pdk_root):
     nodes = {i.name: i for i in cell.cell_instances if i.cell.name.startswith("or_")}
     assert sorted(nodes) == sorted(f"N{level}_{n}" for level in range(1, 5) for n in range(16 >> level))
     kinds = {name: nodes[name].cell.name for name in nodes}
-    assert {kinds[f"N{level}_0"] for level in (1, 3)} == {"or_node"}
-    assert kinds["N2_0"] == "or_nand" and kinds["N4_0"] == "or_root"
+    assert {kinds[f"N{level}_0"] for level in (1, 2, 3)} == {"or_node"} and kinds["N4_0"] == "or_root"
     assert (nodes["N1_3"].nets["a"], nodes["N1_3"].nets["b"]) == ("hit6", "hit7")
-    assert (nodes["N2_1"].nets["xa"], nodes["N2_1"].nets["xb"]) == ("x1_2", "x1_3")
     assert (nodes["N2_1"].nets["a"], nodes["N2_1"].nets["b"]) == ("y1_2", "y1_3")
     assert (nodes["N3_1"].nets["a"], nodes["N3_1"].nets["b"]) == ("y2_2", "y2_3")
     assert (nodes["N4_0"].nets["a"], nodes["N4_0"].nets["b"]) == ("y3_0", "y3_1")
-    assert nodes["N3_0"].open == ("x",)
+    assert all(nodes[name].open == ("x",) for name in nodes if name != "N4_0")
 
 
 def test_every_node_output_is_named_in_the_top_cell(pdk_root):
@@ -43,7 +41,7 @@ def test_every_node_output_is_named_in_the_top_cell(pdk_root):
     named = {text for _, text, _, _ in block.shapes.names}
     outputs = {net for i in cell.cell_instances if i.cell.name.startswith("or_")
                for port, net in i.nets.items() if i.cell.port(port).direction == "output" and port not in i.open}
-    assert {"y3_0", "y3_1", "gan4_0", "x1_0"} <= outputs <= named
+    assert {"y3_0", "y3_1", "gan4_0", "gbn1_7"} <= outputs <= named
     assert not named & {port.name for port in cell.ports}
 
 

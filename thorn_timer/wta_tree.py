@@ -9,10 +9,10 @@ LEAVES = 16
 LEVELS = 4
 TARGET = Path(__file__).parent / "cells" / "wta_tree.toml"
 HEADER = ("# Written by `python -m thorn_timer.wta_tree` from thorn_timer/wta_tree.py; edit that, not this file.\n"
-          "# Levels 1 and 3 are dynamic ORs and level 2 a static NAND of the falling dynamic nodes below it, so the\n"
-          "# path to the root has four stages. Every grant is active low. win(i) is the AND of the grants toward leaf i\n"
-          "# at the four levels, and addr and valid are the binary encoding and the OR of win, built as a tree of\n"
-          "# OR-AND-invert gates beside the OR-tree, so the root's grants reach valid, addr and win through one gate.\n\n")
+          "# Levels 1 to 3 are footed dynamic ORs with an inverter, and the root has no OR. Every grant is active\n"
+          "# low. win(i) is the AND of the grants toward leaf i at the four levels, and addr and valid are the binary\n"
+          "# encoding and the OR of win, built as a tree of OR-AND-invert gates beside the OR-tree, so the root's\n"
+          "# grants reach valid, addr and win through one gate.\n\n")
 
 
 def grant(level, leaf):
@@ -99,19 +99,13 @@ def text():
 
     # OR-TREE
     parts.append("# OR-TREE\n")
-    for node in range(LEAVES >> 1):
-        nets = {"a": f"hit{2 * node}", "b": f"hit{2 * node + 1}", "preb": "preb", "eval": "eval", "strobe": "strobe",
-                "x": f"x1_{node}", "y": f"y1_{node}", **_grants(1, node)}
-        parts.append(_table("instance", f"N1_{node}", "or_node", nets))
-    for node in range(LEAVES >> 2):
-        left, right = 2 * node, 2 * node + 1
-        nets = {"xa": f"x1_{left}", "xb": f"x1_{right}", "a": f"y1_{left}", "b": f"y1_{right}", "strobe": "strobe",
-                "y": f"y2_{node}", **_grants(2, node)}
-        parts.append(_table("instance", f"N2_{node}", "or_nand", nets))
-    for node in range(LEAVES >> 3):
-        nets = {"a": f"y2_{2 * node}", "b": f"y2_{2 * node + 1}", "preb": "preb", "eval": "eval", "strobe": "strobe",
-                "y": f"y3_{node}", **_grants(3, node)}
-        parts.append(_table("instance", f"N3_{node}", "or_node", nets, ("x",)))
+    for level in range(1, LEVELS):
+        for node in range(LEAVES >> level):
+            a, b = ((f"hit{2 * node}", f"hit{2 * node + 1}") if level == 1
+                    else (f"y{level - 1}_{2 * node}", f"y{level - 1}_{2 * node + 1}"))
+            nets = {"a": a, "b": b, "preb": "preb", "eval": "eval", "strobe": "strobe", "y": f"y{level}_{node}",
+                    **_grants(level, node)}
+            parts.append(_table("instance", f"N{level}_{node}", "or_node", nets, ("x",)))
     parts.append(_table("instance", "N4_0", "or_root", {"a": "y3_0", "b": "y3_1", "strobe": "strobe", **_grants(4, 0)}))
 
     # VALID AND ADDRESS
