@@ -200,8 +200,11 @@ short decks. None of the fixes is built yet, and the tree's rows stay open with 
      - high
      - The floor on the root's head start is 40 ps, set together with the foot width and the OR levels' share of
        the latency from one sweep of the foot at drawn parasitics.
-     - Not built yet. The tree bench prints no tree.head_start_ps, and foot_oversized is judged against
-       spec:time_resolution, which it cannot fail. Open as ``wta16:faults:*``.
+     - The tree bench prints tree.head_start_ps, the project's own row spec:head_start holds it at 40 ps, and
+       foot_oversized is planted against that row. The foot sweep of the study "OR levels and foot" chose a
+       1.26 um foot, which keeps 47 ps at ss, -40 C, 1.0 V on the stand-in schematic (the study "Critical path
+       of the tree"). In a 20-sample Monte Carlo there, 12 samples fall below 40 ps. The row and the fault
+       stay open in signoff/pending (``wta16:spec:head_start``, ``wta16:faults:*``).
    * - T2
      - The latency split did not add up. The fastest latch probed grants 687 ps after a 100 ps lead into 10 fF, and
        three OR levels take 1.07 ns with 8 fF on x.
@@ -209,7 +212,11 @@ short decks. None of the fixes is built yet, and the tree's rows stay open with 
      - The path from a leaf to valid is simulated with drawn junctions, wiring, route capacitance and real fan-out
        before anything is drawn, and must come within 1.7 ns. Levels may alternate between footed dynamic ORs and
        static NANDs, and the grant path has at most two stages after the latch node.
-     - Not built yet. Open as wta16:spec:latency and wta16:spec:time_resolution.
+     - thorn_timer/standin.py writes the tree with the junctions of the dense style, 3 fF on every wired net of a
+       cell and the met2 routes of the floorplan (tests/test_standin.py). On it a leaf reaches valid in 2.50 ns
+       at ss, -40 C, 1.0 V, against 1.7 ns (the study "Critical path of the tree", with the attempts that led
+       there). Alternating levels lost the head start, so every level below the root is a footed dynamic OR.
+       Open as wta16:spec:latency and wta16:spec:time_resolution.
    * - T3
      - A compact tree under a wide comparator row gives hit routes about 100 um longer at the end leaves than at
        the middle ones, about 115 ps of skew, which the tree bench cannot see because it drives the tree's pins.
@@ -232,4 +239,6 @@ short decks. None of the fixes is built yet, and the tree's rows stay open with 
      - medium
      - Every node's output is labelled in the top cell of wta_tree, and the bench reads the root's inputs by
        those names.
-     - Not built yet. Open as ``wta16:faults:*``.
+     - Every net between the children of wta_tree is named by a text label on its own metal in the top cell
+       (tests/test_wta_tree.py, test_every_node_output_is_named_in_the_top_cell), and the bench reads the
+       root's inputs as xtree.y3_0 and xtree.y3_1.

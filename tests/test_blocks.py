@@ -273,4 +273,5 @@ def test_the_longest_leaf_route_alone_has_the_capacitance_of_its_length(tmp_path
                     extracted[node] += value
     assert all(value > 0 for value in extracted.values()), extracted
     ratio = sum(extracted.values()) / hand
+    print(f"path from {longest}: Magic {sum(extracted.values()):.0f} aF against {hand:.0f} aF by hand")
     assert 0.7 < ratio < 1.4, f"Magic {sum(extracted.values()):.0f} aF against {hand:.0f} aF by hand"

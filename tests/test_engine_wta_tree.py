@@ -32,5 +32,6 @@ def test_the_prediction_holds_against_one_tree_at_the_slow_corner(tmp_path, pdk_
     netlist = description.write_spice(ROOT / "thorn_timer" / "cells" / "wta_tree.toml", tmp_path)
     deck = ngspice.bench((CASES / "decks" / "tree_one_leaf.sp").read_text(), corner, [netlist])
     simulated = ngspice.run(deck, tmp_path / "tree", ("latency_ns",))["latency_ns"]
+    print(f"predicted {predicted.latency_ns:.3f} ns, path {predicted.path_ns:.3f} ns, simulated {simulated:.3f} ns")
     assert 0.75 < predicted.latency_ns / simulated < 1.33
     assert predicted.path_ns < simulated

@@ -46,7 +46,7 @@ class Variable:
 VARIABLES = (
     Variable("input_w", ("MA", "MB"), "w", 0.42, 4.0),
     Variable("foot_w", ("MFOOT",), "w", 0.42, 6.0),
-    Variable("driver_w", ("MYP",), "w", 0.42, 6.0),
+    Variable("driver_w", ("MYP",), "w", 0.42, 8.0),
     Variable("latch_p_w", ("MLPA2", "MLPB2"), "w", 0.42, 4.0),
     Variable("latch_n_l", ("MLNA2", "MLNB2"), "l", 0.15, 1.0),
     Variable("nand_w", ("MLNA", "MLNB"), "w", 0.42, 3.0),
@@ -67,8 +67,6 @@ def derived(raw):
         "one_to_y_ps": raw["one_to_y"] * 1e12,
         "foot_skew_ps": (raw["two_to_y"] - raw["one_to_y"]) * 1e12,
         "one_to_ga_ps": raw["one_to_ga"] * 1e12,
-        # Level 2 of the tree is or_nand, a static NAND of the children's x, which this deck cannot time, so it
-        # counts as one more a-to-y delay of or_node.
         "tree_path_ns": (3 * raw["one_to_y"] + raw["one_to_ga"]) * 1e9,
         "hold_fraction": raw["hold_min"] / raw["supply"],
         "fight_fraction": raw["fight_x"] / raw["supply"],

@@ -24,7 +24,7 @@ xtie    early early preb eval strobe y_tie    ga_tie    gb_tie    vdd 0 or_node
 xheld   early early preb eval strobe y_held   ga_held   gb_held   vdd 0 or_node
 xalead  early late  preb eval strobe y_alead  ga_alead  gb_alead  vdd 0 or_node
 xblead  late  early preb eval strobe y_blead  ga_blead  gb_blead  vdd 0 or_node
-xbfirst later early preb eval strobe xn_bfirst y_bfirst ga_bfirst gb_bfirst vdd 0 or_node
+xbfirst later early preb eval strobe y_bfirst ga_bfirst gb_bfirst vdd 0 or_node
 xnone   0     0     preb eval strobe y_none   ga_none   gb_none   vdd 0 or_node
 
 * BALANCE CLAMP

@@ -18,8 +18,7 @@ vhold2 xheld.o2 0 dc 0.5 ac 0
 vpreb preb 0 pwl(0 0 1n 0 {1n+edge} {supply})
 veval eval 0 pwl(0 0 2n 0 {2n+edge} {supply})
 vin in 0 pwl(0 0 4n 0 {4n+edge} {supply})
-* Each y drives the a input of a parent or_node, so its load follows the sizes. In the tree the parents are
-* or_nand and or_root, whose a drives the latch alone, so this load is the larger. Each x is open, as at level 3.
+* Each y drives the a input of a parent or_node, so its load follows the sizes. Each x is open, as in the tree.
 xone in 0 preb eval 0 x_one yone ganone gbnone vdd 0 or_node
 xtwo in in preb eval 0 x_two ytwo gantwo gbntwo vdd 0 or_node
 xparentone yone 0 preb eval 0 x_pone ypone ganpone gbnpone vdd 0 or_node

@@ -10,7 +10,7 @@ veval eval 0 pwl(0 0 12n 0 {12n+edge} {supply})
 vstrobe strobe 0 pwl(0 0 20n 0 {20n+edge} {supply} 30n {supply} {30n+edge} 0)
 vhigh high 0 pwl(0 0 15n 0 {15n+edge} {supply})
 vlater later 0 pwl(0 0 17n 0 {17n+edge} {supply})
-xbfirst later high preb eval strobe xn_bfirst y ga gb vdd 0 or_node
+xbfirst later high preb eval strobe y ga gb vdd 0 or_node
 cy y 0 5f
 cga ga 0 5f
 cgb gb 0 5f

@@ -9,8 +9,8 @@ vpreb preb 0 pwl(0 0 10n 0 {10n+edge} {supply})
 veval eval 0 pwl(0 0 12n 0 {12n+edge} {supply})
 vstrobe strobe 0 0
 vearly early 0 pwl(0 0 15n 0 {15n+edge} {supply})
-xa early 0 preb eval strobe xn_a y ga gb vdd 0 or_node
-xab early early preb eval strobe xn_ab y2 ga2 gb2 vdd 0 or_node
+xa early 0 preb eval strobe y ga gb vdd 0 or_node
+xab early early preb eval strobe y2 ga2 gb2 vdd 0 or_node
 cy y 0 5f
 cga ga 0 5f
 cgb gb 0 5f
@@ -22,7 +22,7 @@ set num_threads=1
 let half = VDD/2
 tran 1p 20n 0 5p
 meas tran t_a when v(early)=$&half rise=1
-meas tran t_x when v(xn_a)=$&half fall=1
+meas tran t_x when v(xa.x)=$&half fall=1
 meas tran t_y when v(y)=$&half rise=1
 meas tran t_o1 when v(xa.o1)=$&half fall=1
 meas tran t_g1 when v(xa.g1)=$&half rise=1

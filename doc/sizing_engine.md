@@ -43,7 +43,7 @@ The sizing deck is thorn_timer/engine/decks/or_node.sp. The netlist carries each
 | hold | lowest x over 300 ns with the foot on and both inputs low | above 0.9 vdd |
 | fight | x with a high and the keeper fully on | below 0.1 vdd |
 
-Level 2 of the tree is or_nand, a static NAND of the children's x, which the or_node deck cannot time, so the tree path counts it as one more a-to-y delay of or_node. The root is or_root, whose latch and grant path are drawn as or_node's, so its grant is timed as or_node's.
+The root is or_root, whose latch and grant path are drawn as or_node's, so its grant is timed as or_node's.
 
 The sized devices are the inputs (MA, MB), the foot (MFOOT), the y driver (MYP), the latch pfets (MLPA2, MLPB2), the length of the latch nfets (MLNA2, MLNB2), the NAND inputs (MLNA, MLNB), the filter pfets (MFPA, MFPB) and nfets (MFNA, MFNB), the nfets of the grant inverters (MGAN, MGBN), which pull the active-low grants down, and the keeper length (MKEEP). The first sizing takes the foot from `foot_width_um` for half the skew limit, with the 41 ps a-to-x delay of the hand calculation, and the rest from the description.
 
@@ -57,7 +57,7 @@ The command writes the chosen sizes into thorn_timer/cells/or_node.toml, so `mak
 
 ## Tree latency
 
-`thorn_timer.engine.wta_tree.predict(corner, folder)` predicts the latency of wta_tree for one early input. It takes the tree path of or_node from the engine's or_node deck at the corner (three a-to-y delays and one a-to-gan, with 5 fF on each grant) and adds two stages of C (vdd/2) / I: the falling grant gan4_0 of or_root, pulled down by its MGAN, into the part of its load beyond those 5 fF (four oai22 and eight nor2 inputs), and the pull-up of the oai22, two pfets in series, into valid with the 10 fF of a pin. The currents are saturation currents from one operating point of the devices at the corner, and the capacitances come from the drawn sizes. At ss, -40 C, 1.0 V it gives 2.21 ns, where the tree takes 1.98 ns with an ideal 80 ps edge at leaf 0.
+`thorn_timer.engine.wta_tree.predict(corner, folder)` predicts the latency of wta_tree for one early input. It takes the tree path of or_node from the engine's or_node deck at the corner (three a-to-y delays and one a-to-gan, with 5 fF on each grant) and adds two stages of C (vdd/2) / I: the falling grant gan4_0 of or_root, pulled down by its MGAN, into the part of its load beyond those 5 fF (four oai22 and eight nor2 inputs), and the pull-up of the oai22, two pfets in series, into valid with the 10 fF of a pin. The currents are saturation currents from one operating point of the devices at the corner, and the capacitances come from the drawn sizes. At ss, -40 C, 1.0 V it gives 2.09 ns (1.59 ns of it the or_node path), where the plain schematic of the tree, without junctions or wiring, takes 1.65 ns with an ideal 80 ps edge at leaf 0 (`.venv/bin/python -m pytest tests/test_engine_wta_tree.py -rP`, which prints both).
 
 ## Checks of the engine
 

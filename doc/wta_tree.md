@@ -1,55 +1,65 @@
 # wta_tree
 
-wta_tree is the OR-tree of the tile. Fifteen or_node instances sit in four levels (8, 4, 2, 1), and node j of level 1 takes leaf 2j as a and leaf 2j+1 as b. Node j of a higher level takes the y outputs of nodes 2j and 2j+1 of the level below. The root's y drives nothing and is left open in the description. Beside the tree, static CMOS gates from the project's lvt devices form the winner vector, the address and valid.
+wta_tree is the OR-tree of the tile. Fifteen nodes sit in four levels (8, 4, 2, 1), and node j of level 1 takes leaf 2j as a and leaf 2j+1 as b. Each node holds an OR of its leaves and an arbiter latch that grants the earlier of its two children. Beside the tree, static CMOS gates from the project's lvt devices form the winner vector, the address and valid.
 
-The cell is described in thorn_timer/cells/wta_tree.toml, which `python -m thorn_timer.wta_tree` writes from thorn_timer/wta_tree.py. A description may now instantiate other cells (`[[instance]]` with a cell name and a table of port nets). The generator writes the schematic of such a cell with the subcircuits of every cell it uses ahead of its own. The placement of each instance is written into the description too, and the block generator (Blocks of cell instances) draws and routes it.
+The cell is described in thorn_timer/cells/wta_tree.toml, which `python -m thorn_timer.wta_tree` writes from thorn_timer/wta_tree.py. The generator writes the schematic of the cell with the subcircuits of every cell it uses ahead of its own. The placement of each instance is written into the description too, and the block generator draws and routes it.
 
 ## Ports
 
 | port | direction | description |
 | --- | --- | --- |
 | hit0 to hit15 | input | leaf inputs, rising at the crossing of their comparators |
-| preb | input | precharge of every OR node, active low |
-| eval | input | foot enable of every OR node |
-| strobe | input | tie-break pull toward input a, gated in each node by its own y |
+| preb | input | precharge of the dynamic ORs, active low |
+| eval | input | foot enable of the dynamic ORs |
+| strobe | input | tie-break pull toward input a, gated in each node by its own OR output; low for the whole search |
 | win0 to win15 | output | one-hot winner |
 | addr0 to addr3 | output | winner index, addr3 is the MSB |
 | valid | output | high once win and addr hold the decision |
 | vdd, vss | supply | |
 
+## Levels
+
+Levels 1 to 3 are or_node: a footed dynamic OR whose x is precharged by preb and pulled down through MA or MB and the foot MFOOT, and an inverter that gives the rising y. The root is or_root, which has no OR, since nothing takes it, and whose tie pull is enabled by either input in place of y. or_node also brings x out as a pin for benches and the engine, and the tree leaves it open.
+
+Every node has the NAND mutex latch and a grant path of two stages, the Seitz filter and one inverter, so every grant (gan, gbn) is active low and falls when its side wins. The choices come from three studies on the stand-in schematic (thorn_timer/standin.py):
+
+- The study "OR levels and foot" compared this form with one whose level 2 is a static NAND of the children's falling x (the plan's rule 4). The NAND switches late with one child and early with both, which gave the late half of an s4 pattern 232 ps at ss, -40 C, 1.0 V, and no foot kept the 40 ps floor there. With a dynamic OR at every level, a 1.26 um foot keeps 46 ps.
+- The study "Root latch" compared the NAND mutex, a precharged sense-amplifier arbiter and a gated-load mutex behind the same two-stage grant path. The sense amplifier grants 58 ps sooner at ss, -40 C, 1.0 V but leaves its latch nodes floating through the search, so the tree keeps the static NAND mutex.
+- The sizes of the path come from the path search of the OR levels study, which took the last output after leaf 15 from 3.80 ns to 2.56 ns at ss, -40 C, 1.0 V, with valid at 2.50 ns. The tie devices are widened to 0.84 um, as the latch study found them too weak at ss, 125 C, 1.0 V.
+
+| device | W/L (um) | device | W/L (um) |
+| --- | --- | --- | --- |
+| MPRE | 0.84 / 0.35 | MLPA, MLPB | 0.42 / 0.35 |
+| MKEEP | 0.42 / 1.19 | MLPA2, MLPB2 | 3.92 / 0.35 |
+| MA, MB | 2.82 / 0.15 | MLNA2, MLNB2 | 1.18 / 0.27 |
+| MFOOT | 1.26 / 0.15 | MLNA, MLNB | 2.37 / 0.15 |
+| MYP | 6.34 / 0.35 | MFPA, MFPB | 2.94 / 0.35 |
+| MYN | 0.42 / 0.15 | MFNA, MFNB | 0.42 / 0.15 |
+| MTS, MDS | 0.84 / 0.5 | MGAP, MGBP | 0.84 / 0.35 |
+| MTY, MDY | 0.84 / 0.15 | MGAN, MGBN | 2.8 / 0.15 |
+
+or_root has the same latch, filter and grant devices, with MTYA and MTYB (and the dummies MDYA and MDYB) in place of MTY.
+
 ## Logic
 
-win(i) is the AND of the grants toward leaf i at the four levels. It is built as a NOR of two NANDs, one of the level 1 and 2 grants of the leaf and one of the level 3 and root grants of its quarter, which four leaves share.
+win(i) is the AND of the grants toward leaf i at the four levels. A nor3 of the three lower grants and an inverter give n123 early, and win(i) is the nor2 of n123 and the root's grant toward the leaf, so the root's grant passes one gate to each win.
 
-valid and addr are the OR of win and its binary encoding. They are not built from win, because an OR of 16 outputs after the AND of four grants would put four gates behind the root's grant, which comes last. Instead each node keeps two kinds of partial result for its subtree:
+valid and addr are the OR of win and its binary encoding. Each node keeps two partial results for its subtree:
 
 - v(node) = ga·v(left) + gb·v(right), with v = ga + gb at level 1. It is high once some leaf below the node holds every grant up to the node.
 - a_k(node) = ga·a_k(left) + gb·a_k(right) for bit k below the node's level, and a_k = gb·v(right) for the bit that the node itself decides.
 
-At the root these are valid and addr0 to addr3. As logic functions they equal the OR and the encoding of win, and tests/test_wta_tree.py checks every one-hot input at tt on the schematic. Each AND-OR is an aoi22 and an inverter with the late grant on the transistor next to the output, so the root's grant passes two gates on its way to valid and to each address bit. Every signal of the logic only rises within a search, so valid rises once and win, addr and valid never glitch.
+With active-low grants each AND-OR is one oai22 of the two grants and the inverted results from below, and an inverter gives the inverted result for the level above. At level 1 v is the nand2 of the two grants, and the inverted bit 0 is gbn itself. At the root the oai22 outputs are valid, addr0, addr1 and addr2, and addr3 is the nor2 of gbn and the inverted v of the right half, so the root's grant passes one gate to valid and to each address bit. tests/test_wta_tree.py checks every one-hot input at tt on the schematic. Every signal of the logic moves once within a search, so valid rises once and win, addr and valid never glitch.
 
 | cell | function | nMOS W/L (um) | pMOS W/L (um) | used for |
 | --- | --- | --- | --- | --- |
-| aoi22 | not (a1 a2 + b1 b2) | 1.68 / 0.15 | 0.42 / 0.35 | v and a_k |
-| nand2_fast | not (a b) | 1.68 / 0.15 | 0.42 / 0.35 | the bit that a node decides |
-| inv | not a | 0.42 / 0.15 | 5.04 / 0.35 | after each of the above |
-| nand2 | not (a b) | 0.84 / 0.15 | 0.42 / 0.35 | win, leaf and quarter products |
-| nor2 | not (a + b) | 0.42 / 0.15 | 1.26 / 0.35 | v at level 1, win |
+| oai22 | not ((a1 + a2)(b1 + b2)) | 0.42 / 0.15 | 5.6 / 0.35 | v and a_k, valid and addr0 to addr2 |
+| nor2 | not (a + b) | 0.42 / 0.15 | 3.53 / 0.35 | win, the bit that a node decides, addr3 |
+| nor3 | not (a + b + c) | 0.42 / 0.15 | 4.7 / 0.35 | the three lower grants of a leaf |
+| nand2 | not (a b) | 0.42 / 0.15 | 1.76 / 0.35 | v at level 1 |
+| inv | not a | 1.76 / 0.15 | 0.42 / 0.35 | the inverted results, n123 |
 
-The gates are skewed for the edge that a search makes. The aoi22 and nand2_fast outputs fall through wide nMOS stacks and their inverters rise through a wide pMOS, while the pMOS of the aoi22 and the nMOS of the inverter stay at the least width, which keeps the load on the grants low. The reset edges are slow in return: at ss, -40 C, 1.0 V valid falls 6 ns after the precharge starts, which the 100 ns auto-zero phase of the tile covers many times over. That figure comes from one run of the tree with leaf 0 held for 2.6 ns and then precharged, which is not kept as a script.
-
-The sizes were chosen with one early leaf at ss, -40 C, 1.0 V, leaf 0 to valid with 10 fF on each output (`.venv/bin/python doc/studies/wta_tree/gate_sizes.py 6`, which writes the stage delays into gate_sizes.md):
-
-| aoi22 nMOS | inv pMOS | leaf 0 to valid (ps) |
-| --- | --- | --- |
-| 0.84 | 1.68 | 1990 |
-| 0.84 | 3.36 | 1992 |
-| 1.26 | 3.36 | 1909 |
-| 1.26 | 2.52 | 1916 |
-| 1.68 | 5.04 | 1888 |
-| 2.52 | 5.04 | 1884 |
-
-Of the 1888 ps, 823 ps are the three OR levels below the root, 791 ps the root's grant and 273 ps the aoi22 and the inverter. A first version used the 0.84 um nand2 for the address bit that each node decides, and addr3 then came up to 120 ps after valid in the tree bench at ss, -40 C, 1.0 V. nand2_fast brought it within 10 ps of valid there. A wider nand2 everywhere added 24 ps to leaf 0 to valid in a run of the same circuit, through the load of the win gates on the root's grants. Neither of these two runs is kept as a script.
+The gates are skewed for the edge that a search makes: oai22, nor2, nor3 and nand2 outputs rise through wide pMOS, and the inverters fall through a wide nMOS. The reset edges are slow in return. tests/test_wta_tree.py precharges the tree for 8 ns at tt between its one-hot searches, where 3 ns no longer served, and the 100 ns auto-zero phase of the tile covers that many times over. The reset time at the slow corners has not been measured.
 
 ## Tree bench
 
@@ -68,6 +78,7 @@ benches/tree.sp is written by `python3 benches/tree.py`. It simulates one wta_tr
 A pattern passes when valid, the early leaf's win and every address bit that must be high are above half of vdd 2 ns after the early hit crosses half of vdd, and no other win and no address bit that must stay low ever rises in the run. A second winner therefore fails a pattern even where its address bits are a subset of the right ones, as in l8_0, l15_14 and s3b. A pattern whose early hit never rises fails too, and its window then starts at the ideal edge. The bench prints:
 
 - tree.latency_ns, the worst time over the patterns from the early hit to valid and the last address bit, with the second arrival 100 ps later. A pattern with a wrong address bit, a second winner or no early hit is given the whole 2.6 ns run.
+- tree.head_start_ps, the least head start left at the root's inputs (y3_0 and y3_1) over s4a and s4b in the run at 100 ps, the late input's crossing of half of vdd less the early one's. A pattern in which either root input never rises gives -10000 ps. The project's own row in signoff/wta16.toml holds it at 40 ps or more (the plan's rule 6).
 - tree.resolution_ps, the least arrival difference at which every pattern passes. The run at 100 ps is the first step of a bisection of four more steps, below 100 ps when it passed, or between 100 ps and 200 ps once 200 ps has passed. The figure is the least difference that passed, so it is at most 6.25 ps above the true least. When 200 ps fails too the bench prints 10000.
 
 The time step is 50 ps. At ss, -40 C, 1.0 V the bench as it stood before it judged win0 to win15, with its step changed to 20 ps, gave the same resolution (81.25 ps) and latencies 5 ps to 10 ps shorter for every pattern (1.982 ns against 1.987 ns worst), so the 50 ps step errs on the slow side. That run is not kept as a script.
@@ -76,61 +87,62 @@ While signoff judged the schematic, `taskset -c 0,1 bash .ci/run` on a clean clo
 
 An earlier form ran all patterns in one transient, one after another with a precharge between them. The reset of the tree needs 6 ns at ss, -40 C, 1.0 V, and that form took about twice as long. A form with fourteen trees side by side spent 115 s of each run building the circuit, and 5 GB of memory. Neither earlier form is kept in the repository.
 
-The judging lines of the bench are tested on ideal waveforms in tests/test_tree_bench.py: valid at 1.99 ns and 2.01 ns, a late and a wrong address bit, valid that never rises, an early hit that never rises, a missing and a second winner, and the worst of two patterns in both orders. The resolution figure is tested on the whole bench with an ideal tree in place of wta_tree, which decides only once the arrival difference passes a set threshold. A threshold of 97 ps prints 100 ps, one of 103 ps prints 106.25 ps, and one of 250 ps prints 10000.
+The judging lines of the bench are tested on ideal waveforms in tests/test_tree_bench.py: valid at 1.99 ns and 2.01 ns, a late and a wrong address bit, valid that never rises, an early hit that never rises, a missing and a second winner, and the worst of two patterns in both orders. The head start is tested on ideal root inputs at 41 ps and 39 ps against the 40 ps floor, as the least over s4a and s4b in both orders, and with either root input never rising. The resolution figure is tested on the whole bench with an ideal tree in place of wta_tree, which decides only once the arrival difference passes a set threshold. A threshold of 97 ps prints 100 ps, one of 103 ps prints 106.25 ps, and one of 250 ps prints 10000.
 
 ## Layout
 
-The two halves of the tree sit in mirrored columns (aligned right and left) on either side of a middle column, seven rows high. In each half a node's row is its place in the in-order sequence of its subtree, so every level-1 node lies one row from its level-2 node, every level-2 node two rows from its level-3 node, and the two level-3 nodes meet the root in the middle row. Each or_node has its AND-OR gates and, at level 1, the winner gates of its two leaves beside it in its row, with the or_node innermost. The root is shifted so that its a and b pins lie halfway between the two halves, and its gates and the four n34 gates fill the rows above and below it.
+The layout is still drawn in the two-row style of the first tree, which the plan's rules 2 and 8 replace, so its figures say how the rebuilt circuit fares with that style's parasitics and not yet with the dense drawing. The two halves of the tree sit in mirrored columns (aligned right and left) on either side of a middle column, seven rows high. In each half a node's row is its place in the in-order sequence of its subtree, so every level-1 node lies one row from its level-2 node, every level-2 node two rows from its level-3 node, and the two level-3 nodes meet the root in the middle row. Each or_node has its AND-OR gates and, at level 1, the winner gates of its two leaves beside it in its row, with the or_node innermost. The root is shifted so that its a and b pins lie halfway between the two halves, and its gates fill the rows above and below it.
 
-The leaves of the upper four rows and their winners come out on the top edge with valid and addr, and the others on the bottom edge with preb, eval, strobe and the supplies.
+The leaves of the upper four rows and their winners come out on the top edge with valid and addr, and the others on the bottom edge with preb, eval, strobe and the supplies. Every net between the cells is named by a text label on its own metal (datatype 5, not a pin), so the extracted netlist keeps the names that the bench probes, such as the root's inputs y3_0 and y3_1.
 
 | figure | value |
 | --- | --- |
-| outline | 281.6 um by 93.63 um |
-| area (wta_tree.area_um2) | 26366 um2 |
-| leaf-to-root wire, longest | 123.0 um (N1_4 to the root) |
-| leaf-to-root wire, shortest | 108.7 um (N1_3 to the root) |
-| wiring capacitance (wta_tree.wiring_fF) | 3085 fF, inside the cells and between them |
+| outline | 240.4 um by 114.56 um |
+| area (wta_tree.area_um2) | 27540 um2 |
+| leaf-to-root wire, longest | 99.7 um (N1_6 to the root) |
+| leaf-to-root wire, shortest | 93.6 um (N1_5 to the root) |
+| wiring capacitance (wta_tree.wiring_fF) | 3256 fF, inside the cells and between them |
+| or_node, or_root | 572.5 um2 and 433.7 um2, 80.9 fF and 61.0 fF of wiring |
 
-The wire lengths add the branches and trunk of y1, y2 and y3 between the pins of each path, as `python -m thorn_timer.wta_tree` prints them. The outline, area and wiring capacitance are from `signoff run signoff/wta16.toml`. tests/test_blocks.py checks the longest path against a hand calculation: its 123 um of met3 and met4 give 9.9 fF from the per-length capacitance of the kit's technology LEF, and Magic finds 10.9 fF on the same wires drawn alone.
+The wire lengths add the branches and trunk of y1, y2 and y3 between the pins of each path, as `python -m thorn_timer.wta_tree` prints them. The other figures are from `signoff run signoff/wta16.toml -j 3` at commit e437e49, which also found no drc violation and matched 852 devices and 42 ports of wta_tree. tests/test_blocks.py checks the longest path against a hand calculation from the per-length capacitance of the kit's technology LEF: Magic finds 8.85 fF on the wires of N1_6's path drawn alone, against 8.15 fF by hand (`.venv/bin/python -m pytest tests/test_blocks.py -rP -k capacitance`).
 
-The netlist for the rows is extracted with wiring capacitance only (parasitics = "c"). `signoff sim signoff/wta16.toml tree --corner tt --samples 0 -j 1` at commit 164f98c took 24.8 minutes of one core with resistance and 33 s with capacitance only, and both gave 2.413 ns and 10000 ps within 2 ps (valid never rose there, so the bisection stopped at its first pattern). At that cost the 20-sample Monte Carlo row alone would take more than the CI budget.
+The netlist for the rows is extracted with wiring capacitance only (parasitics = "c"). `signoff sim signoff/wta16.toml tree --corner tt --samples 0 -j 1` at commit 164f98c took 24.8 minutes of one core with resistance and 33 s with capacitance only on the first tree, with the same figures within 2 ps. At that cost the 20-sample Monte Carlo row alone would take more than the CI budget.
 
 ## Figures
 
-The rows are judged on the netlist that signoff extracts from the layout. The table gives `signoff run signoff/wta16.toml -j 4` at commit 164f98c on the extracted netlist, and `signoff sim signoff/wta16.toml tree --schematic -j 3` at the same commit on the schematic, with no wiring and no diffusion.
+The rows are judged on the netlist that signoff extracts from the layout, in the old drawing style. The table gives `signoff run signoff/wta16.toml -j 3` at commit e437e49.
 
-| corner | latency, extracted | resolution, extracted | latency, schematic | resolution, schematic |
-| --- | --- | --- | --- | --- |
-| tt | 2.412 ns | 10000 ps | 0.967 ns | 18.75 ps |
-| ss_1v0_m40 | 2.294 ns | 10000 ps | 1.987 ns | 10000 ps |
-| ss_1v0_125 | 2.317 ns | 10000 ps | 1.970 ns | 10000 ps |
-| ff_1v4_m40 | 1.365 ns | 62.5 ps | 0.545 ns | 18.75 ps |
-| ff_1v4_125 | 1.788 ns | 10000 ps | 0.684 ns | 18.75 ps |
-| sf_1v0_m40 | 2.297 ns | 10000 ps | 1.632 ns | 10000 ps |
-| fs_1v0_m40 | 2.361 ns | 10000 ps | 1.783 ns | 137.5 ps |
+| corner | latency | resolution | head start |
+| --- | --- | --- | --- |
+| tt | 1.876 ns | 93.75 ps | 29.8 ps |
+| ss_1v0_m40 | 2.295 ns | 10000 ps | -64.0 ps |
+| ss_1v0_125 | 2.319 ns | 10000 ps | -53.6 ps |
+| ff_1v4_m40 | 1.018 ns | 50 ps | 64.6 ps |
+| ff_1v4_125 | 1.274 ns | 62.5 ps | 49.2 ps |
+| sf_1v0_m40 | 2.298 ns | 10000 ps | -42.2 ps |
+| fs_1v0_m40 | 2.363 ns | 10000 ps | -22.9 ps |
 
-The 20 Monte Carlo samples at tt gave 10000 ps each on the extracted netlist and 25 ps to 37.5 ps on the schematic. A latency above 2.29 ns is the length of the run less the first arrival, given when valid never rose, and 10000 ps means that no arrival difference up to 200 ps passed. On the extracted netlist only ff_1v4_m40 meets both rows. On the schematic the latency row holds at every corner, with 13 ps to spare at ss, -40 C, 1.0 V, and the resolution fails at both ss corners, sf and fs, where win0 to win15 come after the 2 ns window (section "Winner outputs").
+The 20 Monte Carlo samples at tt give 87.5 ps to 118.75 ps, four of them above 100 ps. A latency above 2.29 ns is the length of the run less the first arrival, given when valid never rose, and 10000 ps means that no arrival difference up to 200 ps passed. A negative head start means that the late half reached the root first. The tt and both ff corners now meet the latency row on the extracted netlist, where the first tree met it only at ff_1v4_m40 and ff_1v4_125.
 
-Before the bench judged win0 to win15, signoff's ROW/schematic items in `taskset -c 0,1 bash .ci/run` at commit d93afdf gave the same latencies and 81.25 ps at both ss corners, 37.5 ps at sf and 50 ps at fs, and `taskset -c 0,1 bash .ci/run` on a clean clone of commit 96d09b7 gave 56.25 ps at ff_1v4_m40 and 81.25 ps at ff_1v4_125 on the extracted netlist. The slowest pattern at ss, -40 C, 1.0 V was s4b, leaf 15 against leaves 0 to 7, whose eight later inputs give the root a near tie.
-
-The extracted tree is about twice as slow as its schematic. The study "Extracted or_node speed" traces the loss to the wiring inside the two-row cells, which about doubles the delay of each node's y and grant. The routes between the cells add little. Four attempts on or_node (a device order search, doubled widths, a wider channel and multi-finger devices) did not win it back, and the engine found no tree path under 1.696 ns at ss, -40 C, 1.0 V even without wiring. The three rows therefore stay open in signoff/pending with these figures until or_node gets a denser cell style and sizes chosen on its extracted loads.
+On the stand-in schematic, whose parasitics are those of the dense drawing to come, the bench gives 2.606 ns and 52.8 ps at ss_1v0_m40 (the study "Critical path of the tree", which also gives the Monte Carlo there). That study found no split of the path within the plan's rules 3 to 6 that reaches 1.7 ns at that corner.
 
 ## Winner outputs
 
-Each win is a nor2 whose two series pMOS (1.26 um by 0.35 um) drive the output alone, while valid and the address bits end in an inverter with a 5.04 um pMOS. With 10 fF on each output, win0 rises 114 ps to 546 ps after valid for leaf 0 alone on the schematic, the most at sf and ss at -40 C and 1.0 V (`.venv/bin/python doc/studies/wta_tree/win_lag.py 7`, the study "wta_tree bench", section "Winner outputs"). valid therefore rises before win holds the decision, which the port table does not allow, and the tree bench, which judges win at the end of the 2 ns window, fails the corners where valid comes close to that end.
+Each win is a nor2 whose two series pMOS (3.53 um by 0.35 um) drive the output alone, with the root's grant on the device next to the output, while valid and addr0 to addr2 come out of an oai22 and addr3 out of a nor2. On the stand-in schematic at ss, -40 C, 1.0 V, with leaf 15 alone and 10 fF on each output, win15 rises 44 ps and addr3 55 ps after valid (the study "Critical path of the tree"). valid therefore still rises before win and the address hold the decision, which the port table does not allow. The tree before its rebuild let win come up to 546 ps after valid (the study "wta_tree bench", section "Winner outputs").
 
 ## Engine prediction
 
-`thorn_timer.engine.wta_tree.predict` adds to the engine's or_node path (three a-to-y delays and one a-to-ga from the or_node sizing deck, with 5 fF on each grant) three stage delays of the form C·(vdd/2)/I: the root's grant into its real load of four aoi22 and two nand2 inputs, the aoi22 stack into the inverter, and the inverter into 10 fF. Currents come from one operating point of the devices at the corner, and capacitances from the drawn sizes (8.4 fF/um² of gate oxide, 0.25 fF/um of overlap per side, 1 fF/um of drain). At ss, -40 C, 1.0 V it predicts 2.04 ns (1.714 ns path, 0.113 ns grant load, 0.148 ns aoi22, 0.063 ns inverter), where the tree with leaf 0 alone and an ideal 80 ps edge takes 1.78 ns. tests/test_engine_wta_tree.py holds the two within a factor of 1.33.
+`thorn_timer.engine.wta_tree.predict` adds to the engine's or_node path (three a-to-y delays and one a-to-gan from the or_node sizing deck, with 5 fF on each grant) two stage delays of the form C·(vdd/2)/I: the root's falling grant into its real load of four oai22 and eight nor2 inputs, and the oai22 pull-up into 10 fF. At ss, -40 C, 1.0 V it predicts 2.09 ns, where the plain schematic of the tree with leaf 0 alone and an ideal 80 ps edge takes 1.65 ns (`.venv/bin/python -m pytest tests/test_engine_wta_tree.py -rP`). The test holds the two within a factor of 1.33. The engine knows nothing yet of the stand-in parasitics, which take the same path to 2.46 ns.
 
 ## Faults
 
-The two planted faults of or_node are patches in tests/faults, built with `make views` and judged by signoff's faults check against spec:time_resolution. On the extracted tree that row fails without any fault, so signoff counts neither fault as caught, and both stay open under wta16:faults in signoff/pending. The block placement takes its positions from the drawn widths, so the wider or_node of latch_shrunk (47.0 um) and the taller one of foot_oversized (26.27 um) still build and route. The figures below are from the schematic at tt, from the study "wta_tree bench", section "Faults".
+The two planted faults of or_node are patches in tests/faults, built with `make views` and judged by signoff's faults check.
 
-- latch_shrunk sets the four cross-coupled devices of the latch to 0.42 um by 2 um. The tree then takes 2.453 ns from first arrival to valid, and no arrival difference up to 200 ps passes, where the clean tree passes 18.75 ps (`.venv/bin/python doc/studies/wta_tree/faults.py 2`).
-- foot_oversized makes the foot ten times wider. With 17.4 um, 40 um and 100 um feet the resolution at tt moves from 18.75 ps to 43.75 ps, below the 100 ps row, and at ss, 125 C, 1.0 V the tree gives 10000 ps with the sized foot and with every oversized one (`.venv/bin/python doc/studies/wta_tree/foot_widths.py 8`). An unlimited foot lets the later subtree of an s pattern gain at most the fall time of x at three levels, and it also speeds every level.
+- latch_shrunk sets the four cross-coupled devices of the latch to 0.42 um by 2 um, which slows its regeneration. It is judged against spec:time_resolution. Its figures in the patch are of the tree before its rebuild.
+- foot_oversized makes the foot ten times wider, 12.6 um. A node with both inputs high then fires much sooner than one with a single input, and the late half of an s4 pattern eats the head start of the early leaf. It is judged against the project's own row spec:head_start. The foot sweep of the study "OR levels and foot" shows the trend on the stand-in schematic at ss, -40 C, 1.0 V: 79 ps of head start at 0.84 um, 46 ps at 1.26 um, 12 ps at 3.5 um and 1 ps at 8 um.
+
+Both rows fail on the extracted tree without any fault, so signoff counts neither fault as caught, and both stay open under wta16:faults in signoff/pending.
 
 ## Crossings
 
-`.venv/bin/python doc/studies/wta_tree/crossings.py 5` runs the tree bench on the schematic outside CI at ten supply and temperature crossings (the study "wta_tree bench", section "Crossings"). Nine pass both rows. fs, 125 C, 1.0 V gives a latency of 1.894 ns and no passing arrival difference up to 200 ps, because win0 to win15 come after the window there, and it is listed as thorn:crossings:wta_tree in signoff/pending.
+`.venv/bin/python doc/studies/wta_tree/crossings.py 5` ran the tree bench on the schematic outside CI at ten supply and temperature crossings, on the tree before its rebuild (the study "wta_tree bench", section "Crossings"). fs, 125 C, 1.0 V failed there. The crossings have not been run on the rebuilt tree, whose corners are not closed, and thorn:crossings:wta_tree in signoff/pending says so.

@@ -98,6 +98,8 @@ At that foot the OR levels take 1.34 ns of a 1.7 ns latency at ss_1v0_m40, about
 
 The 6 ps above the floor at ss_1v0_m40 is thin. It holds on the stand-in without mismatch and before extraction, so it must be measured again on the extracted netlist (rule 6).
 
+The tree took this proposal, with the sizes of the dynamic path search below, at commit e437e49. The head start it keeps there, with and without mismatch, and on the extracted netlist, is in the study "Critical path of the tree" and the note "wta_tree".
+
 ## Path sizing at ss_1v0_m40
 
 path_search.py runs leaf 15 alone early at ss_1v0_m40 and measures the last of valid, win15 and addr0 to addr3 after hit15, so the win and address condition is part of the figure. It searches one width factor per group of devices, each device clipped to 0.42 to 8 um, lengths as drawn (lvt pMOS at 0.35 um, nMOS at 0.15 um or longer).
