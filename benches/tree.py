@@ -10,6 +10,12 @@ HELD_NS = 2.6        # the arrivals and the latency run last this long after the
 WINDOW_NS = 2.0      # valid and the right address within this time of the first arrival
 CHECK_NS = 2.9       # length of a bisection run, past the window of the slowest first arrival
 STEP_PS = 50
+HIT_DRIVER = (".subckt hit_driver in out vdd vss",
+              "xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35",
+              "xn1 mid in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15",
+              "xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35",
+              "xn2 out mid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15",
+              ".ends hit_driver")
 ROOT_INPUTS = ("xtree.y3_0", "xtree.y3_1")  # labelled in the top cell of wta_tree
 UNREACHED_PS = -10000  # head start given to a pattern whose root input never rose
 
@@ -60,12 +66,7 @@ def _circuit():
              "* HIT DRIVERS",
              "* Two inverters sized like the output of a leaf latch give each hit its edge, so no tree input sees an",
              "* ideal step. vse and vsl route the early and the late source to the leaves of a pattern.",
-             ".subckt hit_driver in out vdd vss",
-             "xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35",
-             "xn1 mid in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15",
-             "xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35",
-             "xn2 out mid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15",
-             ".ends hit_driver"]
+             *HIT_DRIVER]
     for leaf in range(LEAVES):
         lines += [f"vse{leaf} se{leaf} 0 0",
                   f"vsl{leaf} sl{leaf} 0 0",

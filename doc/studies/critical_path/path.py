@@ -1,3 +1,4 @@
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -8,6 +9,10 @@ sys.path.insert(0, str(ROOT))
 
 from thorn_timer import ngspice  # noqa: E402
 from thorn_timer.engine import corners  # noqa: E402
+
+# The hit driver of the tree bench
+tree = importlib.util.module_from_spec(importlib.util.spec_from_file_location("tree_bench", ROOT / "benches" / "tree.py"))
+tree.__spec__.loader.exec_module(tree)
 
 NETLIST = ROOT / "build" / "standin" / "wta_tree.spice"
 OUT = ROOT / "build" / "studies" / "critical_path"
@@ -20,13 +25,7 @@ def deck(early, late, lead_ps, probes):
     through the bench's hit driver."""
     lines = ["critical path of the stand-in tree", ".param edge=80p", "vdd vdd 0 {vdd}",
              "vpreb preb 0 pwl(0 0 0.1n 0 {0.1n+edge} {vdd})", "veval eval 0 pwl(0 0 0.2n 0 {0.2n+edge} {vdd})",
-             "vstrobe strobe 0 0",
-             ".subckt hit_driver in out vdd vss",
-             "xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35",
-             "xn1 mid in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15",
-             "xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35",
-             "xn2 out mid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15",
-             ".ends hit_driver"]
+             "vstrobe strobe 0 0", *tree.HIT_DRIVER]
     for leaf in range(16):
         if leaf in early or leaf in late:
             at = START_NS + (lead_ps / 1000 if leaf in late else 0)

@@ -1,3 +1,4 @@
+import importlib.util
 import re
 import subprocess
 import sys
@@ -16,6 +17,10 @@ from thorn_timer.engine import corners
 
 import measure
 
+# The hit driver of the tree bench
+bench = importlib.util.module_from_spec(importlib.util.spec_from_file_location("tree_bench", MAIN / "benches" / "tree.py"))
+bench.__spec__.loader.exec_module(bench)
+
 OUTPUT = MAIN / "build" / "studies" / "or_levels"
 CELLS = OUTPUT / "cells"
 CELLS_COMMIT = "aeac2d0"  # the cells the study swept, before the tree took its result
@@ -24,12 +29,7 @@ PARALLEL = 3
 LEAD = 100e-12
 EDGE = 0.5e-9
 
-HIT_DRIVER = """.subckt hit_driver in out vdd vss
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
-.ends hit_driver"""
+HIT_DRIVER = "\n".join(bench.HIT_DRIVER)
 
 
 def cells():
