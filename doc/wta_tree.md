@@ -110,19 +110,19 @@ The netlist for the rows is extracted with wiring capacitance only (parasitics =
 
 ## Figures
 
-The rows are judged on the netlist that signoff extracts from the layout, in the old drawing style. The table gives `signoff run signoff/wta16.toml -j 3` at commit e437e49.
+The rows are judged on the netlist that signoff extracts from the layout, in the old drawing style. The table gives `signoff run signoff/wta16.toml -j 3` at commit e437e49 on the extracted netlist, and `signoff sim signoff/wta16.toml tree --schematic -j 5` at commit 396dac7 on the plain schematic, with no junction and no wiring. The circuit is the same at both commits.
 
-| corner | latency | resolution | head start |
-| --- | --- | --- | --- |
-| tt | 1.876 ns | 93.75 ps | 29.8 ps |
-| ss_1v0_m40 | 2.295 ns | 10000 ps | -64.0 ps |
-| ss_1v0_125 | 2.319 ns | 10000 ps | -53.6 ps |
-| ff_1v4_m40 | 1.018 ns | 50 ps | 64.6 ps |
-| ff_1v4_125 | 1.274 ns | 62.5 ps | 49.2 ps |
-| sf_1v0_m40 | 2.298 ns | 10000 ps | -42.2 ps |
-| fs_1v0_m40 | 2.363 ns | 10000 ps | -22.9 ps |
+| corner | latency, extracted | resolution, extracted | head start, extracted | latency, schematic | resolution, schematic | head start, schematic |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.876 ns | 93.75 ps | 29.8 ps | 0.948 ns | 18.75 ps | 90.8 ps |
+| ss_1v0_m40 | 2.295 ns | 10000 ps | -64.0 ps | 1.887 ns | 50 ps | 81.7 ps |
+| ss_1v0_125 | 2.319 ns | 10000 ps | -53.6 ps | 1.898 ns | 62.5 ps | 68.3 ps |
+| ff_1v4_m40 | 1.018 ns | 50 ps | 64.6 ps | 0.538 ns | 12.5 ps | 96.8 ps |
+| ff_1v4_125 | 1.274 ns | 62.5 ps | 49.2 ps | 0.712 ns | 12.5 ps | 90.9 ps |
+| sf_1v0_m40 | 2.298 ns | 10000 ps | -42.2 ps | 1.507 ns | 31.25 ps | 81.6 ps |
+| fs_1v0_m40 | 2.363 ns | 10000 ps | -22.9 ps | 1.677 ns | 31.25 ps | 74.4 ps |
 
-The 20 Monte Carlo samples at tt give 87.5 ps to 118.75 ps, four of them above 100 ps. A latency above 2.29 ns is the length of the run less the first arrival, given when valid never rose, and 10000 ps means that no arrival difference up to 200 ps passed. A negative head start means that the late half reached the root first. The tt and both ff corners now meet the latency row on the extracted netlist, where the first tree met it only at ff_1v4_m40 and ff_1v4_125.
+The 20 Monte Carlo samples at tt give 87.5 ps to 118.75 ps on the extracted netlist, four of them above 100 ps, and 18.75 ps to 25 ps on the schematic. The plain schematic meets every row at every corner, and the extracted netlist of the old drawing style loses 0.4 ns to 1.0 ns of latency against it and most of the head start at the slow corners. A latency above 2.29 ns is the length of the run less the first arrival, given when valid never rose, and 10000 ps means that no arrival difference up to 200 ps passed. A negative head start means that the late half reached the root first. The tt and both ff corners now meet the latency row on the extracted netlist, where the first tree met it only at ff_1v4_m40 and ff_1v4_125.
 
 On the stand-in schematic, whose parasitics are those of the dense drawing to come, the bench gives 2.606 ns and 52.8 ps at ss_1v0_m40 (the study "Critical path of the tree", which also gives the Monte Carlo there). That study found no split of the path within the plan's rules 3 to 6 that reaches 1.7 ns at that corner.
 
