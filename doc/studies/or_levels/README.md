@@ -162,7 +162,7 @@ Critical chain into valid of the best point, from the search's own print.
 | xtree.nv3_1 | 3525 | 253 |
 | valid | 4000 | 475 |
 
-Crossings of the best point on the brief's path, by `split.py alternating`.
+Crossings of the best point along the path from hit15 to valid, by `split.py alternating`.
 
 | node | crossing (ps) | after hit15 (ps) |
 |---|---|---|
@@ -226,7 +226,7 @@ Critical chain into valid of the best point, from the search's own print.
 | xtree.nv3_1 | 2385 | 207 |
 | valid | 2747 | 362 |
 
-Crossings of the best point on the brief's path, by `split.py dynamic`.
+Crossings of the best point along the path from hit15 to valid, by `split.py dynamic`.
 
 | node | crossing (ps) | after hit15 (ps) |
 |---|---|---|
