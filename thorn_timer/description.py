@@ -333,15 +333,20 @@ def load(path, sizes=None, _within=()):
     return parse(path.read_text(), str(path), sizes, library)
 
 
-def _subcircuit(cell):
+def subcircuit(cell, suffixes=None, extra=()):
+    """The cell's own subcircuit. suffixes gives {device: text} to follow a device's line, and extra gives
+    lines to close the subcircuit with, as the stand-in parasitics add them."""
+    suffixes = suffixes or {}
     lines = [f".subckt {cell.name} {' '.join(port.name for port in cell.ports)}"]
     for instance in cell.instances:
         nets = instance.nets
         if instance.kind == "mos":
-            lines.append(instance.device.spice(instance.name, nets["d"], nets["g"], nets["s"], nets["b"]))
+            line = instance.device.spice(instance.name, nets["d"], nets["g"], nets["s"], nets["b"])
         else:
-            lines.append(instance.device.spice(instance.name, nets["top"], nets["bottom"]))
+            line = instance.device.spice(instance.name, nets["top"], nets["bottom"])
+        lines.append(line + suffixes.get(instance.name, ""))
     lines += [instance.spice() for instance in cell.cell_instances]
+    lines += list(extra)
     lines.append(f".ends {cell.name}")
     return "\n".join(lines) + "\n"
 
@@ -359,7 +364,7 @@ def spice(cell, alone=False):
     """The schematic, written from the description: the cell's subcircuit, after those of the cells it uses
     unless alone is set."""
     cells = [cell] if alone else [*children(cell), cell]
-    return "".join(_subcircuit(each) for each in cells)
+    return "".join(subcircuit(each) for each in cells)
 
 
 def write_spice(path, folder):

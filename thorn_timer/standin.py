@@ -1,5 +1,3 @@
-from pathlib import Path
-
 from thorn_timer import description, kit
 from thorn_timer.layout import primitives as p
 
@@ -102,25 +100,12 @@ def route_capacitance(length):
 
 
 def _subcircuit(cell, routes):
-    lines = [f".subckt {cell.name} {' '.join(port.name for port in cell.ports)}"]
-    if cell.instances:
-        sizes = junctions(cell)
-        for instance in cell.instances:
-            nets = instance.nets
-            if instance.kind == "mos":
-                drain_area, source_area, drain_edge, source_edge = sizes[instance.name]
-                lines.append(instance.device.spice(instance.name, nets["d"], nets["g"], nets["s"], nets["b"])
-                             + f" ad={drain_area:.4g} as={source_area:.4g} pd={drain_edge:.4g} ps={source_edge:.4g}")
-            else:
-                lines.append(instance.device.spice(instance.name, nets["top"], nets["bottom"]))
-        ground = cell.supplies["ground"]
-        lines += [f"cw_{net} {net} {ground} {CELL_WIRING:g}f" for net in wired_nets(cell)]
-    lines += [instance.spice() for instance in cell.cell_instances]
-    if cell.cell_instances:
-        ground = cell.supplies["ground"]
-        lines += [f"cr_{net} {net} {ground} {route_capacitance(length):.4g}f" for net, length in routes.items()]
-    lines.append(f".ends {cell.name}")
-    return "\n".join(lines) + "\n"
+    ground = cell.supplies["ground"]
+    suffixes = {name: f" ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}"
+                for name, (ad, as_, pd, ps) in junctions(cell).items()} if cell.instances else {}
+    extra = [f"cw_{net} {net} {ground} {CELL_WIRING:g}f" for net in wired_nets(cell)] if cell.instances else []
+    extra += [f"cr_{net} {net} {ground} {route_capacitance(length):.4g}f" for net, length in routes.items()]
+    return description.subcircuit(cell, suffixes, extra)
 
 
 def spice(cell, routes=None):
@@ -135,12 +120,3 @@ def spice(cell, routes=None):
     body = [_subcircuit(each, {}) for each in description.children(cell)] + [_subcircuit(cell, routes)]
     return "\n".join(header) + "\n" + "".join(body)
 
-
-def write(path, folder, routes=None):
-    """Write the stand-in schematic of the description at path into folder as CELL.spice, and return that file."""
-    cell = description.load(path)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    target = folder / f"{cell.name}.spice"
-    target.write_text(spice(cell, routes))
-    return target

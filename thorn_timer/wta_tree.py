@@ -80,14 +80,11 @@ def _grants(level, node):
     return {"gan": f"gan{level}_{node}", "gbn": f"gbn{level}_{node}", "vdd": "vdd", "vss": "vss"}
 
 
-def _or_and(output, root_output, late_a, early_a, late_b, early_b):
-    """The AND-OR of two active-low grants and the inverted forms from below: output and its inverse n<output>
-    below the root, or root_output alone at the root. The late inputs sit next to the output node."""
-    name = output or root_output
-    gates = [_gate("oai22", name, a1=late_a, a2=early_a, b1=late_b, b2=early_b)]
-    if output:
-        gates.append(_gate("inv", f"n{output}", a=output))
-    return gates
+def _or_and(output, late_a, early_a, late_b, early_b, inverse=True):
+    """The AND-OR of two active-low grants and the inverted forms from below, with its inverse n<output> for the
+    level above unless inverse is False. The late inputs sit next to the output node."""
+    gates = [_gate("oai22", output, a1=late_a, a2=early_a, b1=late_b, b2=early_b)]
+    return gates + [_gate("inv", f"n{output}", a=output)] if inverse else gates
 
 
 def text():
@@ -121,13 +118,12 @@ def text():
             ga, gb = f"gan{level}_{node}", f"gbn{level}_{node}"
             left, right = 2 * node, 2 * node + 1
             below = level - 1
-            parts += _or_and(None if root else f"v{level}_{node}", "valid" if root else None,
-                             ga, f"nv{below}_{left}", gb, f"nv{below}_{right}")
+            parts += _or_and("valid" if root else f"v{level}_{node}", ga, f"nv{below}_{left}", gb,
+                             f"nv{below}_{right}", not root)
             for bit in range(level - 1):
                 low, high = ((f"gbn1_{left}", f"gbn1_{right}") if below == 1
                              else (f"na{bit}_{below}_{left}", f"na{bit}_{below}_{right}"))
-                parts += _or_and(None if root else f"a{bit}_{level}_{node}", f"addr{bit}" if root else None,
-                                 ga, low, gb, high)
+                parts += _or_and(f"addr{bit}" if root else f"a{bit}_{level}_{node}", ga, low, gb, high, not root)
             top = f"addr{level - 1}" if root else f"a{level - 1}_{level}_{node}"
             parts.append(_gate("nor2", top, a=gb, b=f"nv{below}_{right}"))
             if not root:

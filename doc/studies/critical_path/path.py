@@ -14,6 +14,11 @@ from thorn_timer.engine import corners  # noqa: E402
 tree = importlib.util.module_from_spec(importlib.util.spec_from_file_location("tree_bench", ROOT / "benches" / "tree.py"))
 tree.__spec__.loader.exec_module(tree)
 
+# The crossing measure of the OR levels study
+measure = importlib.util.module_from_spec(importlib.util.spec_from_file_location(
+    "or_levels_measure", ROOT / "doc" / "studies" / "or_levels" / "measure.py"))
+measure.__spec__.loader.exec_module(measure)
+
 NETLIST = ROOT / "build" / "standin" / "wta_tree.spice"
 OUT = ROOT / "build" / "studies" / "critical_path"
 START_NS = 0.5
@@ -50,16 +55,8 @@ def crossings(path, probes, vdd):
     time = data[:, 0]
     found = {}
     for index, probe in enumerate(probes):
-        level = data[:, 2 * index + 1] - vdd / 2
-        after = time > START_NS * 1e-9
-        sign = numpy.sign(level[after])
-        changes = numpy.nonzero(sign[1:] != sign[:-1])[0]
-        if not len(changes):
-            found[probe] = None
-            continue
-        i = changes[0]
-        t, v = time[after], level[after]
-        found[probe] = (t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])) * 1e12 - START_NS * 1000
+        at = measure.crossing(time, data[:, 2 * index + 1], vdd / 2, after=START_NS * 1e-9)
+        found[probe] = None if at is None else at * 1e12 - START_NS * 1000
     return found
 
 

@@ -128,7 +128,7 @@ On the stand-in schematic, whose parasitics are those of the dense drawing to co
 
 ## Winner outputs
 
-Each win is a nor2 whose two series pMOS (3.53 um by 0.35 um) drive the output alone, with the root's grant on the device next to the output, while valid and addr0 to addr2 come out of an oai22 and addr3 out of a nor2. On the stand-in schematic at ss, -40 C, 1.0 V, with leaf 15 alone and 10 fF on each output, win15 rises 44 ps and addr3 55 ps after valid (the study "Critical path of the tree"). valid therefore still rises before win and the address hold the decision, which the port table does not allow. The tree before its rebuild let win come up to 546 ps after valid (the study "wta_tree bench", section "Winner outputs").
+Each win is a nor2 whose two series pMOS (3.53 um by 0.35 um) drive the output alone. The root's grant, the late input, is on the pMOS next to vdd, so the inner node between the two is not charged ahead of it, where the oai22 gates put their late inputs next to the output. valid and addr0 to addr2 come out of an oai22 and addr3 out of a nor2. On the stand-in schematic at ss, -40 C, 1.0 V, with leaf 15 alone and 10 fF on each output, win15 rises 44 ps and addr3 55 ps after valid (the study "Critical path of the tree"). valid therefore still rises before win and the address hold the decision, which the port table does not allow. The tree before its rebuild let win come up to 546 ps after valid (the study "wta_tree bench", section "Winner outputs").
 
 ## Engine prediction
 

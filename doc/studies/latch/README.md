@@ -327,7 +327,7 @@ The nand sizes above go into or_node, or_nand and or_root, with the tie devices 
 
 ## Commands
 
-Every command runs from /work/main and writes under build/studies/latch/.
+Every command runs from the project's root and writes under build/studies/latch/.
 
 | figures | command | time |
 |---|---|---|

@@ -13,7 +13,7 @@ Every run uses the cells of commit aeac2d0, which tree.py writes from git into b
 
 ## Scripts
 
-Run from /work/main. Output goes to build/studies/or_levels.
+Run from the project's root. Output goes to build/studies/or_levels.
 
 | script | what it runs |
 |---|---|
