@@ -241,11 +241,15 @@ def test_the_longest_leaf_route_alone_has_the_capacitance_of_its_length(tmp_path
     longest, _ = wta_tree.extremes(lengths)
     hops = wta_tree.leaf_routes(cell)[longest]
 
-    # Hand calculation from the router's lengths: every hop is a two-pin net
+    # Hand calculation from the router's lengths: every hop is a two-pin net, with a spine on met3 between its
+    # trunks where its pins lie in different rows
     hand = 0.0
     for net, _, _ in hops:
-        assert len(block.branches[net]) == 2
-        met3 = sum(abs(y_track - y_pin) for _, y_pin, y_track in block.branches[net].values()) / 1000
+        pins = {owner: branch for owner, branch in block.branches[net].items() if not owner.startswith("spine")}
+        spines = [branch for owner, branch in block.branches[net].items() if owner.startswith("spine")]
+        assert len(pins) == 2
+        met3 = (sum(abs(y_track - y_pin) for _, y_pin, y_track in pins.values())
+                + sum(high - low for _, low, high in spines)) / 1000
         met4 = sum(high - low for _, low, high in block.trunks[net]) / 1000
         hand += met3 * MET3_AF_PER_UM + met4 * MET4_AF_PER_UM
 

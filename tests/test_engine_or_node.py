@@ -97,7 +97,8 @@ def test_one_job_per_process_and_supply(pdk_root):
 # SECOND SIMULATION
 # The engine's deck sets each corner's supply and temperature inside one run. The same figures are taken here from
 # the project's behaviour bench, which sets the corner in its header, at a corner that is second in the engine's
-# run, and from the keeper deck of the or_node sizing study.
+# run, and from the keeper deck of the or_node sizing study. Both sides carry the drawn junctions, as the
+# schematic does.
 
 @pytest.fixture(scope="module")
 def looped(tmp_path_factory, pdk_root):
@@ -106,8 +107,7 @@ def looped(tmp_path_factory, pdk_root):
               grids.by_name(grid, "ss_1v0_m40"), grids.by_name(grid, "ff_1v4_125"))
     cell = description.load(or_node.DESCRIPTION)
     folder = tmp_path_factory.mktemp("looped")
-    return or_node.evaluate(or_node.sizes_of(or_node.values_of(cell)), chosen, folder, workers=2,
-                            diffusion=False, raw=True)
+    return or_node.evaluate(or_node.sizes_of(or_node.values_of(cell)), chosen, folder, workers=2, raw=True)
 
 
 def test_delays_match_the_behaviour_bench(looped, tmp_path):

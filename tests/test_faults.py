@@ -4,6 +4,7 @@ import subprocess
 import pytest
 
 from thorn_timer import description
+from thorn_timer.layout import rows
 from conftest import ROOT
 
 FAULTS = ROOT / "tests" / "faults"
@@ -31,3 +32,5 @@ def test_a_fault_says_what_it_is_and_plants_its_sizes(tmp_path, pdk_root, name):
         assert faulty[device].w == w and (l is None or faulty[device].l == l)
         assert (faulty[device].w, faulty[device].l) != (clean[device].w, clean[device].l)
     assert {d for d in faulty if faulty[d] != clean[d]} == set(PLANTED[name])
+    drawn = rows.draw(description.load(cells / "or_node.toml"))
+    assert drawn.width > 0

@@ -90,3 +90,27 @@ def test_a_log_without_its_figure_fails(tmp_path):
     (tmp_path / "run.log").write_text("latency_ns = 2.7\nlatency_ns = 2.8\nhead_start_ps = 1\nresolution_ps = 1\n")
     with pytest.raises(ValueError, match="2 values of latency_ns"):
         table.figures(tmp_path / "run.log")
+
+
+# DENSE CELLS
+dense = _module("dense_cells", "table")
+CASES = ROOT / "tests" / "cases" / "dense"
+
+
+def test_the_junction_estimate_against_a_hand_calculation():
+    # nMOS drain: 0.5 um2 x 1.2095 + (3 - 1) um x 0.0323 + 1 um x 0.17953 = 0.8489 fF
+    # pMOS source: 0.8 um2 x 0.76536 + (5.6 - 2) um x 0.0916 + 2 um x 0.23916 = 1.4204 fF
+    area, perimeter, capacitance = dense.junctions(CASES / "two_devices.spice")["x"]
+    assert area == pytest.approx(1.3)
+    assert perimeter == pytest.approx(8.6)
+    assert capacitance == pytest.approx(2.2692, abs=0.001)
+
+
+def test_a_device_without_junction_sizes_fails():
+    with pytest.raises(ValueError, match="no junction sizes"):
+        dense.junctions(CASES / "no_sizes.spice")
+
+
+def test_a_missing_netlist_fails():
+    with pytest.raises(OSError):
+        dense.junctions(CASES / "absent.spice")

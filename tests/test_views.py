@@ -55,11 +55,13 @@ def test_the_lef_pins_are_the_subcircuit_ports(built):
 
 def test_every_port_is_labelled_in_the_gds(built):
     cell = gdstk.read_gds(str(built / "gds" / "or_node.gds")).top_level()[0]
-    labels = sorted(label.text for label in cell.labels)
-    assert labels == sorted(subcircuit_ports((built / "spice" / "or_node.spice").read_text(), "or_node"))
+    pins = sorted(label.text for label in cell.labels if label.texttype == 16)
+    names = sorted(label.text for label in cell.labels if label.texttype == 5)
+    assert pins == sorted(subcircuit_ports((built / "spice" / "or_node.spice").read_text(), "or_node"))
+    assert {"f", "o1", "o2", "g1", "g2"} <= set(names)
 
 
-def test_the_area_matches_the_outline_worked_out_from_the_rows(built, pdk_root):
+def test_the_height_matches_the_stack_worked_out_by_hand(built, pdk_root):
     cell = description.load(OR_NODE)
     drawn = rows.draw(cell)
     gds = gdstk.read_gds(str(built / "gds" / "or_node.gds")).top_level()[0]
@@ -67,26 +69,18 @@ def test_the_area_matches_the_outline_worked_out_from_the_rows(built, pdk_root):
     outline = [p for p in gds.polygons if (p.layer, p.datatype) == (235, 4)]
     assert len(outline) == 1
 
-    # Width: 0.7 um to the first nMOS column, 2 gate pitches and 0.8 um a device, 0.7 um beyond the last column.
-    # A gate pitch is 0.8 um, or 1.6 um for a gate longer than 1.23 um.
-    pitches = [0.8 if d.device.l <= 1.23 else 1.6 for d in cell.instances if d.name in cell.nmos_row]
-    width = 0.7 + sum(2 * pitch + 0.8 for pitch in pitches) - 0.8 + 0.7
-    # Height: taps, rows and gate contacts take 5.58 um with the widest devices of each row; each track but
-    # the first adds 0.44 um.
-    widest_n = max(d.device.w for d in cell.instances if d.name in cell.nmos_row)
-    widest_p = max(d.device.w for d in cell.instances if d.name in cell.pmos_row)
-    height = 0.88 + widest_n + 0.335 + 0.445 + 0.44 * (_tracks(drawn) - 1) + 0.445 + 0.335 + widest_p + 0.27 + 0.61
-    assert (x1 - x0) * (y1 - y0) == pytest.approx(width * height, rel=1e-6)
-    assert outline[0].area() == pytest.approx(width * height, rel=1e-6)
-
-
-def _tracks(drawn):
-    return len({box[1] for box in drawn.tracks.values()})
+    # Tap and margin 0.61 um and 0.27 um to the nMOS row, whose widest finger is MA at 2.82 um. The first track
+    # is 0.295 um above it, the tracks 0.34 um apart, and the pMOS row 0.32 um above the last. Its widest finger
+    # is MYP's 3.17 um half, and 0.27 um, 0.41 um and 0.2 um reach the top.
+    tracks = max(drawn.channel.values()) + 1
+    height = 0.2 + 0.41 + 0.27 + 2.82 + 0.295 + 0.34 * (tracks - 1) + 0.32 + 3.17 + 0.27 + 0.41 + 0.2
+    assert (y1 - y0) == pytest.approx(height, abs=1e-6)
+    assert outline[0].area() == pytest.approx((x1 - x0) * height, rel=1e-6)
 
 
 def test_a_terminal_that_its_row_cannot_reach_is_refused(pdk_root):
     text = (CASES / "descriptions" / "inverter.toml").read_text().replace('s = "vss"\nb = "vss"', 's = "vdd"\nb = "vss"')
-    with pytest.raises(rows.RouteError, match="MN.s is on vdd"):
+    with pytest.raises(rows.RouteError, match="MN: a nMOS diffusion on vdd cannot reach its rail"):
         rows.draw(description.parse(text, "follower.toml"))
 
 

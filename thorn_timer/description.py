@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from thorn_timer import devices
+from thorn_timer.layout import strips as drawn_strips
 
 DIRECTIONS = ("input", "output", "inout", "power", "ground")
 NET = re.compile(r"[a-z][a-z0-9_]*")
@@ -63,6 +64,9 @@ class Cell:
     edges: dict = field(default_factory=dict)  # port: the block edge that carries its pin
     row_gap: int = 1300  # nm between the rows of a block
     columns: tuple = ("left",)  # alignment of the cells of each column of a block within it
+    nmos_strips: tuple = ()  # diffusion strips, each a tuple of device names
+    pmos_strips: tuple = ()
+    fingers: dict = field(default_factory=dict)  # device: number of gates it is drawn with
 
     @property
     def nets(self):
@@ -195,20 +199,33 @@ def parse(text, source="<description>", sizes=None, library=None):
         edges, row_gap, columns = _block_layout(source, data["layout"], ports, cell_instances)
         return Cell(name, tuple(ports), tuple(instances), (), (), source, tuple(cell_instances), edges, row_gap,
                     columns)
-    _keys(source, "[layout]", data["layout"], ("nmos", "pmos"))
-    rows = {}
+    _keys(source, "[layout]", data["layout"], ("nmos", "pmos"), ("fingers",))
+    strips = {}
     for row, polarity in (("nmos", "n"), ("pmos", "p")):
-        order = data["layout"][row]
-        if not isinstance(order, list) or not all(isinstance(item, str) for item in order):
-            _fail(source, f"[layout] {row}", "must be a list of device names")
+        entries = data["layout"][row]
+        if not isinstance(entries, list) or not all(
+                isinstance(item, str) or isinstance(item, list) and item and all(isinstance(n, str) for n in item)
+                for item in entries):
+            _fail(source, f"[layout] {row}", "must be a list of strips, each a device name or a list of them")
+        strips[row] = tuple((item,) if isinstance(item, str) else tuple(item) for item in entries)
+        order = [name for strip in strips[row] for name in strip]
         wanted = [i.name for i in instances if i.kind == "mos" and i.device.polarity == polarity]
         if sorted(order) != sorted(wanted):
             missing, extra = sorted(set(wanted) - set(order)), sorted(set(order) - set(wanted))
             _fail(source, f"[layout] {row}", f"must list each {polarity}MOS device once"
                   + (f"; missing {', '.join(missing)}" if missing else "") + (f"; not {polarity}MOS {', '.join(extra)}" if extra else "")
                   + ("; a device is listed twice" if len(order) != len(set(order)) else ""))
-        rows[row] = tuple(order)
-    return Cell(name, tuple(ports), tuple(instances), rows["nmos"], rows["pmos"], source)
+    fingers = data["layout"].get("fingers", {})
+    if not isinstance(fingers, dict):
+        _fail(source, "[layout] fingers", "must be a table of device = number of fingers")
+    for device, count in fingers.items():
+        if device not in {i.name for i in instances if i.kind == "mos"}:
+            _fail(source, "[layout] fingers", f"no MOSFET {device}")
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            _fail(source, "[layout] fingers", f"{device} needs a whole number of fingers from 1")
+    rows = {row: tuple(name for strip in found for name in strip) for row, found in strips.items()}
+    return Cell(name, tuple(ports), tuple(instances), rows["nmos"], rows["pmos"], source,
+                nmos_strips=strips["nmos"], pmos_strips=strips["pmos"], fingers=dict(fingers))
 
 
 def _block_layout(source, table, ports, cell_instances):
@@ -333,10 +350,22 @@ def load(path, sizes=None, _within=()):
     return parse(path.read_text(), str(path), sizes, library)
 
 
+def junctions(cell):
+    """{device: text} with the ad, as, pd and ps of each MOSFET's drawn diffusion, and nf where it has fingers,
+    for a cell drawn in strips; empty for any other cell."""
+    if not cell.nmos_strips:
+        return {}
+    found = {}
+    for name, (ad, as_, pd, ps) in drawn_strips.junctions(cell).items():
+        fingers = cell.fingers.get(name, 1)
+        found[name] = f" ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g}" + (f" nf={fingers}" if fingers > 1 else "")
+    return found
+
+
 def subcircuit(cell, suffixes=None, extra=()):
-    """The cell's own subcircuit. suffixes gives {device: text} to follow a device's line, and extra gives
-    lines to close the subcircuit with, as the stand-in parasitics add them."""
-    suffixes = suffixes or {}
+    """The cell's own subcircuit. Each drawn MOSFET carries its junctions unless suffixes gives {device: text} to
+    follow its line instead, and extra gives lines to close the subcircuit with, as the stand-in adds them."""
+    suffixes = junctions(cell) if suffixes is None else suffixes
     lines = [f".subckt {cell.name} {' '.join(port.name for port in cell.ports)}"]
     for instance in cell.instances:
         nets = instance.nets

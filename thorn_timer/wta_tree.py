@@ -4,6 +4,7 @@ from pathlib import Path
 
 from thorn_timer import description
 from thorn_timer.layout import blocks, rows
+from thorn_timer.layout import primitives as p
 
 LEAVES = 16
 LEVELS = 4
@@ -64,7 +65,7 @@ def floorplan():
     # The root is shifted to centre its a and b pins between the two halves, so both level-3 wires are equally
     # long.
     node = rows.draw(description.load(Path(__file__).parent / "cells" / "or_root.toml"))
-    shift = node.width // 2 - (node.tracks["a"][0] + node.tracks["b"][2]) // 2
+    shift = p.snap(node.width / 2 - (node.tracks["a"][0] + node.tracks["b"][2]) / 2)
     root_rows = {4: ["VALID", "ADDR0"], 3: ["N4_0"], 2: ["ADDR1", "ADDR2", "ADDR3"]}
     for row, names in root_rows.items():
         for index, name in enumerate(names):

@@ -131,7 +131,7 @@ def evaluate(sizes, grid, folder, workers=2, budget=None, seed=batch.SEED, diffu
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     subcircuit = folder / "or_node.spice"
-    subcircuit.write_text(netlist.with_diffusion(cell) if diffusion else description.spice(cell))
+    subcircuit.write_text(netlist.with_diffusion(cell) if diffusion else netlist.without_diffusion(cell))
     runs = batch.run(jobs(subcircuit, grid), folder, workers, seed, budget)
     merged = {}
     for figures in runs.values():
