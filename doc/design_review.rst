@@ -183,7 +183,8 @@ Review of the tree redesign
 
 The first drawn tree missed its latency and resolution rows after extraction, and the plan gained rules for
 drawing the tree on its parasitics. A review of those rules found the cases below, worked at ss, -40 C, 1.0 V with
-short decks. None of the fixes is built yet, and the tree's rows stay open with their measured figures.
+short decks. The drawn junctions in the schematics and the dense cells (rules 1 and 2) are built. The floorplan and
+the sizing on drawn parasitics are not, and the tree's rows stay open with their measured figures.
 
 .. list-table::
    :header-rows: 1
@@ -216,14 +217,18 @@ short decks. None of the fixes is built yet, and the tree's rows stay open with 
        cell and the met2 routes of the floorplan (tests/test_standin.py). On it a leaf reaches valid in 2.50 ns
        at ss, -40 C, 1.0 V, against 1.7 ns (the study "Critical path of the tree", with the attempts that led
        there). Alternating levels lost the head start, so every level below the root is a footed dynamic OR.
-       Open as wta16:spec:latency and wta16:spec:time_resolution.
+       The cells are now drawn dense and their schematics carry the drawn junctions. With arrivals held 6 ns,
+       the slowest right pattern of the extracted tree reaches valid 3.31 ns after its first hit at ss, -40 C,
+       1.0 V, against 2.01 ns on the schematic with junctions: the routes between the cells carry four to seven
+       times the route capacitance of the stand-in (the study "Dense cells"). Open as wta16:spec:latency and
+       wta16:spec:time_resolution.
    * - T3
      - A compact tree under a wide comparator row gives hit routes about 100 um longer at the end leaves than at
        the middle ones, about 115 ps of skew, which the tree bench cannot see because it drives the tree's pins.
      - high
      - wta_tree is as wide as the comparator row, each leaf under its comparator, with hit routes equal within
        10 um, and at most 35 um high.
-     - Not built yet. wta_tree is 281.6 um by 93.63 um (the wta_tree note, section "Layout"). The skew is seen
+     - Not built yet. wta_tree is 127.25 um by 89.855 um (the wta_tree note, section "Layout"). The skew is seen
        only by the search and pair benches of wta16. Open as wta16:spec:resolution.
    * - T4
      - The CI budget of the tree was measured on its schematic. With resistance the extracted tree bench did not

@@ -1,6 +1,6 @@
 # Blocks of cell instances
 
-A cell whose description has `[[instance]]` tables and a `[layout]` table is drawn as a block. thorn_timer/layout/blocks.py places the instances in rows and routes every net over them on met3 and met4, which the two-row cells leave free. wta_tree is the first such block, and wta16 will be drawn the same way.
+A cell whose description has `[[instance]]` tables and a `[layout]` table is drawn as a block. thorn_timer/layout/blocks.py places the instances in rows and routes every net over them on met3 and met4, which the cells drawn in strips (the note "or_node layout") leave free. wta_tree is the first such block, and wta16 will be drawn the same way.
 
 ## Description
 

@@ -1,38 +1,49 @@
 # or_node layout
 
-The layout of or_node is drawn by the generator from the cell description, with the project's own primitives and no kit cell. The nMOS devices sit in one row above a substrate tap strip and the vss rail, and the pMOS devices in one row below an n-well tap strip and the vdd rail. Every net that is not a rail runs on a met2 track in the channel between the two rows. Each source, drain and gate has its own met1 column down or up to its track or rail. nMOS columns lie on even multiples of 0.4 um and pMOS columns on odd ones, so the columns of the two rows never meet in the channel. The tracks are shared by nets whose spans do not overlap (left-edge assignment), and the 20 routed nets of or_node fit on 6 tracks.
+or_node and the gate cells of the tree are drawn in strips by thorn_timer/layout/rows.py, from the cell description and with the project's own primitives. The cell is, from the bottom, a substrate tap and the vss rail, the nMOS strips, a channel of li1 tracks, the pMOS strips, and an n-well tap and the vdd rail. The nMOS strips are aligned at their top and the pMOS strips at their bottom, so every diffusion starts at the channel's edge.
 
-Each device is a single finger. Its source, gate and drain columns are one gate pitch apart, 0.8 um for a gate up to 1.23 um long and 1.6 um beyond that, and the next device starts 0.8 um after the last column. One lvt marker and one implant cover each row.
+## Strips
 
-## Ports
+A strip is a row of gates in one diffusion. Neighbouring devices on a common node share the diffusion between their gates, and each device may be flipped to do so. The description lists the strips of each row (`[layout] nmos` and `pmos`, a list of device lists). The generator keeps the listed order where each device joins the next, and otherwise looks for a path through the strip's nodes that uses every device once (an Euler path, devices as edges between their drain and source). It stops with an error naming the devices when there is no such path. A device may be drawn as fingers (`[layout] fingers`), and an even count keeps its drain inside.
 
-| port | layer | where |
+The diffusion lengths along a strip follow from the kit's rules.
+
+| diffusion | length | rules |
 |---|---|---|
-| a, b, preb, eval, strobe | met2 | its track, at least 0.8 um long |
-| y, ga, gb | met2 | its track |
-| vdd | met1 | the top rail |
-| vss | met1 | the bottom rail |
+| end of a strip | 0.285 um | licon to gate 0.055 um, licon 0.17 um, diffusion beyond the licon 0.06 um |
+| between two gates of one width | 0.28 um | licon to gate 0.055 um on both sides of a 0.17 um licon |
+| between gates of unequal width | 0.34 um | the narrow gate's end cap 0.075 um from the wider diffusion, 0.04 um of diffusion around the licon, which sits 0.055 um from the wider gate |
 
-## Outline
+Every length holds the 0.25 um of diffusion beyond a gate (poly.7). A diffusion between two gates whose net touches nothing else is left without a contact (n1, n2, t1 and t2 of or_node).
 
-The outline is worked out from the rows alone.
+## Channel
 
-- Width: 0.7 um to the first nMOS column, then 2 gate pitches and 0.8 um for each of the 18 nMOS devices (all of them 0.8 um pitches), less the last 0.8 um, and 0.7 um beyond the last column. That gives 0.7 + 18 x 2.4 - 0.8 + 0.7 = 43.8 um. The 13 pMOS devices take less width.
-- Height: 0.88 um from the cell edge to the nMOS diffusion (tap strip and its spacing), the widest nMOS device (MA and MB, 2.82 um), 0.335 um to the gate contacts and 0.445 um to the first track, 0.44 um for each of the other 5 tracks, then 0.445, 0.335, the widest pMOS device (MGA2P and MGB2P, 3.35 um), 0.27 um to the n-well tap and 0.61 um for the tap and margin. That gives 11.69 um.
+Each net that leaves its diffusion gets one li1 track in the channel, at a pitch of 0.34 um. A gate reaches its track in poly and takes a poly contact on it. A diffusion reaches its track in li1 where no other net's li1 lies between, and otherwise on a met1 riser with an mcon at each end. met1 only crosses the tracks. A track is chosen for each net in the order of the vertical constraints (a riser or gate from below must end under one from above at the same place), on the lowest track that keeps every spacing to the nets already placed. A net caught in a cycle of these constraints is split, its pMOS terminals on a second track joined to the first by a met1 jumper. The pMOS row is shifted by up to 0.96 um in 40 nm steps, and the drawing with the least area is kept.
 
-The predicted area is 43.8 um x 11.69 um = 512.02 um2 with the sizes that the engine chose. signoff reports or_node.area_um2 = 512.02 (`signoff run signoff/wta16.toml`), and tests/test_views.py compares the bounding box of the GDS with the same sum. With the hand sizes the cell was 9.52 um high (416.98 um2).
+Each port has a met2 pin over a via on its own track, at least 1.1 um and up to 2.5 um long, as the block router needs to land on it. Every other net is named by a text label on its li1 track (datatype 5), so the extracted netlist keeps the names.
 
-## Sign-off figures
+## Junctions in the schematic
 
-These are for the sizes that the engine chose.
+The schematic of a drawn cell carries each device's ad, as, pd and ps, computed by thorn_timer/layout/strips.py from the same strips that the layout is drawn from, and nf where a device has fingers. A diffusion between two devices is split evenly between them, as the extraction splits it. A diffusion between two fingers of one device counts once for that device. The perimeter includes the gate edge, as the models take it (permod = 1). tests/test_strips.py compares an outer diffusion, a shared one, a stepped series node and a finger pair with hand calculations, and once with `signoff extract` of the drawn cell.
 
-`signoff run signoff/wta16.toml -j 4` at commit 164f98c gives the results below. The extraction is with capacitance only (the default "c"), since or_node is signed off alone and the tile is extracted with R and C.
+## Per-net figures
 
-| check | result |
-|---|---|
-| drc | no violation in the kit's KLayout deck and Magic's full rules |
-| lvs | 31 devices and 10 ports match |
-| pex | 79.57 fF of wiring |
-| lef | 10 pins, all metal under a PIN or OBS, 43.8 um by 11.69 um |
+The wiring is all the capacitance that `signoff extract` gives a net, to ground and to other nets. The junction of the new drawing is summed from the schematic's ad, as, pd and ps. The old drawing's schematic had none, so its junction comes from the extraction of that drawing. The zero-bias estimate is area x cj + (perimeter - W) x cjsw + W x cjswg with the tt values of the lvt models. Both tables come from `doc/studies/dense_cells/table.py EXTRACTED NETLIST x f o1 o2 y ...`, the old drawing built at 96d09b7 in a separate worktree.
 
-The cell is long and flat because the nMOS row holds 18 devices against 13 pMOS devices, and the channel is 6 tracks high. A denser layout, with shared diffusion in the series stacks, is not drawn yet. It comes with the dense row style that the tree needs, which also sets the pitch at which the 15 nodes are placed.
+| net | wiring, 96d09b7 (fF) | wiring, dense (fF) | junction, 96d09b7 (um2 / um / fF) | junction, dense (um2 / um / fF) |
+|---|---|---|---|---|
+| x | 5.00 | 3.31 | 5.70 / 19.52 / 8.47 | 1.04 / 8.56 / 2.58 |
+| f | 2.44 | 2.18 | 6.42 / 19.98 / 9.50 | 1.65 / 12.53 / 3.41 |
+| o1 | 10.63 | 4.28 | 2.74 / 14.55 / 3.96 | 1.74 / 14.08 / 3.98 |
+| o2 | 10.39 | 4.02 | 2.74 / 14.55 / 3.96 | 1.74 / 14.08 / 3.98 |
+| y | 11.89 | 3.78 | 2.81 / 10.46 / 3.64 | 1.01 / 8.31 / 2.50 |
+| grant a (ga, gan) | 2.15 | 1.85 | 2.94 / 10.82 / 3.81 | 0.63 / 5.61 / 1.51 |
+| grant b (gb, gbn) | 2.03 | 1.26 | 2.94 / 10.82 / 3.81 | 0.63 / 5.61 / 1.51 |
+
+The circuit changed between the two drawings (the grants were active high at 96d09b7), so the grant rows compare nets of the same place and not the same devices. The area went from 512 um2 (43.8 um x 11.69 um) to 138.2 um2 (12.47 um x 11.085 um), under the plan's 200 um2.
+
+Only f meets the plan's 3 fF of wiring. x, o1, o2 and y are over it and stand in signoff/pending as thorn:misses:or_node_wiring, held by tests/test_dense.py. Most of what is left is coupling between neighbours (o1 to o2 1.10 fF, y to b 0.57 fF) and the crossing of a channel 9 tracks high. The strip order was chosen by `doc/studies/dense_cells/search.py or_node`, which swaps and reverses strips one move at a time and keeps a move that lowers the worst of the five nets on `signoff extract`. Run again from the order drawn now (`.venv/bin/python doc/studies/dense_cells/search.py or_node --passes 5`), it found none of the 12 orders one move away that lowers the worst net, 4.28 fF on o1. The search tries single moves only, so an order two or more moves away was not tried from there.
+
+## Sign-off
+
+`signoff run signoff/wta16.toml` at commit 3e05b31 passed drc, lvs, pex and lef for or_node, or_root and wta_tree. The gate cells inv, nand2, nor2, nor3 and oai22 passed the same four checks in a configuration that listed only them (`signoff run CONFIG --only drc,lvs,pex,lef`), and signoff/wta16.toml lists them in its library from then on. The extraction is with capacitance only (parasitics "c").

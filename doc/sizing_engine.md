@@ -33,7 +33,7 @@ The optimiser (thorn_timer/engine/or_node.py, `size`) works in rounds. Each roun
 
 ## or_node
 
-The sizing deck is thorn_timer/engine/decks/or_node.sp. The netlist carries each device's source and drain diffusion as the two-row layout draws it (thorn_timer/engine/netlist.py, 0.87 um beyond the gate for L = 0.15 um), because the extracted netlist will have it. It carries no wiring. The wiring inside the drawn or_node turned out to be the larger load. With leaf 0 alone at tt the root's grant of the extracted wta_tree comes at 2.49 ns, against 1.30 ns on the schematic and 1.51 ns on the extracted netlist without its wiring capacitors (the study "Extracted or_node speed").
+The sizing deck is thorn_timer/engine/decks/or_node.sp. The netlist is the schematic, which carries each device's drawn junctions (the note "or_node layout"), because the extracted netlist will have them. It carries no wiring. The wiring inside the drawn or_node turned out to be the larger load. With leaf 0 alone at tt the root's grant of the extracted wta_tree comes at 2.49 ns, against 1.30 ns on the schematic and 1.51 ns on the extracted netlist without its wiring capacitors (the study "Extracted or_node speed").
 
 | figure | what is simulated | limit |
 | --- | --- | --- |

@@ -91,40 +91,43 @@ The judging lines of the bench are tested on ideal waveforms in tests/test_tree_
 
 ## Layout
 
-The layout is still drawn in the two-row style of the first tree, which the plan's rules 2 and 8 replace, so its figures say how the rebuilt circuit fares with that style's parasitics and not yet with the dense drawing. The two halves of the tree sit in mirrored columns (aligned right and left) on either side of a middle column, seven rows high. In each half a node's row is its place in the in-order sequence of its subtree, so every level-1 node lies one row from its level-2 node, every level-2 node two rows from its level-3 node, and the two level-3 nodes meet the root in the middle row. Each or_node has its AND-OR gates and, at level 1, the winner gates of its two leaves beside it in its row, with the or_node innermost. The root is shifted so that its a and b pins lie halfway between the two halves, and its gates fill the rows above and below it.
+The cells are drawn in strips with shared diffusion and an li1 channel (the note "or_node layout"), and the tree places them as the first tree did. The two halves of the tree sit in mirrored columns (aligned right and left) on either side of a middle column, seven rows high. In each half a node's row is its place in the in-order sequence of its subtree, so every level-1 node lies one row from its level-2 node, every level-2 node two rows from its level-3 node, and the two level-3 nodes meet the root in the middle row. Each or_node has its AND-OR gates and, at level 1, the winner gates of its two leaves beside it in its row, with the or_node innermost. The root is shifted so that its a and b pins lie halfway between the two halves, and its gates fill the rows above and below it. The floorplan of the plan's rule 8, as wide as the comparator row with each leaf under its comparator, is not built yet.
 
 The leaves of the upper four rows and their winners come out on the top edge with valid and addr, and the others on the bottom edge with preb, eval, strobe and the supplies. Every net between the cells is named by a text label on its own metal (datatype 5, not a pin), so the extracted netlist keeps the names that the bench probes, such as the root's inputs y3_0 and y3_1.
 
-| figure | value |
-| --- | --- |
-| outline | 240.4 um by 114.56 um |
-| area (wta_tree.area_um2) | 27540 um2 |
-| leaf-to-root wire, longest | 99.7 um (N1_6 to the root) |
-| leaf-to-root wire, shortest | 93.6 um (N1_5 to the root) |
-| wiring capacitance (wta_tree.wiring_fF) | 3256 fF, inside the cells and between them |
-| or_node, or_root | 572.5 um2 and 433.7 um2, 80.9 fF and 61.0 fF of wiring |
+| figure | dense cells | two-row cells, commit efa1321 |
+| --- | --- | --- |
+| outline | 127.25 um by 89.855 um | 240.4 um by 114.56 um |
+| area (wta_tree.area_um2) | 11434 um2 | 27540 um2 |
+| leaf-to-root wire, longest | 70.8 um (N1_7 to the root) | 99.7 um (N1_6 to the root) |
+| leaf-to-root wire, shortest | 63.0 um (N1_0 to the root) | 93.6 um (N1_5 to the root) |
+| wiring capacitance (wta_tree.wiring_fF) | 1790 fF | 3256 fF |
+| or_node | 138.23 um2, 30.7 fF of wiring | 572.5 um2, 80.9 fF |
+| or_root | 113.68 um2, 27.6 fF of wiring | 433.7 um2, 61.0 fF |
 
-The wire lengths add the branches and trunk of y1, y2 and y3 between the pins of each path, as `python -m thorn_timer.wta_tree` prints them. The other figures are from `signoff run signoff/wta16.toml -j 3` at commit e437e49, which also found no drc violation and matched 852 devices and 42 ports of wta_tree. tests/test_blocks.py checks the longest path against a hand calculation from the per-length capacitance of the kit's technology LEF: Magic finds 8.85 fF on the wires of N1_6's path drawn alone, against 8.15 fF by hand (`.venv/bin/python -m pytest tests/test_blocks.py -rP -k capacitance`).
+The wire lengths add the branches and trunk of y1, y2 and y3 between the pins of each path, as `python -m thorn_timer.wta_tree` prints them. The other figures of the dense tree are from `signoff run signoff/wta16.toml` at commit 3e05b31, which also found no drc violation and matched 852 devices of wta_tree, and those of the two-row tree from the same command at commit e437e49. tests/test_blocks.py checks the longest path against a hand calculation from the per-length capacitance of the kit's technology LEF.
 
-The netlist for the rows is extracted with wiring capacitance only (parasitics = "c"). `signoff sim signoff/wta16.toml tree --corner tt --samples 0 -j 1` at commit 164f98c took 24.8 minutes of one core with resistance and 33 s with capacitance only on the first tree, with the same figures within 2 ps. At that cost the 20-sample Monte Carlo row alone would take more than the CI budget.
+Most of the wiring now lies between the cells. The root's grants carry 63 fF and 66 fF, each level-3 grant 35 fF to 40 fF, where the stand-in schematic of the study "Critical path of the tree" gave them 11.2 fF and 5.25 fF of route (the study "Dense cells", section "Where the rest of the gap is").
+
+The netlist for the rows is extracted with wiring capacitance only (parasitics = "c"). `signoff sim signoff/wta16.toml tree --corner tt --samples 0 -j 1` at commit 164f98c took 24.8 minutes of one core with resistance and 33 s with capacitance only on the first tree, with the same figures within 2 ps. At that cost the 20-sample Monte Carlo row alone would take more than the CI budget. The dense tree has not been timed with resistance.
 
 ## Figures
 
-The rows are judged on the netlist that signoff extracts from the layout, in the old drawing style. The table gives `signoff run signoff/wta16.toml -j 3` at commit e437e49 on the extracted netlist, and `signoff sim signoff/wta16.toml tree --schematic -j 5` at commit 396dac7 on the plain schematic, with no junction and no wiring. The circuit is the same at both commits.
+The rows are judged on the netlist that signoff extracts from the layout. The table gives `signoff run signoff/wta16.toml` at commit 3e05b31 on the extracted netlist, and `signoff sim signoff/wta16.toml tree --schematic --samples 0 -j 3` at the same commit on the schematic, which carries the drawn junctions and no wiring.
 
 | corner | latency, extracted | resolution, extracted | head start, extracted | latency, schematic | resolution, schematic | head start, schematic |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.876 ns | 93.75 ps | 29.8 ps | 0.948 ns | 18.75 ps | 90.8 ps |
-| ss_1v0_m40 | 2.295 ns | 10000 ps | -64.0 ps | 1.887 ns | 50 ps | 81.7 ps |
-| ss_1v0_125 | 2.319 ns | 10000 ps | -53.6 ps | 1.898 ns | 62.5 ps | 68.3 ps |
-| ff_1v4_m40 | 1.018 ns | 50 ps | 64.6 ps | 0.538 ns | 12.5 ps | 96.8 ps |
-| ff_1v4_125 | 1.274 ns | 62.5 ps | 49.2 ps | 0.712 ns | 12.5 ps | 90.9 ps |
-| sf_1v0_m40 | 2.298 ns | 10000 ps | -42.2 ps | 1.507 ns | 31.25 ps | 81.6 ps |
-| fs_1v0_m40 | 2.363 ns | 10000 ps | -22.9 ps | 1.677 ns | 31.25 ps | 74.4 ps |
+| tt | 1.527 ns | 56.25 ps | 61.2 ps | 1.030 ns | 18.75 ps | 88.7 ps |
+| ss_1v0_m40 | 2.320 ns | 10000 ps | 28.4 ps | 2.073 ns | 10000 ps | 68.0 ps |
+| ss_1v0_125 | 2.338 ns | 10000 ps | 24.8 ps | 2.113 ns | 10000 ps | 60.9 ps |
+| ff_1v4_m40 | 0.860 ns | 31.25 ps | 84.9 ps | 0.577 ns | 12.5 ps | 97.4 ps |
+| ff_1v4_125 | 1.082 ns | 37.5 ps | 68.9 ps | 0.758 ns | 18.75 ps | 90.2 ps |
+| sf_1v0_m40 | 2.326 ns | 10000 ps | 35.2 ps | 1.632 ns | 31.25 ps | 78.3 ps |
+| fs_1v0_m40 | 2.377 ns | 10000 ps | 40.7 ps | 1.851 ns | 43.75 ps | 69.9 ps |
 
-The 20 Monte Carlo samples at tt give 87.5 ps to 118.75 ps on the extracted netlist, four of them above 100 ps, and 18.75 ps to 25 ps on the schematic. The plain schematic meets every row at every corner, and the extracted netlist of the old drawing style loses 0.4 ns to 1.0 ns of latency against it and most of the head start at the slow corners. A latency above 2.29 ns is the length of the run less the first arrival, given when valid never rose, and 10000 ps means that no arrival difference up to 200 ps passed. A negative head start means that the late half reached the root first. The tt and both ff corners now meet the latency row on the extracted netlist, where the first tree met it only at ff_1v4_m40 and ff_1v4_125.
+A latency above 2.29 ns is the length of the run less the first arrival, given when valid did not rise within the run, and 10000 ps means that no arrival difference up to 200 ps passed every pattern within 2 ns. The 20 Monte Carlo samples at tt give 50 ps to 62.5 ps on the extracted netlist, so time_resolution_mc is met.
 
-On the stand-in schematic, whose parasitics are those of the dense drawing to come, the bench gives 2.606 ns and 52.8 ps at ss_1v0_m40 (the study "Critical path of the tree", which also gives the Monte Carlo there). That study found no split of the path within the plan's rules 3 to 6 that reaches 1.7 ns at that corner.
+The dense cells took the extracted tree at tt from 1.876 ns to 1.527 ns and its head start at ss_1v0_m40 from -64.0 ps to 28.4 ps, and the slow corners still miss the 2 ns window. With its arrivals held 6 ns (the study "Dense cells") the slowest right pattern at ss_1v0_m40 reaches valid 3.31 ns after its first hit, against 4.10 ns for the same pattern in the two-row drawing and 2.01 ns on the schematic with junctions. The junctions alone cost the schematic about 0.19 ns there: 1.887 ns without them at commit 396dac7, 2.073 ns with them.
 
 ## Winner outputs
 
@@ -132,16 +135,16 @@ Each win is a nor2 whose two series pMOS (3.53 um by 0.35 um) drive the output a
 
 ## Engine prediction
 
-`thorn_timer.engine.wta_tree.predict` adds to the engine's or_node path (three a-to-y delays and one a-to-gan from the or_node sizing deck, with 5 fF on each grant) two stage delays of the form C·(vdd/2)/I: the root's falling grant into its real load of four oai22 and eight nor2 inputs, and the oai22 pull-up into 10 fF. At ss, -40 C, 1.0 V it predicts 2.09 ns, where the plain schematic of the tree with leaf 0 alone and an ideal 80 ps edge takes 1.65 ns (`.venv/bin/python -m pytest tests/test_engine_wta_tree.py -rP`). The test holds the two within a factor of 1.33. The engine knows nothing yet of the stand-in parasitics, which take the same path to 2.46 ns.
+`thorn_timer.engine.wta_tree.predict` adds to the engine's or_node path (three a-to-y delays and one a-to-gan from the or_node sizing deck, with 5 fF on each grant) two stage delays of the form C·(vdd/2)/I: the root's falling grant into its real load of four oai22 and eight nor2 inputs, and the oai22 pull-up into 10 fF. Its or_node deck is the schematic, which carries the drawn junctions. At ss, -40 C, 1.0 V it predicts 1.76 ns, where the schematic of the tree with leaf 0 alone and an ideal 80 ps edge takes 1.84 ns (`.venv/bin/python -m pytest tests/test_engine_wta_tree.py -rP` at commit 3e05b31). The test holds the ratio between 0.75 and 1.33. The engine knows nothing yet of the wiring, inside the cells or between them.
 
 ## Faults
 
 The two planted faults of or_node are patches in tests/faults, built with `make views` and judged by signoff's faults check.
 
-- latch_shrunk sets the four cross-coupled devices of the latch to 0.42 um by 2 um, which slows its regeneration. It is judged against spec:time_resolution. Its figures in the patch are of the tree before its rebuild.
+- latch_shrunk sets the four cross-coupled devices of the latch to 0.42 um by 2 um, which slows its regeneration. It is judged against spec:time_resolution. Its figures in the patch are of the tree before its rebuild. The patch also draws the cell's pMOS latch strip again without the fingers of MLPA2 and MLPB2.
 - foot_oversized makes the foot ten times wider, 12.6 um. A node with both inputs high then fires much sooner than one with a single input, and the late half of an s4 pattern eats the head start of the early leaf. It is judged against the project's own row spec:head_start. The foot sweep of the study "OR levels and foot" shows the trend on the stand-in schematic at ss, -40 C, 1.0 V: 79 ps of head start at 0.84 um, 46 ps at 1.26 um, 12 ps at 3.5 um and 1 ps at 8 um.
 
-Both rows fail on the extracted tree without any fault, so signoff counts neither fault as caught, and both stay open under wta16:faults in signoff/pending.
+Both rows fail on the extracted tree of dense cells without any fault, so signoff counts neither fault as caught, and both stay open under wta16:faults in signoff/pending.
 
 ## Crossings
 
