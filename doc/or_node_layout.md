@@ -46,4 +46,4 @@ Only f meets the plan's 3 fF of wiring. x, o1, o2 and y are over it and stand in
 
 ## Sign-off
 
-`signoff run signoff/wta16.toml` at commit 3e05b31 passed drc, lvs, pex and lef for or_node, or_root and wta_tree. The gate cells inv, nand2, nor2, nor3 and oai22 passed the same four checks in a configuration that listed only them (`signoff run CONFIG --only drc,lvs,pex,lef`), and signoff/wta16.toml lists them in its library from then on. The extraction is with capacitance only (parasitics "c").
+`signoff run signoff/wta16.toml` at commit 3e05b31 passed drc, lvs, pex and lef for or_node, or_root and wta_tree. signoff/wta16.toml lists the gate cells inv, nand2, nor2, nor3 and oai22 in its library from then on, and the CI run at commit bf4f34e passed the same four checks for them. The extraction is with capacitance only (parasitics "c").
