@@ -1,7 +1,7 @@
 import pytest
 
 from thorn_timer import description, extracted
-from conftest import ROOT, draw_and_extract
+from conftest import ROOT
 
 OR_NODE = ROOT / "thorn_timer" / "cells" / "or_node.toml"
 WIRING_FF = 3.0  # on each inner net of the critical path, inside the cell
@@ -11,7 +11,7 @@ OVER = "over its wiring target: listed as thorn:misses:or_node_wiring in signoff
 
 @pytest.fixture(scope="module")
 def drawn_and_extracted(tmp_path_factory, pdk_root):
-    drawn, netlist = draw_and_extract(description.load(OR_NODE), tmp_path_factory.mktemp("dense"))
+    drawn, netlist = extracted.draw_and_extract(description.load(OR_NODE), tmp_path_factory.mktemp("dense"))
     return drawn, extracted.wiring(netlist, ("x", "f", "o1", "o2", "y"))
 
 

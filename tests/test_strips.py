@@ -1,8 +1,9 @@
 import pytest
 
 from thorn_timer import description
+from thorn_timer.extracted import draw_and_extract
 from thorn_timer.layout import strips
-from conftest import ROOT, draw_and_extract
+from conftest import ROOT
 
 CELLS = ROOT / "thorn_timer" / "cells"
 

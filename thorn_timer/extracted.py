@@ -1,4 +1,5 @@
 import re
+import subprocess
 from pathlib import Path
 
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
@@ -38,3 +39,31 @@ def wiring(path, nets=()):
     if missing:
         raise ExtractionError(f"{path}: no capacitance on {', '.join(missing)}")
     return total
+
+
+CONFIG = """kind = "analog"
+kit = "sky130"
+
+[library]
+cells = ["{cell}"]
+layout = "{folder}/{cell}.gds"
+schematic = "{folder}/{cell}.spice"
+"""
+
+
+def draw_and_extract(cell, folder):
+    """(drawing, extracted netlist path) of a cell drawn in strips into folder and extracted there with
+    `signoff extract`."""
+    from thorn_timer import description, views
+    from thorn_timer.layout import rows
+
+    folder = Path(folder)
+    drawn = rows.draw(cell)
+    views.write_gds(cell.name, drawn.shapes, folder / f"{cell.name}.gds")
+    (folder / f"{cell.name}.spice").write_text(description.spice(cell))
+    (folder / "one.toml").write_text(CONFIG.format(cell=cell.name, folder=folder))
+    run = subprocess.run(["signoff", "extract", str(folder / "one.toml"), cell.name], cwd=folder,
+                         capture_output=True, text=True, timeout=300)
+    if run.returncode:
+        raise ExtractionError(f"signoff extract of {cell.name} failed: {run.stdout}{run.stderr}")
+    return drawn, folder / "build" / "extracted" / f"{cell.name}.spice"

@@ -12,12 +12,14 @@ def wired_nets(cell):
     """Nets inside a cell of devices that carry wiring: every net but the supplies, the inputs, whose wire is
     counted at the cell that drives them, and a node between two gates in series with no contact, which has
     no wire."""
-    uncontacted = {item.net for row in ("n", "p") for strip in strips.strips(cell, row) for item in strip.items
-                   if isinstance(item, strips.Diffusion) and not item.contacted}
-    contacted = {item.net for row in ("n", "p") for strip in strips.strips(cell, row) for item in strip.items
-                 if isinstance(item, strips.Diffusion) and item.contacted}
+    contacted = {}
+    for row in ("n", "p"):
+        for strip in strips.strips(cell, row):
+            for item in strip.items:
+                if isinstance(item, strips.Diffusion):
+                    contacted[item.net] = contacted.get(item.net, False) or item.contacted
     inputs = {port.name for port in cell.ports if port.direction in ("input", "power", "ground")}
-    return [net for net in cell.nets if net not in inputs and not (net in uncontacted and net not in contacted)]
+    return [net for net in cell.nets if net not in inputs and contacted.get(net, True)]
 
 
 def route_capacitance(length):

@@ -7,7 +7,7 @@ import numpy
 from scipy import optimize
 
 from thorn_timer import description
-from thorn_timer.engine import batch, equations, netlist, score
+from thorn_timer.engine import batch, equations, score
 from thorn_timer.engine.score import Limit
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -122,16 +122,16 @@ def jobs(subcircuit, grid):
             for (process, res, cap, vdd), chosen in groups.items()]
 
 
-def evaluate(sizes, grid, folder, workers=2, budget=None, seed=batch.SEED, diffusion=True, raw=False):
+def evaluate(sizes, grid, folder, workers=2, budget=None, seed=batch.SEED, raw=False):
     """{corner: sizing figures} of or_node with these sizes over a grid of corners.
 
-    The netlist carries the diffusion that the layout draws unless diffusion is False; raw=True returns what the
-    deck printed instead of the sizing figures."""
+    The netlist is the schematic, with the junctions that the layout draws; raw=True returns what the deck
+    printed instead of the sizing figures."""
     cell = description.load(DESCRIPTION, sizes)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     subcircuit = folder / "or_node.spice"
-    subcircuit.write_text(netlist.with_diffusion(cell) if diffusion else netlist.without_diffusion(cell))
+    subcircuit.write_text(description.spice(cell))
     runs = batch.run(jobs(subcircuit, grid), folder, workers, seed, budget)
     merged = {}
     for figures in runs.values():

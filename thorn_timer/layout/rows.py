@@ -85,27 +85,20 @@ def place_row(cell, row, start):
                 continue
             left = items[index - 1] if index > 0 else None
             right = items[index + 1] if index + 1 < len(items) else None
-            widths = [g.w for g in (left, right) if g is not None]
-            wide, narrow = max(widths), min(widths)
             x0, x1 = x, x + item.length
+            pieces = s.outline(strip, index)
+            wide = max(w for _, _, w in pieces)
             if left is None:
                 column = x0 + p.LICON_DIFF_ENCLOSURE + p.LICON // 2
             elif right is None:
                 column = x1 - p.LICON_DIFF_ENCLOSURE - p.LICON // 2
-            elif wide == narrow:
+            elif left.w == right.w:
                 column = (x0 + x1) // 2
             elif right.w > left.w:
                 column = x1 - p.LICON_GATE_SPACE - p.LICON // 2
             else:
                 column = x0 + p.LICON_GATE_SPACE + p.LICON // 2
-            if wide != narrow and left is not None and right is not None:
-                diffusions.append((x0, x1, narrow))
-                if right.w > left.w:
-                    diffusions.append((x0 + s.POLY_DIFF_SPACE, x1, wide))
-                else:
-                    diffusions.append((x0, x1 - s.POLY_DIFF_SPACE, wide))
-            else:
-                diffusions.append((x0, x1, wide))
+            diffusions += [(x0 + a, x0 + b, w) for a, b, w in pieces]
             if item.net == other:
                 raise RouteError(f"{', '.join(d for d, _ in item.devices)}: a {row}MOS diffusion on {other} "
                                  "cannot reach its rail")

@@ -64,30 +64,14 @@ def _orientations(instance, count):
     return found
 
 
-def _chain(names, instances, fingers):
-    """Orientations that join names in this order end to end, or None."""
-    def extend(index, right):
-        if index == len(names):
-            return []
-        instance = instances[names[index]]
-        for nets, terminals in _orientations(instance, fingers.get(names[index], 1)):
-            if right is not None and nets[0] != right:
-                continue
-            rest = extend(index + 1, nets[-1])
-            if rest is not None:
-                return [(names[index], nets, terminals)] + rest
-        return None
-    return extend(0, None)
-
-
-def _euler(names, instances, fingers):
-    """A path through every device of names, each once, joined end to end, or None."""
+def _path(names, instances, fingers, in_order):
+    """Orientations that join every device of names end to end, each once, or None. in_order keeps the order of
+    names; otherwise any order is tried (an Euler path over the strip's shared nodes)."""
     def walk(left, right):
         if not left:
             return []
-        for name in left:
-            instance = instances[name]
-            for nets, terminals in _orientations(instance, fingers.get(name, 1)):
+        for name in left[:1] if in_order else left:
+            for nets, terminals in _orientations(instances[name], fingers.get(name, 1)):
                 if right is not None and nets[0] != right:
                     continue
                 rest = walk([other for other in left if other != name], nets[-1])
@@ -105,7 +89,7 @@ def order(names, instances, fingers):
             raise StripError(f"strip {', '.join(names)}: no device {name}")
     if len(set(names)) != len(names):
         raise StripError(f"strip {', '.join(names)}: a device is listed twice")
-    found = _chain(names, instances, fingers) or _euler(names, instances, fingers)
+    found = _path(names, instances, fingers, True) or _path(names, instances, fingers, False)
     if found is None:
         raise StripError(f"devices {', '.join(names)} cannot stand in one strip: no order shares a diffusion "
                          "between each pair of neighbours")
@@ -175,17 +159,36 @@ def strips(cell, row):
     return [build(cell, names) for names in (cell.nmos_strips if row == "n" else cell.pmos_strips)]
 
 
+# DIFFUSION OUTLINE
+def outline(strip, index):
+    """Rectangles (x0, x1, w) of the diffusion at items[index], x from its start along the strip and w from the
+    edge at which the strip's gates are aligned. Between gates of unequal width the wide part keeps the narrow
+    gate's end cap POLY_DIFF_SPACE away."""
+    item = strip.items[index]
+    left = strip.items[index - 1] if index > 0 else None
+    right = strip.items[index + 1] if index + 1 < len(strip.items) else None
+    widths = [gate.w for gate in (left, right) if gate is not None]
+    wide, narrow = max(widths), min(widths)
+    if left is None or right is None or wide == narrow:
+        return [(0, item.length, wide)]
+    if right.w > left.w:
+        return [(0, item.length, narrow), (POLY_DIFF_SPACE, item.length, wide)]
+    return [(0, item.length, narrow), (0, item.length - POLY_DIFF_SPACE, wide)]
+
+
 # JUNCTIONS
 def _region(strip, index):
-    """(area in nm2, perimeter in nm) of the diffusion at items[index], whole."""
-    item = strip.items[index]
-    widths = [strip.items[i].w for i in (index - 1, index + 1) if 0 <= i < len(strip.items)]
-    wide, narrow = max(widths), min(widths)
-    if item.length == STEPPED and wide != narrow:
-        area = narrow * item.length + (wide - narrow) * (item.length - POLY_DIFF_SPACE)
-    else:
-        area = wide * item.length
-    return area, 2 * (wide + item.length)
+    """(area in nm2, perimeter in nm) of the diffusion at items[index], whole, from the rectangles it is drawn
+    with. Each rectangle starts at the aligned edge, so the union is the widest one and what the others add
+    beyond it along the strip, and its perimeter is that of the bounding box."""
+    pieces = outline(strip, index)
+    widest = max(pieces, key=lambda piece: piece[2])
+    area = (widest[1] - widest[0]) * widest[2]
+    for x0, x1, w in pieces:
+        if w < widest[2]:
+            area += ((x1 - x0) - (widest[1] - widest[0])) * w
+    length = strip.items[index].length
+    return area, 2 * (widest[2] + length)
 
 
 def junctions(cell):

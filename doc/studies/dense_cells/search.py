@@ -1,7 +1,6 @@
 """Strip order of a cell, searched by moves that each keep the lowest extracted wiring on the critical nets."""
 
 import argparse
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -9,33 +8,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from thorn_timer import description, extracted, views  # noqa: E402
+from thorn_timer import description, extracted  # noqa: E402
 from thorn_timer.layout import rows  # noqa: E402
 
 CELLS = ROOT / "thorn_timer" / "cells"
 CRITICAL = ("x", "f", "o1", "o2", "y")
-CONFIG = """kind = "analog"
-kit = "sky130"
-
-[library]
-cells = ["{cell}"]
-layout = "{folder}/{cell}.gds"
-schematic = "{folder}/{cell}.spice"
-"""
 
 
 def measure(cell, nmos, pmos, folder):
     """(worst critical fF, sum of critical fF, area in um2, {net: fF}) of the cell drawn with these strips."""
-    drawn = rows.draw(description.Cell(**{**cell.__dict__, "nmos_strips": nmos, "pmos_strips": pmos}))
-    views.write_gds(cell.name, drawn.shapes, folder / f"{cell.name}.gds")
-    (folder / f"{cell.name}.spice").write_text(description.spice(cell))
-    config = folder / "one.toml"
-    config.write_text(CONFIG.format(cell=cell.name, folder=folder))
-    run = subprocess.run(["signoff", "extract", str(config), cell.name], cwd=folder, capture_output=True, text=True)
-    if run.returncode:
-        raise RuntimeError(f"signoff extract failed: {run.stdout}{run.stderr}")
+    trial = description.Cell(**{**cell.__dict__, "nmos_strips": nmos, "pmos_strips": pmos})
+    drawn, netlist = extracted.draw_and_extract(trial, folder)
     nets = [net for net in CRITICAL if net in cell.nets]
-    found = extracted.wiring(folder / "build" / "extracted" / f"{cell.name}.spice", nets)
+    found = extracted.wiring(netlist, nets)
     critical = [found[net] for net in nets]
     return max(critical), sum(critical), drawn.width * drawn.height / 1e6, found
 
