@@ -28,7 +28,7 @@ The schematic of a drawn cell carries each device's ad, as, pd and ps, computed 
 
 ## Per-net figures
 
-The wiring is all the capacitance that `signoff extract` gives a net, to ground and to other nets. The junction of the new drawing is summed from the schematic's ad, as, pd and ps. The old drawing's schematic had none, so its junction comes from the extraction of that drawing. The zero-bias estimate is area x cj + (perimeter - W) x cjsw + W x cjswg with the tt values of the lvt models. Both tables come from `doc/studies/dense_cells/table.py EXTRACTED NETLIST x f o1 o2 y ...`, the old drawing built at 96d09b7 in a separate worktree.
+The wiring is all the capacitance that `signoff extract` gives a net, to ground and to other nets. The junction of the new drawing is summed from the schematic's ad, as, pd and ps. The old drawing's schematic had none, so its junction comes from the extraction of that drawing. The zero-bias estimate is area x cj + (perimeter - W) x cjsw + W x cjswg with the tt values of the lvt models. Both tables come from `doc/studies/dense_cells/table.py EXTRACTED NETLIST x f o1 o2 y ...`, the old drawing built at 96d09b7 in a separate worktree and the dense one as it stood for commit 3e05b31. `doc/studies/dense_cells/search.py or_node --passes 1` at commit a321a04, whose or_node GDS is the same, printed the same five dense wiring figures for the drawn order.
 
 | net | wiring, 96d09b7 (fF) | wiring, dense (fF) | junction, 96d09b7 (um2 / um / fF) | junction, dense (um2 / um / fF) |
 |---|---|---|---|---|
