@@ -11,12 +11,14 @@ def test_gate_capacitance_by_hand(pdk_root):
     assert wta_tree.gate_f(device) == pytest.approx(2.957e-15, rel=1e-3)
 
 
-def test_the_root_grant_drives_four_or_and_gates_and_eight_winner_nors(pdk_root):
-    oai = {i.name: i.device for i in description.load(ROOT / "thorn_timer" / "cells" / "oai22.toml").instances}
-    nor = {i.name: i.device for i in description.load(ROOT / "thorn_timer" / "cells" / "nor2.toml").instances}
-    one_oai = wta_tree.gate_f(oai["MNA1"]) + wta_tree.gate_f(oai["MPA1"])
-    one_nor = wta_tree.gate_f(nor["MNA"]) + wta_tree.gate_f(nor["MPA"])
-    assert wta_tree.root_grant_load_f() == pytest.approx(4 * one_oai + 8 * one_nor - 5e-15, rel=1e-9)
+def test_the_root_grant_drives_the_or_and_gates_of_valid_and_three_address_bits(pdk_root):
+    """The root's grant takes the outer inputs a2 of valid's oai22_valid and of the three address oai22."""
+    cells = ROOT / "thorn_timer" / "cells"
+    oai = {i.name: i.device for i in description.load(cells / "oai22.toml").instances}
+    valid = {i.name: i.device for i in description.load(cells / "oai22_valid.toml").instances}
+    one_oai = wta_tree.gate_f(oai["MNA2"]) + wta_tree.gate_f(oai["MPA2"])
+    one_valid = wta_tree.gate_f(valid["MNA2"]) + wta_tree.gate_f(valid["MPA2"])
+    assert wta_tree.root_grant_load_f() == pytest.approx(3 * one_oai + one_valid - 5e-15, rel=1e-9)
 
 
 def test_a_grant_net_that_drives_nothing_raises(pdk_root):

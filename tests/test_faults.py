@@ -8,9 +8,11 @@ from thorn_timer.layout import rows
 from conftest import ROOT
 
 FAULTS = ROOT / "tests" / "faults"
+CELLS = ROOT / "thorn_timer" / "cells"
+# patch: {(cell, device): (w, l or None where l stays)}
 PLANTED = {
-    "foot_oversized.patch": {"MFOOT": (12.6, None)},
-    "latch_shrunk.patch": {name: (0.42, 2.0) for name in ("MLPA2", "MLPB2", "MLNA2", "MLNB2")},
+    "foot_oversized.patch": {(cell, "MFOOT"): (12.6, None) for cell in ("or_node", "or_node_high")},
+    "latch_shrunk.patch": {("or_root", name): (0.42, 2.0) for name in ("MKA", "MKB", "MXA", "MXB")},
 }
 
 
@@ -24,13 +26,18 @@ def test_a_fault_says_what_it_is_and_plants_its_sizes(tmp_path, pdk_root, name):
     assert patch.read_text().startswith("Deliberate test bug:")
     cells = tmp_path / "thorn_timer" / "cells"
     cells.mkdir(parents=True)
-    shutil.copy(ROOT / "thorn_timer" / "cells" / "or_node.toml", cells)
+    for path in CELLS.glob("*.toml"):
+        shutil.copy(path, cells)
     subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=tmp_path, check=True)
-    clean = {i.name: i.device for i in description.load(ROOT / "thorn_timer" / "cells" / "or_node.toml").instances}
-    faulty = {i.name: i.device for i in description.load(cells / "or_node.toml").instances}
-    for device, (w, l) in PLANTED[name].items():
-        assert faulty[device].w == w and (l is None or faulty[device].l == l)
-        assert (faulty[device].w, faulty[device].l) != (clean[device].w, clean[device].l)
-    assert {d for d in faulty if faulty[d] != clean[d]} == set(PLANTED[name])
-    drawn = rows.draw(description.load(cells / "or_node.toml"))
-    assert drawn.width > 0
+    touched = {cell for cell, _ in PLANTED[name]}
+    for cell in touched:
+        clean = {i.name: i.device for i in description.load(CELLS / f"{cell}.toml").instances}
+        faulty = {i.name: i.device for i in description.load(cells / f"{cell}.toml").instances}
+        planted = {device: size for (owner, device), size in PLANTED[name].items() if owner == cell}
+        for device, (w, l) in planted.items():
+            assert faulty[device].w == w and (l is None or faulty[device].l == l)
+            assert (faulty[device].w, faulty[device].l) != (clean[device].w, clean[device].l)
+        assert {d for d in faulty if faulty[d] != clean[d]} == set(planted)
+        assert rows.draw(description.load(cells / f"{cell}.toml")).width > 0
+    untouched = {path.name for path in CELLS.glob("*.toml")} - {f"{cell}.toml" for cell in touched}
+    assert all((cells / file).read_text() == (CELLS / file).read_text() for file in untouched)

@@ -10,16 +10,37 @@ LEAVES = 16
 LEVELS = 4
 TARGET = Path(__file__).parent / "cells" / "wta_tree.toml"
 HEADER = ("# Written by `python -m thorn_timer.wta_tree` from thorn_timer/wta_tree.py; edit that, not this file.\n"
-          "# Levels 1 to 3 are footed dynamic ORs with an inverter, and the root has no OR. Every grant is active\n"
-          "# low. win(i) is the AND of the grants toward leaf i at the four levels, and addr and valid are the binary\n"
-          "# encoding and the OR of win, built as a tree of OR-AND-invert gates beside the OR-tree, so the root's\n"
-          "# grants reach valid, addr and win through one gate.\n\n")
+          "# Levels 1 to 3 are footed dynamic ORs with an inverter, and the root has no OR. The grants of levels 1\n"
+          "# and 3 are active high and those of level 2 and the root active low, so valid and addr are formed by one\n"
+          "# inverting gate per level with alternating polarity: nor2 and inv at level 1, oai22 and nor2 at level 2,\n"
+          "# aoi22 and nand2 at level 3, and oai22 and nor2 at the root. The root is a precharged sense-amplifier\n"
+          "# arbiter, and valid's own oai22 is weaker than the address gates so that valid comes last.\n\n")
+# Node cell of each level below the root, by the polarity of its grants
+NODE_CELLS = {1: "or_node_high", 2: "or_node", 3: "or_node_high"}
+ROOT_CELL = "or_root"
+
+
+def active_high(level):
+    """True where the grants of a level rise when their side wins."""
+    return level % 2 == 1
+
+
+def grant_nets(level, node):
+    """The two grant nets of a node, a side first."""
+    prefixes = ("ga", "gb") if active_high(level) else ("gan", "gbn")
+    return tuple(f"{prefix}{level}_{node}" for prefix in prefixes)
 
 
 def grant(level, leaf):
     """The net of the grant toward leaf at level (1 to 4)."""
     node, side = leaf >> level, (leaf >> (level - 1)) & 1
-    return f"{'gbn' if side else 'gan'}{level}_{node}"
+    return grant_nets(level, node)[side]
+
+
+def grants():
+    """[(net, True where it idles low)] of every node's two grants, level by level."""
+    return [(net, active_high(level)) for level in range(1, LEVELS + 1) for node in range(LEAVES >> level)
+            for net in grant_nets(level, node)]
 
 
 def _table(kind, name, cell, nets, left_open=()):
@@ -31,16 +52,9 @@ def _table(kind, name, cell, nets, left_open=()):
 
 
 def group(level, node):
-    """Instances that sit in one row beside an or_node: its AND-OR gates and, at level 1, the winner gates of
-    its two leaves. The root's group is placed apart, in the middle column."""
-    if level == 1:
-        names = [f"V1_{node}", f"NV1_{node}"]
-        for leaf in (2 * node, 2 * node + 1):
-            names += [f"P123_{leaf}", f"N123_{leaf}", f"WIN{leaf}"]
-        return names
-    names = [f"V{level}_{node}", f"NV{level}_{node}"]
-    names += [name for bit in range(level) for name in (f"A{bit}_{level}_{node}", f"NA{bit}_{level}_{node}")]
-    return names
+    """Instances that sit in one row beside an or_node: its AND-OR gates. The root's group is placed apart, in
+    the middle column."""
+    return [name.upper() for name in results(level, node)]
 
 
 def node_row(level, node):
@@ -77,21 +91,47 @@ def _gate(cell, output, **inputs):
     return _table("instance", output.upper(), cell, {**inputs, "y": output, "vdd": "vdd", "vss": "vss"})
 
 
-def _grants(level, node):
-    return {"gan": f"gan{level}_{node}", "gbn": f"gbn{level}_{node}", "vdd": "vdd", "vss": "vss"}
+def results(level, node):
+    """The nets that a node's AND-OR gates give the level above: v, high once a leaf below the node holds every
+    grant up to it, and a_k for each address bit k decided at or below the node. Each is active high at an even
+    level and active low (n...) at an odd one, and at the root v is valid and a_k is addr<k>."""
+    if level == LEVELS:
+        return ["valid"] + [f"addr{bit}" for bit in range(LEVELS)]
+    prefix = "" if level % 2 == 0 else "n"
+    return [f"{prefix}v{level}_{node}"] + [f"{prefix}a{bit}_{level}_{node}" for bit in range(level)]
 
 
-def _or_and(output, late_a, early_a, late_b, early_b, inverse=True):
-    """The AND-OR of two active-low grants and the inverted forms from below, with its inverse n<output> for the
-    level above unless inverse is False. The late inputs sit next to the output node."""
-    gates = [_gate("oai22", output, a1=late_a, a2=early_a, b1=late_b, b2=early_b)]
-    return gates + [_gate("inv", f"n{output}", a=output)] if inverse else gates
+def _and_or(level, node):
+    """The gates of one node. v = ga v(left) + gb v(right), a_k = ga a_k(left) + gb a_k(right) for the bits
+    below, and a_k = gb v(right) for the bit that the node decides, each as one inverting gate on the node's
+    grants and its children's results, whose polarity alternates from level to level. The grant sits next to
+    the output node in every gate, since it comes last."""
+    ga, gb = grant_nets(level, node)
+    made = results(level, node)
+    if level == 1:
+        return [_gate("nor2_falling", made[0], a=ga, b=gb), _gate("inv", made[1], a=gb)]
+    left, right = results(level - 1, 2 * node), results(level - 1, 2 * node + 1)
+    pair = "aoi22" if active_high(level) else "oai22"
+    single = "nand2" if active_high(level) else "nor2"
+    if level == LEVELS:
+        gates = [_gate(pair, made[index], a1=left[index], a2=ga, b1=right[index], b2=gb) for index in range(level)]
+        gates[0] = _gate("oai22_valid", "valid", a1=left[0], a2=ga, b1=right[0], b2=gb)
+    else:
+        gates = [_gate(pair, made[index], a1=ga, a2=left[index], b1=gb, b2=right[index]) for index in range(level)]
+    # The bit decided here: a and b of nand2 and nor2 are ordered so that a is next to the output in nand2
+    # and b in nor2.
+    if single == "nand2":
+        gates.append(_gate(single, made[level], a=gb, b=right[0]))
+    else:
+        gates.append(_gate(single, made[level], a=gb, b=right[0]) if level == LEVELS
+                     else _gate(single, made[level], a=right[0], b=gb))
+    return gates
 
 
 def text():
     ports = ([(f"hit{i}", "input") for i in range(LEAVES)] + [("preb", "input"), ("eval", "input"), ("strobe", "input")]
-             + [(f"win{i}", "output") for i in range(LEAVES)] + [(f"addr{k}", "output") for k in range(LEVELS)]
-             + [("valid", "output"), ("vdd", "power"), ("vss", "ground")])
+             + [(f"addr{k}", "output") for k in range(LEVELS)] + [("valid", "output"), ("vdd", "power"),
+                                                                   ("vss", "ground")])
     parts = ['[cell]\nname = "wta_tree"\n'] + [f'[[port]]\nname = "{name}"\ndirection = "{direction}"\n'
                                                for name, direction in ports]
 
@@ -101,45 +141,23 @@ def text():
         for node in range(LEAVES >> level):
             a, b = ((f"hit{2 * node}", f"hit{2 * node + 1}") if level == 1
                     else (f"y{level - 1}_{2 * node}", f"y{level - 1}_{2 * node + 1}"))
+            ports_of_grants = ("ga", "gb") if active_high(level) else ("gan", "gbn")
             nets = {"a": a, "b": b, "preb": "preb", "eval": "eval", "strobe": "strobe", "y": f"y{level}_{node}",
-                    **_grants(level, node)}
-            parts.append(_table("instance", f"N{level}_{node}", "or_node", nets, ("x",)))
-    parts.append(_table("instance", "N4_0", "or_root", {"a": "y3_0", "b": "y3_1", "strobe": "strobe", **_grants(4, 0)}))
+                    **dict(zip(ports_of_grants, grant_nets(level, node))), "vdd": "vdd", "vss": "vss"}
+            parts.append(_table("instance", f"N{level}_{node}", NODE_CELLS[level], nets, ("x",)))
+    root = dict(zip(("gan", "gbn"), grant_nets(LEVELS, 0)))
+    parts.append(_table("instance", "N4_0", ROOT_CELL, {"a": "y3_0", "b": "y3_1", "preb": "preb", "strobe": "strobe", **root,
+                                                          "vdd": "vdd", "vss": "vss"}))
 
     # VALID AND ADDRESS
-    # v<level>_<node> is high once a leaf below the node holds every grant up to that level, and
-    # a<bit>_<level>_<node> once that leaf has the bit set in its index. Each is the OR-AND-invert of the
-    # node's active-low grants and the inverted forms from below, and is inverted again for the level above.
     parts.append("# VALID AND ADDRESS\n")
-    for node in range(LEAVES >> 1):
-        parts += [_gate("nand2", f"v1_{node}", a=f"gan1_{node}", b=f"gbn1_{node}"), _gate("inv", f"nv1_{node}", a=f"v1_{node}")]
-    for level in range(2, LEVELS + 1):
+    for level in range(1, LEVELS + 1):
         for node in range(LEAVES >> level):
-            root = level == LEVELS
-            ga, gb = f"gan{level}_{node}", f"gbn{level}_{node}"
-            left, right = 2 * node, 2 * node + 1
-            below = level - 1
-            parts += _or_and("valid" if root else f"v{level}_{node}", ga, f"nv{below}_{left}", gb,
-                             f"nv{below}_{right}", not root)
-            for bit in range(level - 1):
-                low, high = ((f"gbn1_{left}", f"gbn1_{right}") if below == 1
-                             else (f"na{bit}_{below}_{left}", f"na{bit}_{below}_{right}"))
-                parts += _or_and(f"addr{bit}" if root else f"a{bit}_{level}_{node}", ga, low, gb, high, not root)
-            top = f"addr{level - 1}" if root else f"a{level - 1}_{level}_{node}"
-            parts.append(_gate("nor2", top, a=gb, b=f"nv{below}_{right}"))
-            if not root:
-                parts.append(_gate("inv", f"na{level - 1}_{level}_{node}", a=top))
-
-    # WINNER
-    parts.append("# WINNER\n")
-    for leaf in range(LEAVES):
-        parts.append(_gate("nor3", f"p123_{leaf}", a=grant(3, leaf), b=grant(2, leaf), c=grant(1, leaf)))
-        parts.append(_gate("inv", f"n123_{leaf}", a=f"p123_{leaf}"))
-        parts.append(_gate("nor2", f"win{leaf}", a=grant(4, leaf), b=f"n123_{leaf}"))
+            parts += _and_or(level, node)
     body = "\n".join(parts)
 
     # PLACEMENT
-    # Leaves of the upper rows and their winners come out on the top edge, the others on the bottom edge.
+    # Leaves of the upper rows come out on the top edge, the others on the bottom edge.
     plan = floorplan()
 
     def placed(match):
@@ -153,7 +171,7 @@ def text():
 
     body = re.sub(r'\[\[instance\]\]\nname = "([A-Z0-9_]+)"\n(?:.*\n)*?nets = .*\n(?:open = .*\n)?', placed, body)
     upper = [leaf for leaf in range(LEAVES) if node_row(1, leaf // 2)[1] > LEVELS - 1]
-    top = [f"hit{leaf}" for leaf in upper] + [f"win{leaf}" for leaf in upper] + ["valid"] + [f"addr{k}" for k in range(LEVELS)]
+    top = [f"hit{leaf}" for leaf in upper] + ["valid"] + [f"addr{k}" for k in range(LEVELS)]
     bottom = [name for name, _ in ports if name not in top]
     listed = lambda names: "[" + ", ".join(f'"{name}"' for name in names) + "]"
     body += f'\n[layout]\ncolumns = ["right", "center", "left"]\ntop = {listed(top)}\nbottom = {listed(bottom)}\n'
@@ -162,20 +180,14 @@ def text():
 
 def positions():
     """{instance: place along the comparator row in leaf pitches} in the floorplan of the plan's rule 8: each
-    node at the centre of its leaves with the gates of its group, and the winner gates under their leaf."""
+    node at the centre of its leaves with the gates of its group."""
     placed = {}
     for level in range(1, LEVELS + 1):
         for node in range(LEAVES >> level):
             centre = (node + 0.5) * (1 << level)
             placed[f"N{level}_{node}"] = centre
-            if level < LEVELS:
-                for name in group(level, node):
-                    placed[name] = centre
-    for leaf in range(LEAVES):
-        for name in (f"P123_{leaf}", f"N123_{leaf}", f"WIN{leaf}"):
-            placed[name] = leaf + 0.5
-    for name in ["VALID"] + [f"ADDR{bit}" for bit in range(LEVELS)]:
-        placed[name] = LEAVES / 2
+            for name in group(level, node):
+                placed[name] = centre
     return placed
 
 

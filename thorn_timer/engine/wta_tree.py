@@ -53,7 +53,7 @@ def currents(corner, folder):
     """Saturation currents of the devices that carry the root's grant to valid, at a corner."""
     oai, root = _devices("oai22"), _devices("or_root")
     text = DECK.read_text().format(p1_w=oai["MPA1"].w, p1_l=oai["MPA1"].l, p2_w=oai["MPA2"].w, p2_l=oai["MPA2"].l,
-                                   g_w=root["MGAN"].w, g_l=root["MGAN"].l)
+                                   g_w=root["MGNA"].w, g_l=root["MGNA"].l)
     return ngspice.run(ngspice.bench(text, corner), folder, ("i_stack", "i_grant"))
 
 

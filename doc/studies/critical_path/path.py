@@ -10,16 +10,13 @@ sys.path.insert(0, str(ROOT))
 from thorn_timer import ngspice  # noqa: E402
 from thorn_timer.engine import corners  # noqa: E402
 
-# The hit driver of the tree bench
-tree = importlib.util.module_from_spec(importlib.util.spec_from_file_location("tree_bench", ROOT / "benches" / "tree.py"))
-tree.__spec__.loader.exec_module(tree)
-
 # The crossing measure of the OR levels study
 measure = importlib.util.module_from_spec(importlib.util.spec_from_file_location(
     "or_levels_measure", ROOT / "doc" / "studies" / "or_levels" / "measure.py"))
 measure.__spec__.loader.exec_module(measure)
 
 NETLIST = ROOT / "build" / "standin" / "wta_tree.spice"
+HIT_DRIVER = (ROOT / "benches" / "hit_driver.sp").read_text().strip()
 OUT = ROOT / "build" / "studies" / "critical_path"
 START_NS = 0.5
 STOP_NS = 6.0
@@ -30,7 +27,7 @@ def deck(early, late, lead_ps, probes):
     through the bench's hit driver."""
     lines = ["critical path of the stand-in tree", ".param edge=80p", "vdd vdd 0 {vdd}",
              "vpreb preb 0 pwl(0 0 0.1n 0 {0.1n+edge} {vdd})", "veval eval 0 pwl(0 0 0.2n 0 {0.2n+edge} {vdd})",
-             "vstrobe strobe 0 0", *tree.HIT_DRIVER]
+             "vstrobe strobe 0 0", HIT_DRIVER]
     for leaf in range(16):
         if leaf in early or leaf in late:
             at = START_NS + (lead_ps / 1000 if leaf in late else 0)
@@ -38,7 +35,7 @@ def deck(early, late, lead_ps, probes):
         else:
             lines.append(f"vin{leaf} in{leaf} 0 0")
         lines.append(f"xd{leaf} in{leaf} hit{leaf} vdd 0 hit_driver")
-    outputs = [f"win{leaf}" for leaf in range(16)] + [f"addr{bit}" for bit in range(4)] + ["valid"]
+    outputs = [f"addr{bit}" for bit in range(4)] + ["valid"]
     lines.append(f"xtree {' '.join(f'hit{leaf}' for leaf in range(16))} preb eval strobe {' '.join(outputs)} "
                  "vdd 0 wta_tree")
     lines += [f"c{net} {net} 0 10f" for net in outputs]

@@ -17,10 +17,10 @@ PATHS = {
         ("root filter g1 rises", "xtree.xn4_0.g1"), ("root grant gan4_0 falls", "xtree.gan4_0"),
         ("valid rises", "valid")],
 }
-SIDE = {15: ["xtree.gbn1_7", "xtree.nv1_7", "xtree.gbn2_3", "xtree.nv2_3", "xtree.gbn3_1", "xtree.nv3_1",
-             "xtree.n123_15", "win15", "addr0", "addr1", "addr2", "addr3"],
-        0: ["xtree.gan1_0", "xtree.nv1_0", "xtree.gan2_0", "xtree.nv2_0", "xtree.gan3_0", "xtree.nv3_0",
-            "xtree.n123_0", "win0"]}
+# The AND-OR chain beside the path, from the level-1 grant up to the root's gates
+SIDE = {15: ["xtree.gb1_7", "xtree.nv1_7", "xtree.gbn2_3", "xtree.v2_3", "xtree.gb3_1", "xtree.nv3_1",
+             "addr0", "addr1", "addr2", "addr3"],
+        0: ["xtree.ga1_0", "xtree.nv1_0", "xtree.gan2_0", "xtree.v2_0", "xtree.ga3_0", "xtree.nv3_0"]}
 
 
 def one(leaf):

@@ -1,4 +1,3 @@
-import importlib.util
 import re
 import subprocess
 import sys
@@ -17,10 +16,6 @@ from thorn_timer.engine import corners
 
 import measure
 
-# The hit driver of the tree bench
-bench = importlib.util.module_from_spec(importlib.util.spec_from_file_location("tree_bench", MAIN / "benches" / "tree.py"))
-bench.__spec__.loader.exec_module(bench)
-
 OUTPUT = MAIN / "build" / "studies" / "or_levels"
 CELLS = OUTPUT / "cells"
 CELLS_COMMIT = "aeac2d0"  # the cells the study swept, before the tree took its result
@@ -29,7 +24,7 @@ PARALLEL = 3
 LEAD = 100e-12
 EDGE = 0.5e-9
 
-HIT_DRIVER = "\n".join(bench.HIT_DRIVER)
+HIT_DRIVER = (MAIN / "benches" / "hit_driver.sp").read_text().strip()
 
 
 def cells():

@@ -1,12 +1,21 @@
+import subprocess
 import sys
+import types
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
-sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+sys.path.insert(0, str(ROOT))
 
-import tree  # noqa: E402
 from thorn_timer import description, ngspice  # noqa: E402
 from thorn_timer.engine import corners  # noqa: E402
+
+# The generator of the tree bench was removed after commit 0558b35, when the bench became a hand-written deck.
+# This study builds its decks from that generator's circuit, so it is taken from git.
+COMMIT = "0558b35"
+tree = types.ModuleType("tree_bench")
+tree.__file__ = str(ROOT / "benches" / "tree.py")
+exec(subprocess.run(["git", "show", f"{COMMIT}:benches/tree.py"], cwd=ROOT, check=True, capture_output=True,
+                    text=True).stdout, tree.__dict__)
 
 HERE = Path(__file__).parent
 CORNERS = ("ss_1v0_m40", "tt")

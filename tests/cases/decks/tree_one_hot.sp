@@ -22,23 +22,7 @@ vhit12 hit12 0 pulse(0 {vdd} {12*period+8.5n} {edge} {edge} {period-8.8n} {16*pe
 vhit13 hit13 0 pulse(0 {vdd} {13*period+8.5n} {edge} {edge} {period-8.8n} {16*period})
 vhit14 hit14 0 pulse(0 {vdd} {14*period+8.5n} {edge} {edge} {period-8.8n} {16*period})
 vhit15 hit15 0 pulse(0 {vdd} {15*period+8.5n} {edge} {edge} {period-8.8n} {16*period})
-xtree hit0 hit1 hit2 hit3 hit4 hit5 hit6 hit7 hit8 hit9 hit10 hit11 hit12 hit13 hit14 hit15 preb eval strobe win0 win1 win2 win3 win4 win5 win6 win7 win8 win9 win10 win11 win12 win13 win14 win15 addr0 addr1 addr2 addr3 valid vdd 0 wta_tree
-cwin0 win0 0 {load}
-cwin1 win1 0 {load}
-cwin2 win2 0 {load}
-cwin3 win3 0 {load}
-cwin4 win4 0 {load}
-cwin5 win5 0 {load}
-cwin6 win6 0 {load}
-cwin7 win7 0 {load}
-cwin8 win8 0 {load}
-cwin9 win9 0 {load}
-cwin10 win10 0 {load}
-cwin11 win11 0 {load}
-cwin12 win12 0 {load}
-cwin13 win13 0 {load}
-cwin14 win14 0 {load}
-cwin15 win15 0 {load}
+xtree hit0 hit1 hit2 hit3 hit4 hit5 hit6 hit7 hit8 hit9 hit10 hit11 hit12 hit13 hit14 hit15 preb eval strobe addr0 addr1 addr2 addr3 valid vdd 0 wta_tree
 caddr0 addr0 0 {load}
 caddr1 addr1 0 {load}
 caddr2 addr2 0 {load}
@@ -52,7 +36,7 @@ tran 20p 192n
 * gates, skewed for the edges of a search, reset slowly.
 foreach leaf 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let at = $leaf * 12e-9 + 11.7e-9
-  foreach out win0 win1 win2 win3 win4 win5 win6 win7 win8 win9 win10 win11 win12 win13 win14 win15 addr0 addr1 addr2 addr3 valid
+  foreach out addr0 addr1 addr2 addr3 valid
     meas tran probe find v($out) at=$&at
     echo "c{$leaf}_{$out} = $&probe"
   end

@@ -6,13 +6,12 @@ vpreb preb 0 pwl(0 0 0.1n 0 {0.1n+edge} {vdd})
 veval eval 0 pwl(0 0 0.2n 0 {0.2n+edge} {vdd})
 vstrobe strobe 0 0
 vhit hit0 0 pwl(0 0 0.5n 0 {0.5n+edge} {vdd})
-xtree hit0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 preb eval strobe w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 a0 a1 a2 a3 valid vdd 0 wta_tree
+xtree hit0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 preb eval strobe a0 a1 a2 a3 valid vdd 0 wta_tree
 cvalid valid 0 {load}
 ca0 a0 0 {load}
 ca1 a1 0 {load}
 ca2 a2 0 {load}
 ca3 a3 0 {load}
-cw0 w0 0 {load}
 .control
 set num_threads=1
 tran 10p 4n

@@ -4,7 +4,7 @@ thorn-timer sizes and draws SKY130 time-domain blocks (arbiters, dynamic ORs, co
 
 Each cell is one description in thorn_timer/cells/ (ports, devices, and the diffusion strips they are drawn in). From it the generator writes the schematic as a SPICE subcircuit that carries each device's drawn junctions, the layout as GDS drawn with the project's own primitives, and a LEF abstract. Device sizes are checked against the kit's model bins when the description is read, so a size with no model is refused before any simulation. A description may also instantiate other cells, as wta_tree does with or_node, or_root and its gates, and place them in rows. `make` also writes a stand-in schematic of every cell into build/standin, with the drawn junctions, 3 fF of wiring on each wired net of a cell and the routes of the floorplan (thorn_timer/standin.py), for path runs before a block is drawn. The block generator (the note "Blocks of cell instances") draws such a cell and routes its nets over the cells on met3 and met4.
 
-Two files are written by generators and committed beside them: thorn_timer/cells/wta_tree.toml by `python -m thorn_timer.wta_tree`, and benches/tree.sp by `python3 benches/tree.py`. The tests fail when either differs from what its generator writes.
+thorn_timer/cells/wta_tree.toml is written by `python -m thorn_timer.wta_tree` and committed beside its generator, and the four random arrival orders in benches/tree.sp are printed by `python3 benches/orders.py`. The tests fail when either differs from what its generator writes.
 
 The sizing engine in thorn_timer/engine (the note "Sizing engine") gives a cell its first sizes from hand equations, simulates it over every process, supply and temperature of the locked corners, and lets the worst corner decide. It writes the chosen sizes back into the cell's description. A numpy reference solver in reference/ recomputes the engine's latch tau and trip points from ngspice operating points.
 

@@ -114,9 +114,9 @@ The cells are `nand.toml`, `sense.toml` and `strong.toml`, written in the format
 `bench.py` writes one deck per candidate and corner. Each case is its own instance of the cell with its own drivers, in one transient.
 
 - Netlists are the stand-in schematics of `thorn_timer/standin.py`, with dense-style junctions on every device and 3 fF on every wired net.
-- Each input is driven from an ideal 50 ps edge through the hit_driver of `benches/tree.py` (two lvt inverters) and carries 6 fF of route. Each grant carries 35 fF.
+- Each input is driven from an ideal 50 ps edge through the hit driver of the tree bench (two lvt inverters, now benches/hit_driver.sp) and carries 6 fF of route. Each grant carries 35 fF.
 - preb rises at 0.25 ns and eval at 0.35 ns. The earlier ideal input edge is at 1 ns.
-- The strobe pulse starts at 3.1 ns, 2.1 ns after the earlier edge and so past the 2 ns window of `benches/tree.py`, and lasts 2 ns. strobe stays low in every other case.
+- The strobe pulse starts at 3.1 ns, 2.1 ns after the earlier edge and so past the 2 ns window of the tree bench, and lasts 2 ns. strobe stays low in every other case.
 - In the reset case both inputs and preb fall at 4 ns, as at the start of a new search.
 - Runs stop at 30 ns, with `tran 1p 30n 0 5p`, reltol 1e-4, one thread and the models of each locked corner from `thorn_timer.ngspice.bench`.
 
