@@ -1,10 +1,11 @@
 Design review of the WTA16 plan
 ===============================
 
-This table follows the findings of the first design review of the WTA16 plan (findings R1 to R9), the cases of
-the second review and the findings of the review of the tree redesign (T1 to T5). Each row gives the failing case,
-its severity, what the design does about it and the test or run that covers it. Where that test is not built yet,
-the row says so and names the cell that will carry it, and signoff/pending holds an open row for it.
+This table follows the findings of the first design review of the WTA16 plan (findings R1 to R9), the cases of the
+second review and the findings of the reviews of the tree redesign (T1 to T5) and of the decision path (D1 to D5).
+Each row gives the failing case, its severity, what the design does about it and the test or run that covers it.
+Where that test is not built yet, the row says so and names the cell that will carry it, and signoff/pending holds
+an open row for it.
 
 First review
 ------------
@@ -247,3 +248,74 @@ the sizing on drawn parasitics are not, and the tree's rows stay open with their
      - Every net between the children of wta_tree is named by a text label on its own metal in the top cell
        (tests/test_wta_tree.py, test_every_node_output_is_named_in_the_top_cell), and the bench reads the
        root's inputs as xtree.y3_0 and xtree.y3_1.
+
+Review of the decision path
+---------------------------
+
+The dense tree still took 2.50 ns from a leaf to valid at ss, -40 C, 1.0 V on its stand-in schematic, and the plan
+gained rules 9 to 12 for the decision path and the logic. A review of those rules against the tree as built found the
+cases below. The tree now has no winner outputs, one inverting gate per AND-OR level, a sense-amplifier arbiter
+at the root, and a bench that judges both grants of every node, the address setup and the read after valid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Without win outputs no bench sees two live grants at one node, whose addresses OR into a right-looking
+       one (0011 with 0001 still reads 3). s2b ended with a second winner on the extracted tree at ss, -40 C, 1.0 V.
+     - high
+     - Every node's two grants are labelled in the top cell, and the tree bench fails any pattern in which both
+       grants of one node move more than 0.1 vdd from their idle level.
+     - The tree bench's two-grant judging, tested on ideal waveforms at 0.09 vdd and 0.11 vdd for an active-high
+       and an active-low grant and with a missing trace (tests/test_tree_bench.py). It caught the losing grant of
+       or_node_high lifted by coupling (0.119 vdd at fs, -40 C, 1.0 V), which a wider filter nMOS mended, and it
+       sets the resolution at tt, where a tie inside the late half of s4a moves both grants of node 3_1 below
+       100 ps. s2b fails on its address at the slow corners: the hit routes inside wta_tree are unequal (9.52 fF
+       on hit3, 5.17 fF on hit0), so the lead at level 1 is lost before the grants (the wta_tree note, section
+       "Figures"). Open as wta16:spec:time_resolution.
+   * - D2
+     - The decision budget did not add up to 2 ns. The OR levels take 1.15 ns at the 1.26 um foot, the root sees
+       a 46 ps lead rather than 100 ps, and s4b runs slower than a single leaf.
+     - high
+     - The decision path is judged from the root's input to valid, with the 30 ps setup met, at a 40 ps lead,
+       within 0.85 ns.
+     - The study "Decision path" compared four forms at leads of 100, 40, 10, 1 and 0 ps in both orders at every
+       corner. The chosen sense-amplifier arbiter takes 1073 ps and 1117 ps at ss, -40 C, 1.0 V and a 40 ps lead,
+       with level-3 results settled before the race. No form reached 0.85 ns. In the tree the level-3 results
+       come after the root's grant, and the setup margin costs 170 ps to 460 ps at the slow corner, so a leaf
+       reaches valid in 2.64 ns on the stand-in (doc/studies/critical_path/split.py). Open as
+       wta16:spec:latency.
+   * - D3
+     - A precharged arbiter leaves its latch nodes floating, and at ff, 1.4 V, 125 C the faster-leaking node may
+       decide with no input.
+     - high
+     - Hold devices keep each latch node at vdd until its own input rises. Their hold is judged at ff, 1.4 V, 125 C
+       and ss, 1.0 V, 125 C for 220 ns with no input and with one input, in a Monte Carlo of the latch, and the
+       delay is measured with them in place.
+     - The study "Sense amplifier with hold devices": no fault in 100 fixed-seed samples at either corner, the
+       lowest latch node 0.981 vdd with the hold devices and 0.928 vdd without. The Monte Carlo ran at the cross
+       nMOS width of 2.34 um, and or_root has 3.745 um; it was not run again.
+   * - D4
+     - The tie strobe droops a grant that comes straight from the filter, and the droop reaches the address in the
+       read.
+     - medium
+     - The study and the tree bench strobe every decided case after valid, and a form passes only if the winning
+       grant, valid and addr stay within 0.1 vdd of their levels through the read.
+     - The tree bench strobes after valid in its first step and judges the read (tests/test_tree_bench.py). The
+       study found the droop in the form whose root grants come straight from the filter (0.78 vdd to 0.89 vdd),
+       and or_node_high, whose grants come straight from the filter at levels 1 and 3, has MTO in its pull chain,
+       gated by o2, which opens the pull once b has won.
+   * - D5
+     - The setup was promised at the tile's pins and measured only on the tree. A longer addr3 route costs 50 ps to
+       100 ps at the slow corner.
+     - medium
+     - The search and tie benches print the setup at wta16's pins with the datasheet's load, under the same row.
+     - The tree bench prints tree.addr_setup_ps, and the project's own row spec:addr_setup holds it at 30 ps.
+       The benches of wta16 are not built, and the pins' setup is named in the row's pending reason
+       (wta16:spec:addr_setup).

@@ -80,7 +80,7 @@ The figures come from the worst-corner sizing run, `.venv/bin/python -m thorn_ti
 
 ## History
 
-The cell was first sized by hand for ss, -40 C, 1.0 V and checked in ngspice 45 with the decks of doc/studies/or_node_sizing. The engine then resized it for the whole grid (doc/studies/or_node_engine), and doc/studies/or_node_order timed the extracted tree with other device orders, widths and track pitches. The hand sizes and calculations are in this note as of commit 924a391, and the engine's first foot width still uses the 41 ps a-to-x delay of those calculations.
+The cell was first sized from hand calculations for ss, -40 C, 1.0 V and checked in ngspice 45 with the decks of doc/studies/or_node_sizing. The engine then resized it for the whole grid (doc/studies/or_node_engine), and doc/studies/or_node_order timed the extracted tree with other device orders, widths and track pitches. The hand sizes and calculations are in this note as of commit 924a391, and the engine's first foot width still uses the 41 ps a-to-x delay of those calculations.
 
 ## Open items
 

@@ -1,6 +1,6 @@
 # wta_tree
 
-wta_tree is the OR-tree of the tile. Fifteen nodes sit in four levels (8, 4, 2, 1), and node j of level 1 takes leaf 2j as a and leaf 2j+1 as b. Each node holds an OR of its leaves and an arbiter latch that grants the earlier of its two children. Beside the tree, static CMOS gates from the project's lvt devices form the winner vector, the address and valid.
+wta_tree is the OR-tree of the tile. Fifteen nodes sit in four levels (8, 4, 2, 1), and node j of level 1 takes leaf 2j as a and leaf 2j+1 as b. Each node holds an OR of its leaves and an arbiter latch that grants the earlier of its two children. Beside the tree, static CMOS gates from the project's lvt devices form the address and valid. There is no one-hot winner output. A user who wants one decodes addr while valid is high.
 
 The cell is described in thorn_timer/cells/wta_tree.toml, which `python -m thorn_timer.wta_tree` writes from thorn_timer/wta_tree.py. The generator writes the schematic of the cell with the subcircuits of every cell it uses ahead of its own. The placement of each instance is written into the description too, and the block generator draws and routes it.
 
@@ -9,23 +9,33 @@ The cell is described in thorn_timer/cells/wta_tree.toml, which `python -m thorn
 | port | direction | description |
 | --- | --- | --- |
 | hit0 to hit15 | input | leaf inputs, rising at the crossing of their comparators |
-| preb | input | precharge of the dynamic ORs, active low |
+| preb | input | precharge of the dynamic ORs and of the root's arbiter, active low |
 | eval | input | foot enable of the dynamic ORs |
-| strobe | input | tie-break pull toward input a, gated in each node by its own OR output; low for the whole search |
-| win0 to win15 | output | one-hot winner |
+| strobe | input | tie-break pull toward input a, gated in each node by its own OR output; low until the read |
 | addr0 to addr3 | output | winner index, addr3 is the MSB |
-| valid | output | high once win and addr hold the decision |
+| valid | output | high once addr holds the decision |
 | vdd, vss | supply | |
+
+Every node's two grants are labelled in the top cell (ga1_j, gb1_j, gan2_j, gbn2_j, ga3_j, gb3_j, gan4_0 and gbn4_0), with every node's output y, so that the tree bench can fail a run in which both grants of one node move.
 
 ## Levels
 
-Levels 1 to 3 are or_node: a footed dynamic OR whose x is precharged by preb and pulled down through MA or MB and the foot MFOOT, and an inverter that gives the rising y. The root is or_root, which has no OR, since nothing takes it, and whose tie pull is enabled by either input in place of y. or_node also brings x out as a pin for benches and the engine, and the tree leaves it open.
+Levels 1 to 3 are footed dynamic ORs: x is precharged by preb and pulled down through MA or MB and the foot MFOOT, and an inverter gives the rising y. Each holds the NAND mutex latch and a Seitz filter. The grants of levels 1 and 3 are active high and come straight from the filter (or_node_high), and those of level 2 are active low, one inverter after the filter (or_node). The polarity follows the AND-OR below. Both cells bring x out as a pin for benches and the engine, and the tree leaves it open.
 
-Every node has the NAND mutex latch and a grant path of two stages, the Seitz filter and one inverter, so every grant (gan, gbn) is active low and falls when its side wins. The choices come from three studies on the stand-in schematic (thorn_timer/standin.py):
+In or_node_high the filter passes o1 straight to gb once b has won, so the tie pull on o1 would droop the grant that the AND-OR reads. Its pull chain therefore has one more nMOS in series, MTO, gated by o2, which opens the pull once b has won. MDO matches its load on o1 in the dummy chain on o2.
 
-- The study "OR levels and foot" compared this form with one whose level 2 is a static NAND of the children's falling x (the plan's rule 4). The NAND switches late with one child and early with both, which gave the late half of an s4 pattern 232 ps at ss, -40 C, 1.0 V, and no foot kept the 40 ps floor there. With a dynamic OR at every level, a 1.26 um foot keeps 46 ps.
-- The study "Root latch" compared the NAND mutex, a precharged sense-amplifier arbiter and a gated-load mutex behind the same two-stage grant path. The sense amplifier grants 58 ps sooner at ss, -40 C, 1.0 V but leaves its latch nodes floating through the search, so the tree keeps the static NAND mutex.
-- The sizes of the path come from the path search of the OR levels study, which took the last output after leaf 15 from 3.80 ns to 2.56 ns at ss, -40 C, 1.0 V, with valid at 2.50 ns. The tie devices are widened to 0.84 um, as the latch study found them too weak at ss, 125 C, 1.0 V.
+The root is or_root, a precharged sense-amplifier arbiter with hold devices (the study "Decision path"). preb holds both latch nodes at vdd until evaluation. A pMOS gated by each input holds its node at vdd until that input rises, so that leakage at 125 C cannot decide an idle latch (finding D3 of the design review). The filter and one inverter give active-low grants. The root has no OR, since nothing takes it, and its tie pull is enabled by either input in place of y.
+
+| device | W/L (um) | device | W/L (um) |
+| --- | --- | --- | --- |
+| MPA, MPB (precharge) | 4 / 0.35 | MIA, MIB (inputs) | 4 / 0.15 |
+| MKA, MKB (cross pMOS) | 4 / 0.35 | MFPA, MFPB (filter) | 4 / 0.35 |
+| MXA, MXB (cross nMOS) | 3.745 / 0.15 | MFNA, MFNB | 0.42 / 0.15 |
+| MHA, MHB (hold) | 0.42 / 0.35 | MGPA, MGPB | 0.42 / 0.35 |
+| MTS, MDS | 0.84 / 0.5 | MGNA, MGNB | 4 / 0.15, two fingers |
+| MTYA, MTYB, MDYA, MDYB | 0.84 / 0.15 | | |
+
+The nodes of levels 1 to 3 keep the sizes of the OR levels study and the latch study.
 
 | device | W/L (um) | device | W/L (um) |
 | --- | --- | --- | --- |
@@ -35,37 +45,47 @@ Every node has the NAND mutex latch and a grant path of two stages, the Seitz fi
 | MFOOT | 1.26 / 0.15 | MLNA, MLNB | 2.37 / 0.15 |
 | MYP | 6.34 / 0.35 | MFPA, MFPB | 2.94 / 0.35 |
 | MYN | 0.42 / 0.15 | MFNA, MFNB | 0.42 / 0.15 |
-| MTS, MDS | 0.84 / 0.5 | MGAP, MGBP | 0.84 / 0.35 |
-| MTY, MDY | 0.84 / 0.15 | MGAN, MGBN | 2.8 / 0.15 |
-
-or_root has the same latch, filter and grant devices, with MTYA and MTYB (and the dummies MDYA and MDYB) in place of MTY.
+| MTS, MDS | 0.84 / 0.5 | MGAP, MGBP (or_node) | 0.84 / 0.35 |
+| MTY, MDY, MTO, MDO | 0.84 / 0.15 | MGAN, MGBN (or_node) | 2.8 / 0.15 |
 
 ## Logic
 
-win(i) is the AND of the grants toward leaf i at the four levels. A nor3 of the three lower grants and an inverter give n123 early, and win(i) is the nor2 of n123 and the root's grant toward the leaf, so the root's grant passes one gate to each win.
-
-valid and addr are the OR of win and its binary encoding. Each node keeps two partial results for its subtree:
+Each node keeps two kinds of partial result for its subtree.
 
 - v(node) = ga·v(left) + gb·v(right), with v = ga + gb at level 1. It is high once some leaf below the node holds every grant up to the node.
-- a_k(node) = ga·a_k(left) + gb·a_k(right) for bit k below the node's level, and a_k = gb·v(right) for the bit that the node itself decides.
+- a_k(node) = ga·a_k(left) + gb·a_k(right) for each bit k decided below the node, and a_k = gb·v(right) for the bit that the node itself decides (gb alone at level 1).
 
-With active-low grants each AND-OR is one oai22 of the two grants and the inverted results from below, and an inverter gives the inverted result for the level above. At level 1 v is the nand2 of the two grants, and the inverted bit 0 is gbn itself. At the root the oai22 outputs are valid, addr0, addr1 and addr2, and addr3 is the nor2 of gbn and the inverted v of the right half, so the root's grant passes one gate to valid and to each address bit. tests/test_wta_tree.py checks every one-hot input at tt on the schematic. Every signal of the logic moves once within a search, so valid rises once and win, addr and valid never glitch.
+Each result is one inverting gate on the node's grants and its children's results, and the polarity alternates from level to level (rule 11 of the plan). The chain from a level-2 grant to valid therefore passes three gates.
+
+| level | grants | gates | results |
+| --- | --- | --- | --- |
+| 1 | active high | nor2 for v, inv for bit 0 | active low (nv1, na0_1) |
+| 2 | active low | oai22 for v and bit 0, nor2 for bit 1 | active high (v2, a0_2, a1_2) |
+| 3 | active high | aoi22 for v, bits 0 and 1, nand2 for bit 2 | active low (nv3, na0_3 to na2_3) |
+| root | active low | oai22_valid for valid, oai22 for addr0 to addr2, nor2 for addr3 | valid and addr |
+
+The grant sits next to the output node in every gate, since it comes last. valid has its own oai22 with narrower pMOS than the address gates, so that it rises after the last address bit (rule 12). tests/test_wta_tree.py evaluates the gates of the description as Boolean functions for every leaf and for no grant, checks the chain of one gate per level, and checks every one-hot input at tt on the schematic. tests/test_gates.py checks each gate's truth table at tt on its schematic.
 
 | cell | function | nMOS W/L (um) | pMOS W/L (um) | used for |
 | --- | --- | --- | --- | --- |
-| oai22 | not ((a1 + a2)(b1 + b2)) | 0.42 / 0.15 | 5.6 / 0.35 | v and a_k, valid and addr0 to addr2 |
-| nor2 | not (a + b) | 0.42 / 0.15 | 3.53 / 0.35 | win, the bit that a node decides, addr3 |
-| nor3 | not (a + b + c) | 0.42 / 0.15 | 4.7 / 0.35 | the three lower grants of a leaf |
-| nand2 | not (a b) | 0.42 / 0.15 | 1.76 / 0.35 | v at level 1 |
-| inv | not a | 1.76 / 0.15 | 0.42 / 0.35 | the inverted results, n123 |
+| oai22 | not ((a1 + a2)(b1 + b2)) | 0.42 / 0.15 | 5.6 / 0.35 | v2, a0_2, addr0 to addr2 |
+| oai22_valid | not ((a1 + a2)(b1 + b2)) | 0.42 / 0.15 | 2.69 / 0.35 (a1, b1), 3.36 / 0.35 (a2, b2) | valid |
+| aoi22 | not (a1 a2 + b1 b2) | 2.1 / 0.15 | 0.42 / 0.35 | nv3, na0_3, na1_3 |
+| nor2 | not (a + b) | 0.42 / 0.15 | 5.65 / 0.35 (a), 3.39 / 0.35 (b) | nv1, a1_2, addr3 |
+| nand2 | not (a b) | 2.1 / 0.15 | 0.42 / 0.35 | na2_3 |
+| inv | not a | 1.76 / 0.15 | 0.42 / 0.35 | na0_1 |
 
-The gates are skewed for the edge that a search makes: oai22, nor2, nor3 and nand2 outputs rise through wide pMOS, and the inverters fall through a wide nMOS. The reset edges are slow in return. tests/test_wta_tree.py precharges the tree for 8 ns at tt between its one-hot searches, where 3 ns no longer served, and the 100 ns auto-zero phase of the tile covers that many times over. The reset time at the slow corners has not been measured.
+The gates are skewed for the edge that a search makes at their level, and the reset edges are slow in return. tests/test_wta_tree.py precharges the tree for 8 ns at tt between its one-hot searches, and the 100 ns auto-zero phase of the tile covers that many times over. The reset time at the slow corners has not been measured.
 
 ## Tree bench
 
-benches/tree.sp is written by `python3 benches/tree.py`. It simulates one wta_tree, with each hit driven from an ideal source through two lvt inverters (pMOS 1.68/0.35, nMOS 0.84/0.15) so that every tree input sees the edge of a driven gate. Each output carries 10 fF. The bench runs one transient for each arrival pattern, each from the operating point in precharge, and routes the early and the late source to the pattern's leaves with `alter` between runs.
+benches/tree.sp simulates one wta_tree. Each hit is driven from an ideal source with 80 ps edges through the hit_driver of benches/hit_driver.sp, two lvt inverters (pMOS 1.68/0.35, nMOS 0.84/0.15), so that every tree input sees the edge of a driven gate. valid and each address bit carry 10 fF. Each pattern is one transient from the operating point in precharge: preb rises at 0.1 ns, eval at 0.2 ns, and the first leaf arrives at 0.5 ns. The deck is written by hand. Its control block walks the patterns in one loop and sets the sixteen leaf sources with `alter @vin{$leaf}[pulse]` before each run, so no generator is needed.
 
-| pattern | early leaf | later leaves |
+### Patterns
+
+Each pattern is a vector of sixteen arrival times in ps after the first arrival, as run at 100 ps. A leaf that never arrives is marked 9999. The bisection scales every arrival with the difference that it tries. The winner of a pattern is the leaf that arrives first.
+
+| pattern | first leaf | later leaves |
 | --- | --- | --- |
 | l0_1, l1_0 | 0, 1 | 1, 0 |
 | l15_14, l14_15 | 15, 14 | 14, 15 |
@@ -75,77 +95,71 @@ benches/tree.sp is written by `python3 benches/tree.py`. It simulates one wta_tr
 | s3a, s3b | 0, 7 | 4 to 7, 0 to 3 |
 | s4a, s4b | 0, 15 | 8 to 15, 0 to 7 |
 
-A pattern passes when valid, the early leaf's win and every address bit that must be high are above half of vdd 2 ns after the early hit crosses half of vdd, and no other win and no address bit that must stay low ever rises in the run. A second winner therefore fails a pattern even where its address bits are a subset of the right ones, as in l8_0, l15_14 and s3b. A pattern whose early hit never rises fails too, and its window then starts at the ideal edge. The bench prints:
+The step at 100 ps also runs four random orders of all sixteen leaves. Every leaf arrives once, the second at least 150 ps after the first, and the others on a 50 ps grid up to 1 ns, so later arrivals can tie. `python3 benches/orders.py` draws them with its fixed seed and prints the four compose lines that the deck holds.
 
-- tree.latency_ns, the worst time over the patterns from the early hit to valid and the last address bit, with the second arrival 100 ps later. A pattern with a wrong address bit, a second winner or no early hit is given the whole 2.6 ns run.
-- tree.head_start_ps, the least head start left at the root's inputs (y3_0 and y3_1) over s4a and s4b in the run at 100 ps, the late input's crossing of half of vdd less the early one's. A pattern in which either root input never rises gives -10000 ps. The project's own row in signoff/wta16.toml holds it at 40 ps or more (the plan's rule 6).
-- tree.resolution_ps, the least arrival difference at which every pattern passes. The run at 100 ps is the first step of a bisection of four more steps, below 100 ps when it passed, or between 100 ps and 200 ps once 200 ps has passed. The figure is the least difference that passed, so it is at most 6.25 ps above the true least. When 200 ps fails too the bench prints 10000.
-
-The time step is 50 ps. At ss, -40 C, 1.0 V the bench as it stood before it judged win0 to win15, with its step changed to 20 ps, gave the same resolution (81.25 ps) and latencies 5 ps to 10 ps shorter for every pattern (1.982 ns against 1.987 ns worst), so the 50 ps step errs on the slow side. That run is not kept as a script.
-
-While signoff judged the schematic, `taskset -c 0,1 bash .ci/run` on a clean clone of commit 136a64f spent 9.2 core-minutes of tree bench on the seven corners (52 s to 107 s a corner), 27.4 on the 20 samples at tt and about 14.8 on the two faults, against about 10 core-minutes that the plan allowed for the corners and samples together. On the extracted netlist valid never rises at most corners, so each bisection step stops at its first pattern, and `signoff run signoff/wta16.toml -j 4` at commit 164f98c took 258 s for the spec check and 144 s for the faults check.
-
-An earlier form ran all patterns in one transient, one after another with a precharge between them. The reset of the tree needs 6 ns at ss, -40 C, 1.0 V, and that form took about twice as long. A form with fourteen trees side by side spent 115 s of each run building the circuit, and 5 GB of memory. Neither earlier form is kept in the repository.
-
-The judging lines of the bench are tested on ideal waveforms in tests/test_tree_bench.py: valid at 1.99 ns and 2.01 ns, a late and a wrong address bit, valid that never rises, an early hit that never rises, a missing and a second winner, and the worst of two patterns in both orders. The head start is tested on ideal root inputs at 41 ps and 39 ps against the 40 ps floor, as the least over s4a and s4b in both orders, and with either root input never rising. The resolution figure is tested on the whole bench with an ideal tree in place of wta_tree, which decides only once the arrival difference passes a set threshold. A threshold of 97 ps prints 100 ps, one of 103 ps prints 106.25 ps, and one of 250 ps prints 10000.
-
-## Layout
-
-The cells are drawn in strips with shared diffusion and an li1 channel (the note "or_node layout"), and the tree places them as the first tree did. The two halves of the tree sit in mirrored columns (aligned right and left) on either side of a middle column, seven rows high. In each half a node's row is its place in the in-order sequence of its subtree, so every level-1 node lies one row from its level-2 node, every level-2 node two rows from its level-3 node, and the two level-3 nodes meet the root in the middle row. Each or_node has its AND-OR gates and, at level 1, the winner gates of its two leaves beside it in its row, with the or_node innermost. The root is shifted so that its a and b pins lie halfway between the two halves, and its gates fill the rows above and below it. The floorplan of the plan's rule 8, as wide as the comparator row with each leaf under its comparator, is not built yet.
-
-The leaves of the upper four rows and their winners come out on the top edge with valid and addr, and the others on the bottom edge with preb, eval, strobe and the supplies. Every net between the cells is named by a text label on its own metal (datatype 5, not a pin), so the extracted netlist keeps the names that the bench probes, such as the root's inputs y3_0 and y3_1.
-
-| figure | dense cells | two-row cells, commit efa1321 |
+| order | first leaf | second arrival |
 | --- | --- | --- |
-| outline | 127.25 um by 89.855 um | 240.4 um by 114.56 um |
-| area (wta_tree.area_um2) | 11434 um2 | 27540 um2 |
-| leaf-to-root wire, longest | 70.8 um (N1_7 to the root) | 99.7 um (N1_6 to the root) |
-| leaf-to-root wire, shortest | 63.0 um (N1_0 to the root) | 93.6 um (N1_5 to the root) |
-| wiring capacitance (wta_tree.wiring_fF) | 1790 fF | 3256 fF |
-| or_node | 138.23 um2, 30.7 fF of wiring | 572.5 um2, 80.9 fF |
-| or_root | 113.68 um2, 27.6 fF of wiring | 433.7 um2, 61.0 fF |
+| order1 | 2 | leaf 3 at 150 ps |
+| order2 | 9 | leaves 5 and 11 at 150 ps |
+| order3 | 3 | leaves 6 and 14 at 150 ps |
+| order4 | 15 | leaf 2 at 200 ps |
 
-The wire lengths add the branches and trunk of y1, y2 and y3 between the pins of each path, as `python -m thorn_timer.wta_tree` prints them. The other figures of the dense tree are from `signoff run signoff/wta16.toml` at commit 3e05b31, which also found no drc violation and matched 852 devices of wta_tree, and those of the two-row tree from the same command at commit e437e49. tests/test_blocks.py checks the longest path against a hand calculation from the per-length capacitance of the kit's technology LEF.
+### Runs
 
-Most of the wiring now lies between the cells. The root's grants carry 63 fF and 66 fF, each level-3 grant 35 fF to 40 fF, where the stand-in schematic of the study "Critical path of the tree" gave them 11.2 fF and 5.25 fF of route (the study "Dense cells", section "Where the rest of the gap is").
+The first step runs at 100 ps. It walks all fourteen patterns and the four orders, holds the arrivals for 6 ns, and strobes the tree after valid. Its runs give the latency, the address setup and the head start, and it is also the first step of the bisection.
 
-The netlist for the rows is extracted with wiring capacitance only (parasitics = "c"). `signoff sim signoff/wta16.toml tree --corner tt --samples 0 -j 1` at commit 164f98c took 24.8 minutes of one core with resistance and 33 s with capacitance only on the first tree, with the same figures within 2 ps. At that cost the 20-sample Monte Carlo row alone would take more than the CI budget. The dense tree has not been timed with resistance.
+The later steps run the fourteen patterns only, for 2.9 ns each, which holds the 2 ns window of a first hit as late as 0.9 ns, with strobe held low, and a step stops at its first failing pattern. When 100 ps passes, four halvings follow below it. When it fails, 200 ps is run, and four halvings follow between 100 ps and 200 ps once 200 ps has passed. When 200 ps fails too, the search ends. The time step is 50 ps in every run.
 
-## Figures
+### Strobe after valid
 
-The rows are judged on the netlist that signoff extracts from the layout. The table gives `signoff run signoff/wta16.toml` at commit 3e05b31 on the extracted netlist, and `signoff sim signoff/wta16.toml tree --schematic --samples 0 -j 3` at the same commit on the schematic, which carries the drawn junctions and no wiring.
+The strobe in the first step comes from a bench-only timer. A behavioural current source charges a 1 pF capacitor at 1 V/ns from the moment valid passes 0.9 vdd, and it keeps charging after that, so a droop of valid cannot withdraw the strobe. strobe crosses half supply when the timer passes 0.2 V, about 0.2 ns after valid has risen, with an edge of about 45 ps. `stop when v(timer) > 1.4` ends the run 1.2 ns into the read, so every run of the first step stops once valid has risen and the read is over. A pattern whose valid never reaches 0.9 vdd runs the whole 6.5 ns. The timer only charges while eval is high, because a charged timer is also a solution of the operating point, and ngspice found it at ss_1v0_m40.
 
-| corner | latency, extracted | resolution, extracted | head start, extracted | latency, schematic | resolution, schematic | head start, schematic |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.527 ns | 56.25 ps | 61.2 ps | 1.030 ns | 18.75 ps | 88.7 ps |
-| ss_1v0_m40 | 2.320 ns | 10000 ps | 28.4 ps | 2.073 ns | 10000 ps | 68.0 ps |
-| ss_1v0_125 | 2.338 ns | 10000 ps | 24.8 ps | 2.113 ns | 10000 ps | 60.9 ps |
-| ff_1v4_m40 | 0.860 ns | 31.25 ps | 84.9 ps | 0.577 ns | 12.5 ps | 97.4 ps |
-| ff_1v4_125 | 1.082 ns | 37.5 ps | 68.9 ps | 0.758 ns | 18.75 ps | 90.2 ps |
-| sf_1v0_m40 | 2.326 ns | 10000 ps | 35.2 ps | 1.632 ns | 31.25 ps | 78.3 ps |
-| fs_1v0_m40 | 2.377 ns | 10000 ps | 40.7 ps | 1.851 ns | 43.75 ps | 69.9 ps |
+We chose this over a strobe at a fixed time. The slowest valid so far comes 3.4 ns to 4.1 ns after the first hit on the builds of the extracted tree at ss_1v0_m40, and a Monte Carlo sample can be later still, so a fixed strobe would have to sit near the end of the 6 ns hold at every corner. Every run would then last the whole hold, about three times the fast corners' need, and a slow sample could still be strobed before its valid.
 
-A latency above 2.29 ns is the length of the run less the first arrival, given when valid did not rise within the run, and 10000 ps means that no arrival difference up to 200 ps passed every pattern within 2 ns. The 20 Monte Carlo samples at tt give 50 ps to 62.5 ps on the extracted netlist, so time_resolution_mc is met.
+### Judging
 
-The dense cells took the extracted tree at tt from 1.876 ns to 1.527 ns and its head start at ss_1v0_m40 from -64.0 ps to 28.4 ps, and the slow corners still miss the 2 ns window. With its arrivals held 6 ns (the study "Dense cells") the slowest right pattern at ss_1v0_m40 reaches valid 3.31 ns after its first hit, against 4.10 ns for the same pattern in the two-row drawing and 2.01 ns on the schematic with junctions. The junctions alone cost the schematic about 0.19 ns there: 1.887 ns without them at commit 396dac7, 2.073 ns with them.
+A pattern fails when any of the following holds.
 
-## Winner outputs
+- The winner's hit never crosses half of vdd. The window then starts at the ideal edge.
+- valid, or an address bit that must be high, does not cross half of vdd within 2 ns of the winner's hit crossing it.
+- An address bit that must stay low crosses half of vdd at any time in the run.
+- valid crosses half of vdd before an address bit that must be high.
+- Both grants of one node move more than 0.1 vdd from their idle level at any time in the run. This is a second winner, whatever the address shows (0011 with 0001 still reads 3).
+- In the first step, valid, an address bit or the winner's grant at any level moves more than 0.1 vdd toward the other rail during the read, counted from its level when strobe crosses half of vdd. valid that crosses half of vdd but never reaches 0.9 vdd gives no read and fails too.
 
-Each win is a nor2 whose two series pMOS (3.53 um by 0.35 um) drive the output alone. The root's grant, the late input, is on the pMOS next to vdd, so the inner node between the two is not charged ahead of it, where the oai22 gates put their late inputs next to the output. valid and addr0 to addr2 come out of an oai22 and addr3 out of a nor2. On the stand-in schematic at ss, -40 C, 1.0 V, with leaf 15 alone and 10 fF on each output, win15 rises 44 ps and addr3 55 ps after valid (the study "Critical path of the tree"). valid therefore still rises before win and the address hold the decision, which the port table does not allow. The tree before its rebuild let win come up to 546 ps after valid (the study "wta_tree bench", section "Winner outputs").
+Every crossing is timed only after the trace shows that it starts below half of vdd and ends above it, so no measure can fail and void a run. A trace that the deck probes and the netlist lacks does void it, since ngspice then reports a missing vector. The deck prints one line for each failure with the pattern and the reason, and one line for each pattern of the first step with its latency and setup.
+
+### Figures
+
+The rows are judged on the netlist that signoff extracts from the layout. The table gives `signoff run signoff/wta16.toml` on the extracted netlist, and `signoff sim signoff/wta16.toml tree --schematic --samples 0 -j 4` on the schematic, which carries the drawn junctions and no wiring, both on the cells of commit a7339b4.
+
+| corner | latency, extracted | resolution, extracted | head start, extracted | setup, extracted | latency, schematic | resolution, schematic | head start, schematic | setup, schematic |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.454 ns | 56.25 ps | 70.2 ps | 83.3 ps | 1.015 ns | 18.75 ps | 89.2 ps | 79.2 ps |
+| ss_1v0_m40 | 10 (3.286 ns) | 10000 | 34.5 ps | -10000 (170.5 ps) | 2.140 ns | 10000 | 67.8 ps | 186.0 ps |
+| ss_1v0_125 | 10 (2.925 ns) | 10000 | 30.2 ps | -10000 (113.6 ps) | 2.038 ns | 10000 | 59.5 ps | 107.7 ps |
+| ff_1v4_m40 | 0.816 ns | 31.25 ps | 82.4 ps | 48.6 ps | 0.566 ns | 12.5 ps | 97.1 ps | 53.8 ps |
+| ff_1v4_125 | 1.019 ns | 37.5 ps | 76.6 ps | 43.3 ps | 0.727 ns | 18.75 ps | 90.2 ps | 45.0 ps |
+| sf_1v0_m40 | 10 (2.868 ns) | 10000 | 41.6 ps | -10000 (208.3 ps) | 1.837 ns | 31.25 ps | 80.9 ps | 233.5 ps |
+| fs_1v0_m40 | 2.516 ns | 10000 | 46.1 ps | 67.2 ps | 1.771 ns | 37.5 ps | 69.1 ps | 67.2 ps |
+
+At both ss corners and sf the extracted tree chooses leaf 1 in s2b at 100 ps, so the bench prints 10 and -10000. The figures in brackets are the worst latency and the least setup over the other patterns of the run. The hit routes inside wta_tree are unequal, 9.52 fF on hit3 against 5.17 fF on hit0, so at ss_1v0_m40 hit3 crosses only 47 ps before hit0 and with a slower edge, and y1_1, the node that leaf 3 alone reaches, rises 41 ps after y1_0, which leaves 0 and 1 both reach (`.venv/bin/python doc/studies/decision_path/tree_probe.py NETLIST --corner ss_1v0_m40 --pattern 3:0,1`). The floorplan of rule 8, with hit routes equal within 10 um, is not built. The 20 Monte Carlo samples at tt give 50 ps to 68.75 ps on the extracted netlist, so time_resolution_mc stays met.
+
+At ss_1v0_m40 the stand-in of the tree reaches valid 2.64 ns after leaf 15's hit (`.venv/bin/python doc/studies/critical_path/split.py ss_1v0_m40`): 1.15 ns in the three OR levels, 0.71 ns from the root's input to its grant (latch node 193 ps, filter 287 ps, grant 226 ps) and 0.79 ns from the grant to valid. The level-3 result nv3_1 falls 65 ps after the root's grant, so the AND-OR below the root is part of the path, and valid's own gate, kept slow so that the setup holds 30 ps at the ff corners, rises 364 ps after the last address bit.
 
 ## Engine prediction
 
-`thorn_timer.engine.wta_tree.predict` adds to the engine's or_node path (three a-to-y delays and one a-to-gan from the or_node sizing deck, with 5 fF on each grant) two stage delays of the form C·(vdd/2)/I: the root's falling grant into its real load of four oai22 and eight nor2 inputs, and the oai22 pull-up into 10 fF. Its or_node deck is the schematic, which carries the drawn junctions. At ss, -40 C, 1.0 V it predicts 1.76 ns, where the schematic of the tree with leaf 0 alone and an ideal 80 ps edge takes 1.84 ns (`.venv/bin/python -m pytest tests/test_engine_wta_tree.py -rP` at commit 3e05b31). The test holds the ratio between 0.75 and 1.33. The engine knows nothing yet of the wiring, inside the cells or between them.
+`thorn_timer.engine.wta_tree.predict` adds to the engine's or_node path (three a-to-y delays and one a-to-gan from the or_node sizing deck, with 5 fF on each grant) two stage delays of the form C·(vdd/2)/I: the root's falling grant into its real load of three oai22 inputs and one oai22_valid input, and the oai22 pull-up into 10 fF. It still takes the or_node latch for the root and the address oai22 for valid, so it knows neither the sense-amplifier root nor valid's weaker gate nor the level-3 results that come after the root's grant. tests/test_engine_wta_tree.py holds its ratio to the schematic of the tree with leaf 0 alone at ss, -40 C, 1.0 V between 0.75 and 1.33, and it passes. Sizing the tree's path on drawn parasitics is the engine's next step.
 
 ## Faults
 
-The two planted faults of or_node are patches in tests/faults, built with `make views` and judged by signoff's faults check.
+The two planted faults of the tree are patches in tests/faults, built with `make views` and judged by signoff's faults check.
 
-- latch_shrunk sets the four cross-coupled devices of the latch to 0.42 um by 2 um, which slows its regeneration. It is judged against spec:time_resolution. Its figures in the patch are of the tree before its rebuild. The patch also draws the cell's pMOS latch strip again without the fingers of MLPA2 and MLPB2.
-- foot_oversized makes the foot ten times wider, 12.6 um. A node with both inputs high then fires much sooner than one with a single input, and the late half of an s4 pattern eats the head start of the early leaf. It is judged against the project's own row spec:head_start. The foot sweep of the study "OR levels and foot" shows the trend on the stand-in schematic at ss, -40 C, 1.0 V: 79 ps of head start at 0.84 um, 46 ps at 1.26 um, 12 ps at 3.5 um and 1 ps at 8 um.
+- latch_shrunk sets the cross-coupled pair of the root's sense-amplifier arbiter (MKA, MKB, MXA and MXB of or_root) to 0.42 um by 2 um, which slows its regeneration. It is judged against spec:time_resolution.
+- foot_oversized makes the foot of or_node and or_node_high ten times wider, 12.6 um. A node with both inputs high then fires much sooner than one with a single input, and the late half of an s4 pattern eats the head start of the early leaf. It is judged against the project's own row spec:head_start. The foot sweep of the study "OR levels and foot" shows the trend on the stand-in schematic at ss, -40 C, 1.0 V: 79 ps of head start at 0.84 um, 46 ps at 1.26 um, 12 ps at 3.5 um and 1 ps at 8 um.
 
-Both rows fail on the extracted tree of dense cells without any fault, so signoff counts neither fault as caught, and both stay open under wta16:faults in signoff/pending.
+Both rows fail on the extracted tree without any fault, so signoff counts neither fault as caught, and both stay open under wta16:faults in signoff/pending. tests/test_faults.py checks that each patch changes only its devices and that the patched cells still draw.
 
 ## Crossings
 
-`.venv/bin/python doc/studies/wta_tree/crossings.py 5` ran the tree bench on the schematic outside CI at ten supply and temperature crossings, on the tree before its rebuild (the study "wta_tree bench", section "Crossings"). fs, 125 C, 1.0 V failed there. The crossings have not been run on the rebuilt tree, whose corners are not closed, and thorn:crossings:wta_tree in signoff/pending says so.
+`.venv/bin/python doc/studies/wta_tree/crossings.py 5` ran the tree bench on the schematic outside CI at ten supply and temperature crossings, on the tree before its rebuild (the study "wta_tree bench", section "Crossings"). fs, 125 C, 1.0 V failed there. The crossings have not been run on the tree with the sense-amplifier root, whose corners are not closed, and thorn:crossings:wta_tree in signoff/pending says so.
