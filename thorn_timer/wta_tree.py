@@ -104,8 +104,7 @@ def results(level, node):
 def _and_or(level, node):
     """The gates of one node. v = ga v(left) + gb v(right), a_k = ga a_k(left) + gb a_k(right) for the bits
     below, and a_k = gb v(right) for the bit that the node decides, each as one inverting gate on the node's
-    grants and its children's results, whose polarity alternates from level to level. The grant sits next to
-    the output node in every gate, since it comes last."""
+    grants and its children's results, whose polarity alternates from level to level."""
     ga, gb = grant_nets(level, node)
     made = results(level, node)
     if level == 1:
@@ -113,18 +112,18 @@ def _and_or(level, node):
     left, right = results(level - 1, 2 * node), results(level - 1, 2 * node + 1)
     pair = "aoi22" if active_high(level) else "oai22"
     single = "nand2" if active_high(level) else "nor2"
-    if level == LEVELS:
-        gates = [_gate(pair, made[index], a1=left[index], a2=ga, b1=right[index], b2=gb) for index in range(level)]
-        gates[0] = _gate("oai22_valid", "valid", a1=left[0], a2=ga, b1=right[0], b2=gb)
-    else:
-        gates = [_gate(pair, made[index], a1=ga, a2=left[index], b1=gb, b2=right[index]) for index in range(level)]
-    # The bit decided here: a and b of nand2 and nor2 are ordered so that a is next to the output in nand2
-    # and b in nor2.
-    if single == "nand2":
-        gates.append(_gate(single, made[level], a=gb, b=right[0]))
-    else:
-        gates.append(_gate(single, made[level], a=gb, b=right[0]) if level == LEVELS
-                     else _gate(single, made[level], a=right[0], b=gb))
+
+    # The later input takes the transistor next to the output node (a1 and b1, a of nand2, b of nor2). That is
+    # the grant below the root. At the root the results of level 3 come after the root's grant on the drawn tree.
+    late_results = level == LEVELS
+    gates = []
+    for index in range(level):
+        inputs = (left[index], ga, right[index], gb) if late_results else (ga, left[index], gb, right[index])
+        cell = "oai22_valid" if made[index] == "valid" else pair
+        gates.append(_gate(cell, made[index], **dict(zip(("a1", "a2", "b1", "b2"), inputs))))
+    inner, outer = (right[0], gb) if late_results else (gb, right[0])
+    a, b = (inner, outer) if single == "nand2" else (outer, inner)
+    gates.append(_gate(single, made[level], a=a, b=b))
     return gates
 
 
