@@ -18,7 +18,7 @@ make size     # sizes or_node over the corner grid and writes its sizes (WORKERS
 
 A sizing run is not part of `make check`. Its figures and run time are in the study "or_node sized by the engine".
 
-`make` sets up its own virtual environment in .venv with the pinned packages of requirements.txt. Nothing under build/ is committed. `make check` is the test command, and CI runs it on a clean clone. A whole CI run took 37.6 minutes on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit bf4f34e beside shared/, with an empty HOME): 5.1 minutes of tests (500 passed, 4 expected failures), 25.3 minutes of signoff's spec check, which runs the tree bench on the extracted wta_tree at seven corners and 20 samples, and 6.8 minutes of its faults check. At the slow corners valid does not rise within the run on the extracted tree, so each bisection step there stops at its first failing pattern, and a tree that passes will take longer.
+`make` sets up its own virtual environment in .venv with the pinned packages of requirements.txt. Nothing under build/ is committed. `make check` is the test command, and CI runs it on a clean clone. A whole CI run took 34.1 minutes on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit 9feb987 beside shared/, with an empty HOME): 4.8 minutes of tests (638 passed, 4 expected failures), 20.3 minutes of signoff's spec check, which runs the tree bench on the extracted wta_tree at seven corners and 20 samples, and 8.6 minutes of its faults check. At both ss corners and sf the extracted tree chooses a wrong winner at 100 ps and 200 ps, so the bisection there stops after its first two steps, and a tree that passes everywhere will take longer.
 
 ## What the machine must have
 
