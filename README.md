@@ -38,7 +38,7 @@ A sizing run is not part of `make check`. Its figures and run time are in the st
 |---|---|
 | thorn_timer/ | devices, cell descriptions, layout primitives, the generator and the sizing engine (thorn_timer/engine) |
 | reference/ | numpy reference solver, which imports nothing from thorn_timer |
-| benches/ | ngspice decks, and the generator of the tree bench |
+| benches/ | ngspice decks, the hit driver of the tree bench and the generator of its random orders |
 | signoff/ | sign-off configuration, the copy of the locked limits, pending items |
 | tests/ | pytest; tests/cases holds the project's own inputs, tests/faults the planted faults |
 | doc/ | design review table, cell notes, and studies with the decks that made their figures (doc/studies) |

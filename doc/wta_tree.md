@@ -31,20 +31,20 @@ The root is or_root, a precharged sense-amplifier arbiter with hold devices (the
 | MPA, MPB (precharge) | 4 / 0.35 | MIA, MIB (inputs) | 4 / 0.15 |
 | MKA, MKB (cross pMOS) | 4 / 0.35 | MFPA, MFPB (filter) | 4 / 0.35 |
 | MXA, MXB (cross nMOS) | 3.745 / 0.15 | MFNA, MFNB | 0.42 / 0.15 |
-| MHA, MHB (hold) | 0.42 / 0.35 | MGPA, MGPB | 0.42 / 0.35 |
+| MHA, MHB (hold) | 0.42 / 0.35 | MGPA, MGPB | 1.26 / 0.35 |
 | MTS, MDS | 0.84 / 0.5 | MGNA, MGNB | 4 / 0.15, two fingers |
 | MTYA, MTYB, MDYA, MDYB | 0.84 / 0.15 | | |
 
-The nodes of levels 1 to 3 keep the sizes of the OR levels study and the latch study.
+The nodes of levels 1 to 3 keep the sizes of the OR levels study and the latch study, except where or_node_high drives the AND-OR straight from its filter (second column of the last rows).
 
 | device | W/L (um) | device | W/L (um) |
 | --- | --- | --- | --- |
 | MPRE | 0.84 / 0.35 | MLPA, MLPB | 0.42 / 0.35 |
-| MKEEP | 0.42 / 1.19 | MLPA2, MLPB2 | 3.92 / 0.35 |
+| MKEEP | 0.42 / 1.19 | MLPA2, MLPB2 | 3.92 / 0.35 (or_node), 5 / 0.35 (or_node_high) |
 | MA, MB | 2.82 / 0.15 | MLNA2, MLNB2 | 1.18 / 0.27 |
 | MFOOT | 1.26 / 0.15 | MLNA, MLNB | 2.37 / 0.15 |
-| MYP | 6.34 / 0.35 | MFPA, MFPB | 2.94 / 0.35 |
-| MYN | 0.42 / 0.15 | MFNA, MFNB | 0.42 / 0.15 |
+| MYP | 6.34 / 0.35 | MFPA, MFPB | 2.94 / 0.35 (or_node), 4.5 / 0.35 (or_node_high) |
+| MYN | 0.42 / 0.15 | MFNA, MFNB | 0.42 / 0.15 (or_node), 1.26 / 0.15 (or_node_high) |
 | MTS, MDS | 0.84 / 0.5 | MGAP, MGBP (or_node) | 0.84 / 0.35 |
 | MTY, MDY, MTO, MDO | 0.84 / 0.15 | MGAN, MGBN (or_node) | 2.8 / 0.15 |
 
@@ -59,19 +59,20 @@ Each result is one inverting gate on the node's grants and its children's result
 
 | level | grants | gates | results |
 | --- | --- | --- | --- |
-| 1 | active high | nor2 for v, inv for bit 0 | active low (nv1, na0_1) |
+| 1 | active high | nor2_falling for v, inv for bit 0 | active low (nv1, na0_1) |
 | 2 | active low | oai22 for v and bit 0, nor2 for bit 1 | active high (v2, a0_2, a1_2) |
 | 3 | active high | aoi22 for v, bits 0 and 1, nand2 for bit 2 | active low (nv3, na0_3 to na2_3) |
 | root | active low | oai22_valid for valid, oai22 for addr0 to addr2, nor2 for addr3 | valid and addr |
 
-The grant sits next to the output node in every gate, since it comes last. valid has its own oai22 with narrower pMOS than the address gates, so that it rises after the last address bit (rule 12). tests/test_wta_tree.py evaluates the gates of the description as Boolean functions for every leaf and for no grant, checks the chain of one gate per level, and checks every one-hot input at tt on the schematic. tests/test_gates.py checks each gate's truth table at tt on its schematic.
+Below the root the grant sits next to the output node, since it comes last. At the root the results of level 3 take that place, because on the drawn tree they come after the root's grant. valid has its own oai22 with narrower pMOS than the address gates, so that it rises after the last address bit (rule 12). tests/test_wta_tree.py evaluates the gates of the description as Boolean functions for every leaf and for no grant, checks the chain of one gate per level, and checks every one-hot input at tt on the schematic. tests/test_gates.py checks each gate's truth table at tt on its schematic.
 
 | cell | function | nMOS W/L (um) | pMOS W/L (um) | used for |
 | --- | --- | --- | --- | --- |
 | oai22 | not ((a1 + a2)(b1 + b2)) | 0.42 / 0.15 | 5.6 / 0.35 | v2, a0_2, addr0 to addr2 |
-| oai22_valid | not ((a1 + a2)(b1 + b2)) | 0.42 / 0.15 | 2.69 / 0.35 (a1, b1), 3.36 / 0.35 (a2, b2) | valid |
-| aoi22 | not (a1 a2 + b1 b2) | 2.1 / 0.15 | 0.42 / 0.35 | nv3, na0_3, na1_3 |
-| nor2 | not (a + b) | 0.42 / 0.15 | 5.65 / 0.35 (a), 3.39 / 0.35 (b) | nv1, a1_2, addr3 |
+| oai22_valid | not ((a1 + a2)(b1 + b2)) | 0.42 / 0.15 | 1.26 / 0.35 (a1, b1), 2.1 / 0.35 (a2, b2) | valid |
+| aoi22 | not (a1 a2 + b1 b2) | 3.2 / 0.15 | 0.42 / 0.35 | nv3, na0_3, na1_3 |
+| nor2 | not (a + b) | 0.42 / 0.15 | 5.65 / 0.35 | a1_2, addr3 |
+| nor2_falling | not (a + b) | 2.1 / 0.15 | 0.84 / 0.35 | nv1 |
 | nand2 | not (a b) | 2.1 / 0.15 | 0.42 / 0.35 | na2_3 |
 | inv | not a | 1.76 / 0.15 | 0.42 / 0.35 | na0_1 |
 
