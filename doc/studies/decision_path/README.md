@@ -302,7 +302,7 @@ f4 at the 4 um bound, with the gates above. It is the fastest of the four forms 
 
 ## In the tree
 
-The tree took f4 as or_root, and its first extraction showed what the study's bench could not, because that bench drove the level-3 results from ideal sources that settle before the race. In the drawn tree the AND-OR chain below the root came after the root's grant. With leaf 15 first and leaf 14 100 ps later at ss_1v0_m40, nv3_1 fell about 690 ps after the root's grant and valid rose 1.26 ns after it. On the extracted tree the least setup was 2 ps to 8 ps at tt and the ff corners, and -1.0 ps in the first Monte Carlo sample at tt. These figures come from `.venv/bin/python doc/studies/decision_path/tree_probe.py NETLIST --corner CORNER --pattern 15:14` on builds of the working tree that were not committed, so they describe the path and not the tree as committed. The tree as built differs from the chosen sizes in these ways, each kept only where a run of tree_probe.py on the extracted netlist showed the gain.
+The tree took f4 as or_root, and its first extraction showed what the study's bench could not, because that bench drove the level-3 results from ideal sources that settle before the race. In the drawn tree the AND-OR chain below the root came after the root's grant. With leaf 15 first and leaf 14 100 ps later at ss_1v0_m40, nv3_1 fell about 690 ps after the root's grant and valid rose 1.26 ns after it. On the extracted tree the least setup was 2 ps to 8 ps at tt and the ff corners, and -1.0 ps in the first Monte Carlo sample at tt. The setup figures come from `signoff run signoff/wta16.toml` and the crossings from `.venv/bin/python doc/studies/decision_path/tree_probe.py NETLIST --corner CORNER --pattern 15:14` (or the probe that it grew from), on builds of the working tree that were not committed, so they describe the path and not the tree as committed. The tree as built differs from the chosen sizes in these ways, each kept only where a run of tree_probe.py on the extracted netlist showed the gain.
 
 - v at level 1 is a nor2 skewed for its falling edge (nor2_falling, nMOS 2.1 um), since the rising-skewed nor2 took 813 ps there at ss_1v0_m40.
 - At the root the level-3 results take the pMOS next to the output and the grants the outer ones, since the level-3 results come last at every corner run. The address nor2 has 5.65 um pMOS on both inputs.
