@@ -47,14 +47,22 @@ def crosses(time, values, level, falling=True):
     return None if found is None else float(found)
 
 
-def judge_idle(time, waves, vdd, start, stop):
-    """No input: both latch nodes stay above the floor and both grants stay idle from start to stop."""
+def _window(time, waves, start, stop):
+    """(the time steps from start to stop, faults): a missing trace or a run that ends early is a fault."""
     lost = missing(waves)
     if lost:
-        return {"faults": [f"missing trace {name}" for name in lost]}
+        return None, [f"missing trace {name}" for name in lost]
     window = (time >= start) & (time <= stop)
     if not np.any(window) or time[-1] < stop:
-        return {"faults": ["run ends before the window does"]}
+        return None, ["run ends before the window does"]
+    return window, []
+
+
+def judge_idle(time, waves, vdd, start, stop):
+    """No input: both latch nodes stay above the floor and both grants stay idle from start to stop."""
+    window, faults = _window(time, waves, start, stop)
+    if faults:
+        return {"faults": faults}
     found = {"node": min(node_floor(waves[name][window], vdd) for name in ("o1", "o2")),
              "grant": max(grant_move(waves[name][window], vdd) for name in ("gan", "gbn"))}
     found["faults"] = []
@@ -68,12 +76,9 @@ def judge_idle(time, waves, vdd, start, stop):
 def judge_one(time, waves, vdd, start, stop, arrival):
     """a alone at arrival: gan is asserted by the end, gbn never moves, and nothing moves before arrival.
     The delay runs from a to gan, each through vdd/2, where the trace of a is given."""
-    lost = missing(waves)
-    if lost:
-        return {"faults": [f"missing trace {name}" for name in lost]}
-    window = (time >= start) & (time <= stop)
-    if not np.any(window) or time[-1] < stop:
-        return {"faults": ["run ends before the window does"]}
+    window, faults = _window(time, waves, start, stop)
+    if faults:
+        return {"faults": faults}
     before = window & (time < arrival)
     granted = crosses(time, waves["gan"], vdd / 2)
     risen = crosses(time, waves["a"], vdd / 2, falling=False) if len(waves.get("a", ())) else None
