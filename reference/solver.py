@@ -13,6 +13,8 @@ REAL_TOLERANCE = 1e-6   # largest |imag| / |lambda| still taken as a real eigenv
 
 MOSFET = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\S+)((?:\s+\w+=\S+)*)\s*$", re.I)
 SETTING = re.compile(r"(\w+)=(\S+)")
+CAPACITOR = re.compile(r"^(c\S+)\s+(\S+)\s+(\S+)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpa]?)f?\s*$", re.I)
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18}
 
 
 class SolverError(RuntimeError):
@@ -134,10 +136,19 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Capacitor:
+    name: str
+    one: str
+    other: str
+    farads: float
+
+
+@dataclass(frozen=True)
 class Subcircuit:
     name: str
     ports: tuple
     devices: tuple
+    capacitors: tuple = ()
 
     @property
     def internal_nodes(self):
@@ -146,11 +157,15 @@ class Subcircuit:
             for node in (device.drain, device.gate, device.source, device.bulk):
                 if node not in self.ports:
                     nodes.setdefault(node, len(nodes))
+        for capacitor in self.capacitors:
+            for node in (capacitor.one, capacitor.other):
+                if node not in self.ports:
+                    nodes.setdefault(node, len(nodes))
         return tuple(nodes)
 
 
 def parse_subcircuit(text, name, source="<text>"):
-    """The MOSFETs of one subcircuit; any other line inside it raises."""
+    """The MOSFETs and capacitors of one subcircuit; any other line inside it raises."""
     lines = []
     for line in text.splitlines():
         stripped = line.strip()
@@ -159,7 +174,7 @@ def parse_subcircuit(text, name, source="<text>"):
         elif stripped and not stripped.startswith("*"):
             lines.append(stripped)
 
-    ports, devices, inside = None, [], False
+    ports, devices, capacitors, inside = None, [], [], False
     for line in lines:
         words = line.lower().split()
         if words[0] == ".subckt" and len(words) > 1 and words[1] == name.lower():
@@ -167,7 +182,14 @@ def parse_subcircuit(text, name, source="<text>"):
         elif not inside:
             continue
         elif words[0] == ".ends":
-            return Subcircuit(name.lower(), ports, tuple(devices))
+            return Subcircuit(name.lower(), ports, tuple(devices), tuple(capacitors))
+        elif words[0].startswith("c"):
+            found = CAPACITOR.match(line)
+            if not found:
+                raise SolverError(f"{source}: unparsed capacitor in {name}: {line}")
+            one, other = found.group(2).lower(), found.group(3).lower()
+            capacitors.append(Capacitor(found.group(1).lower(), one, other,
+                                        float(found.group(4)) * SCALE[found.group(5).lower()]))
         else:
             found = MOSFET.match(line.lower())
             if not found:
@@ -254,6 +276,8 @@ def nodal_matrices(subcircuit, instance, vectors):
         _branch(capacitance, index, physical["g"], physical["b"], value["cgbo"])
         _branch(capacitance, index, physical["b"], physical["d"], value["capbd"])
         _branch(capacitance, index, physical["b"], physical["s"], value["capbs"])
+    for capacitor in subcircuit.capacitors:
+        _branch(capacitance, index, capacitor.one, capacitor.other, capacitor.farads)
     return nodes, conductance, capacitance
 
 

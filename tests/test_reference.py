@@ -22,13 +22,14 @@ DIODE = "@m.xdiode.msky130_fd_pr__nfet_01v8_lvt"
 BIAS_A = 1e-6
 
 # TOLERANCES
-# The engine's tau is c_diff / (gm_n + gm_p - gds_n - gds_p) of the latch pair alone, with c_diff read at 10 MHz.
-# It leaves out the filter pfets, whose gates and sources sit on o1 and o2, every other conductance on the latch
-# nodes, and the capacitance of n1 and n2 behind the degeneration. The reference leaves out the kit's drain and
+# The engine's tau is c_diff / (gm_n + gm_p - gds_n - gds_p) of the root's cross-coupled pair alone, with c_diff
+# read at 10 MHz. It leaves out the filter pfets, whose gates and sources sit on o1 and o2, every other
+# conductance on the latch nodes, and the capacitance of s1 and s2 behind the degeneration. The reference leaves out the kit's drain and
 # source resistances and the 50 ohm body resistors, which ngspice does not report. The figures after each limit
-# are what `.venv/bin/python -m pytest tests/test_reference.py -rP` printed at commit 534fa27.
-TAU_ENGINE = 0.10        # ratios 0.967 to 1.001
-TAU_AC = 0.05            # ratios 1.001 to 1.026
+# are what `.venv/bin/python -m pytest tests/test_reference.py -rP` printed: for the tau, on the root's latch with
+# its drawn junctions and extracted wiring at the sizes of the sense-amplifier root; for the rest, at commit 534fa27.
+TAU_ENGINE = 0.10        # ratios 0.990 to 0.995
+TAU_AC = 0.05            # ratios 0.993 to 1.032
 TRIP_ENGINE_MV = 5.0     # -3.65 mV to -1.56 mV, where a factor of 2 in current is 20 mV to 32 mV
 TRIP_REFERENCE_MV = 0.1  # within 0.0005 mV
 STAMP = 0.002            # of the largest entry, within 7.4e-5
@@ -41,22 +42,21 @@ def checked(deck, folder):
     return output
 
 
-@pytest.fixture(scope="module", params=CORNERS, ids=lambda corner: corner.name)
-def latch(request, tmp_path_factory, pdk_root):
-    corner = request.param
+@pytest.fixture(scope="module", params=range(3), ids=("tt_1v2_27", "ss_1v0_m40", "ff_1v4_125"))
+def latch(request, engine_tree, tmp_path_factory):
+    """The root's latch as the engine simulated it, wiring included, and the reference's tau at one corner."""
+    corner = engine_tree.corners[request.param]
     folder = tmp_path_factory.mktemp(f"latch_{corner.name}")
-    cell = description.load(or_node.DESCRIPTION)
-    engine = or_node.evaluate(or_node.sizes_of(or_node.values_of(cell)), [corner], folder / "engine",
-                              workers=1)[corner.name]
+    raw = engine_tree.raw[corner.name]
+    engine = or_node.derived(raw["tree"], raw["nodes"])
 
-    # the reference runs on the netlist the engine simulated, diffusion included
-    netlist = folder / "engine" / "or_node.spice"
-    subcircuit = solver.read_subcircuit(netlist, "or_node")
+    # the reference runs on the netlist the engine simulated, junctions and extracted wiring included
+    subcircuit = solver.read_subcircuit(engine_tree.netlist, "or_root")
     saves = folder / "saves.spice"
     saves.write_text(solver.save_lines(subcircuit, INSTANCE))
-    deck = ngspice.bench((DECKS / "or_node_op.sp").read_text(), corner, [netlist, saves])
+    deck = ngspice.bench((DECKS / "or_root_op.sp").read_text(), corner, [engine_tree.netlist, saves])
     checked(deck, folder / "reference")
-    vectors = solver.read_raw(folder / "reference" / "or_node_op.raw")
+    vectors = solver.read_raw(folder / "reference" / "or_root_op.raw")
     return engine, subcircuit, vectors, solver.latch_tau_s(subcircuit, INSTANCE, vectors)
 
 
@@ -123,9 +123,9 @@ def test_the_simulated_tau_matches_the_reference(latch):
     assert engine["tau_ns"] == pytest.approx(tau * 1e9, rel=TAU_AC)
 
 
-def test_the_engine_netlist_is_the_schematic_with_diffusion(latch):
+def test_the_engine_netlist_is_the_schematic_with_junctions_and_wiring(latch):
     _, subcircuit, _, _ = latch
-    schematic = solver.read_subcircuit(ROOT / "build" / "spice" / "or_node.spice", "or_node")
+    schematic = solver.read_subcircuit(ROOT / "build" / "spice" / "or_root.spice", "or_root")
 
     def drawn(device):
         return (device.name, device.drain, device.gate, device.source, device.bulk, device.model,
@@ -134,6 +134,7 @@ def test_the_engine_netlist_is_the_schematic_with_diffusion(latch):
     assert subcircuit.ports == schematic.ports
     assert [drawn(device) for device in subcircuit.devices] == [drawn(device) for device in schematic.devices]
     assert all(device.settings.get("ad", 0) > 0 for device in subcircuit.devices)
+    assert {"o1", "o2", "g1", "g2"} <= {capacitor.one for capacitor in subcircuit.capacitors}
 
 
 # TRIP POINT
@@ -230,6 +231,20 @@ def test_an_unparsed_netlist_line_raises():
         solver.parse_subcircuit(text, "cell")
 
 
+@pytest.mark.parametrize("value", ["2.5f", "2.5e-15", "0.0025p"])
+def test_a_wiring_capacitor_is_read_in_farads(value):
+    text = f".subckt cell a vss\nXM1 a a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\ncw_a a vss {value}\n.ends cell\n"
+    capacitor = solver.parse_subcircuit(text, "cell").capacitors[0]
+    assert (capacitor.one, capacitor.other) == ("a", "vss")
+    assert capacitor.farads == pytest.approx(2.5e-15)
+
+
+def test_a_garbled_capacitor_raises():
+    text = ".subckt cell a vss\nXM1 a a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\ncw_a a vss two\n.ends cell\n"
+    with pytest.raises(solver.SolverError, match="unparsed capacitor"):
+        solver.parse_subcircuit(text, "cell")
+
+
 # EIGENVALUES
 
 @pytest.mark.parametrize("matrix", [[[2e9, 1e9], [0.0, 5e9]], [[5e9, 1e9], [0.0, 2e9]]], ids=["rising", "falling"])
@@ -317,6 +332,13 @@ def latch_vectors(subcircuit, junction_f):
 def test_a_latch_with_capacitance_on_every_node_gives_its_tau():
     subcircuit = solver.parse_subcircuit(LATCH, "latch")
     tau = solver.latch_tau_s(subcircuit, "xlatch", latch_vectors(subcircuit, (2e-15, 2e-15)))
+    assert tau == pytest.approx(2e-15 / (1e-4 - 1e-5), rel=1e-9)
+
+
+def test_a_wiring_capacitor_adds_to_its_node():
+    # 1 fF of junction and 1 fF of wiring on each node give the tau of 2 fF
+    subcircuit = solver.parse_subcircuit(LATCH.replace(".ends", "cw_a a vss 1f\ncw_b b vss 1f\n.ends"), "latch")
+    tau = solver.latch_tau_s(subcircuit, "xlatch", latch_vectors(subcircuit, (1e-15, 1e-15)))
     assert tau == pytest.approx(2e-15 / (1e-4 - 1e-5), rel=1e-9)
 
 

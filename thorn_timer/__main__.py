@@ -50,29 +50,34 @@ def size(arguments, argv=None):
         raise ValueError(f"no sizing problem is written for {arguments.cell}; thorn-timer sizes or_node")
     grid = choose(arguments.corners)
     full = grids.grid()
-    folder = Path(arguments.folder or tempfile.mkdtemp(prefix="thorn-size-"))
-    print(f"sizing or_node over {len(grid)} corners, at most {arguments.evaluations} evaluations, "
+    folder = Path(arguments.folder or tempfile.mkdtemp(prefix="thorn-size-")).resolve()
+    print(f"sizing or_node in the tree over {len(grid)} corners, at most {arguments.evaluations} evaluations a round, "
           f"{arguments.workers} workers, seed {arguments.seed}, runs in {folder}")
     outcome = or_node.size(grid, folder / "search", arguments.workers, arguments.evaluations, arguments.rounds,
                            arguments.seed)
     results = outcome.results
     if [c.name for c in grid] != [c.name for c in full]:
-        results = or_node.evaluate(outcome.sizes, full, folder / "grid", arguments.workers, seed=arguments.seed)
+        drawn = or_node.draw(outcome.sizes, folder / "grid")
+        results = or_node.evaluate(outcome.sizes, full, folder / "grid" / "runs", drawn, arguments.workers,
+                                   seed=arguments.seed)
     names = [corner.name for corner in full]
-    tau, constraint = or_node.judge(results, names)
+    path, constraint = or_node.judge(results, names)
     text = "\n\n".join([
         f"Chosen sizes, from {outcome.evaluations} evaluations ({outcome.runs} ngspice runs) over {len(grid)} corners "
         f"in {outcome.seconds / 60:.1f} minutes, with the active corners {', '.join(outcome.active)}:",
         report.sizes_table(outcome.sizes),
-        f"Over the full grid of {len(full)} corners:\n{report.summary(tau, constraint)}",
+        f"Wiring of each round in fF, from the cells drawn at the round's sizes and extracted alone:\n"
+        f"{report.wiring_table(outcome.rounds)}",
+        f"Over the full grid of {len(full)} corners, each on the drawing of its sizes:\n{report.summary(path, constraint)}",
         report.corner_table(results, names)])
     print(text)
     if arguments.report:
         command = " ".join(["thorn-timer", *(argv if argv is not None else sys.argv[1:])])
         Path(arguments.report).write_text(f"Written by `{command}`, which printed the same.\n\n{text}\n")
     if arguments.write:
-        sizes.write(or_node.DESCRIPTION, outcome.sizes)
-        print(f"wrote the sizes into {or_node.DESCRIPTION}")
+        for cell, chosen in outcome.sizes.items():
+            sizes.write(or_node.DESCRIPTIONS[cell], chosen)
+            print(f"wrote the sizes into {or_node.DESCRIPTIONS[cell]}")
     return 0
 
 
@@ -85,8 +90,8 @@ def main(argv=None):
     sizer = commands.add_parser("size", help="size a cell for the worst corner and write its sizes into its description")
     sizer.add_argument("cell")
     sizer.add_argument("--corners", default="grid", help="'grid' (default), 'locked' or corner names joined by commas")
-    sizer.add_argument("--evaluations", type=int, default=60, help="most optimiser evaluations in one round")
-    sizer.add_argument("--rounds", type=int, default=8, help="most rounds, each after a whole-grid evaluation")
+    sizer.add_argument("--evaluations", type=int, default=40, help="most optimiser evaluations in one round")
+    sizer.add_argument("--rounds", type=int, default=6, help="most rounds, each drawing the tree and evaluating the whole grid")
     sizer.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
     sizer.add_argument("--seed", type=int, default=1)
     sizer.add_argument("--folder", type=Path, help="where the runs go (default: a new temporary folder)")
