@@ -184,8 +184,8 @@ Review of the tree redesign
 
 The first drawn tree missed its latency and resolution rows after extraction, and the plan gained rules for
 drawing the tree on its parasitics. A review of those rules found the cases below, worked at ss, -40 C, 1.0 V with
-short decks. The drawn junctions in the schematics and the dense cells (rules 1 and 2) are built. The floorplan and
-the sizing on drawn parasitics are not, and the tree's rows stay open with their measured figures.
+short decks. The drawn junctions in the schematics, the dense cells and the sizing on drawn parasitics (rules 1, 2
+and 7) are built. The floorplan is not, and the tree's rows that fail stay open with their measured figures.
 
 .. list-table::
    :header-rows: 1
@@ -202,11 +202,13 @@ the sizing on drawn parasitics are not, and the tree's rows stay open with their
      - high
      - The floor on the root's head start is 40 ps, set together with the foot width and the OR levels' share of
        the latency from one sweep of the foot at drawn parasitics.
-     - The tree bench prints tree.head_start_ps, the project's own row spec:head_start holds it at 40 ps, and
-       foot_oversized is planted against that row. The foot sweep of the study "OR levels and foot" chose a
-       1.26 um foot, which keeps 47 ps at ss, -40 C, 1.0 V on the stand-in schematic (the study "Critical path
-       of the tree"). In a 20-sample Monte Carlo there, 12 samples fall below 40 ps. The row and the fault
-       stay open in signoff/pending (``wta16:spec:head_start``, ``wta16:faults:*``).
+     - The tree bench prints tree.head_start_ps, and the project's own row spec:head_start holds it at 40 ps.
+       The engine sizes the OR levels with the head start of the patterns s4a and s4b as a constraint at all 45
+       corners of its grid, on the tree drawn and extracted at each round's sizes (the note "Sizing engine"). At
+       the sizes it chose (a 1.4 um foot, 4 um inputs) the extracted tree keeps 51.6 ps at ss_1v0_125, its least
+       of the seven corners, and 57.0 ps at ss_1v0_m40 (`signoff run signoff/wta16.toml`, the study "The tree
+       sized on drawn parasitics"), so the row is met. foot_oversized is planted against it. The Monte Carlo of
+       the head start at the slow corners has not been run at these sizes (``thorn:characterise:wta_tree``).
    * - T2
      - The latency split did not add up. The fastest latch probed grants 687 ps after a 100 ps lead into 10 fF, and
        three OR levels take 1.07 ns with 8 fF on x.
@@ -218,11 +220,11 @@ the sizing on drawn parasitics are not, and the tree's rows stay open with their
        cell and the met2 routes of the floorplan (tests/test_standin.py). On it a leaf reaches valid in 2.50 ns
        at ss, -40 C, 1.0 V, against 1.7 ns (the study "Critical path of the tree", with the attempts that led
        there). Alternating levels lost the head start, so every level below the root is a footed dynamic OR.
-       The cells are now drawn dense and their schematics carry the drawn junctions. With arrivals held 6 ns,
-       the slowest right pattern of the extracted tree reaches valid 3.31 ns after its first hit at ss, -40 C,
-       1.0 V, against 2.01 ns on the schematic with junctions: the routes between the cells carry four to seven
-       times the route capacitance of the stand-in (the study "Dense cells"). Open as wta16:spec:latency and
-       wta16:spec:time_resolution.
+       The engine now scores the path from a leaf to valid on the tree drawn and extracted at each round's sizes,
+       with each cell's own wiring, the tree's routes and their coupling, and the real fan-out of every net. At
+       the sizes it chose it gives 3.145 ns at ss_1v0_m40, and the tree bench on the extracted tree gives
+       3.161 ns for the same pattern. The OR levels' sizes alone do not reach 1.7 ns. Open as
+       wta16:spec:latency and wta16:spec:time_resolution.
    * - T3
      - A compact tree under a wide comparator row gives hit routes about 100 um longer at the end leaves than at
        the middle ones, about 115 ps of skew, which the tree bench cannot see because it drives the tree's pins.

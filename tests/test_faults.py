@@ -4,15 +4,15 @@ import subprocess
 import pytest
 
 from thorn_timer import description
-from thorn_timer.layout import rows
+from thorn_timer.layout import blocks, rows
 from conftest import ROOT
 
 FAULTS = ROOT / "tests" / "faults"
 CELLS = ROOT / "thorn_timer" / "cells"
 # patch: {(cell, device): (w, l or None where l stays)}
 PLANTED = {
-    "foot_oversized.patch": {(cell, "MFOOT"): (12.6, None) for cell in ("or_node", "or_node_high")},
-    "latch_shrunk.patch": {("or_root", name): (0.42, 2.0) for name in ("MKA", "MKB", "MXA", "MXB")},
+    "foot_oversized.patch": {(cell, "MFOOT"): (14.0, None) for cell in ("or_node", "or_node_high")},
+    "latch_shrunk.patch": {("or_root", name): (0.42, 1.5) for name in ("MKA", "MKB", "MXA", "MXB")},
 }
 
 
@@ -39,5 +39,7 @@ def test_a_fault_says_what_it_is_and_plants_its_sizes(tmp_path, pdk_root, name):
             assert (faulty[device].w, faulty[device].l) != (clean[device].w, clean[device].l)
         assert {d for d in faulty if faulty[d] != clean[d]} == set(planted)
         assert rows.draw(description.load(cells / f"{cell}.toml")).width > 0
+    # signoff builds the fault with make, which draws the tree too
+    assert blocks.draw(description.load(cells / "wta_tree.toml")).width > 0
     untouched = {path.name for path in CELLS.glob("*.toml")} - {f"{cell}.toml" for cell in touched}
     assert all((cells / file).read_text() == (CELLS / file).read_text() for file in untouched)

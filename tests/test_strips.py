@@ -94,27 +94,27 @@ def _line(text, name):
 
 
 def test_an_outer_diffusion(or_node):
-    # MB's source f ends the first nMOS strip: 2.82 um by 0.285 um
+    # MB's source f ends the first nMOS strip: 4 um by 0.285 um
     sizes = _line(description.spice(or_node), "MB")
-    assert sizes["as"] == pytest.approx(2.82 * 0.285, abs=1e-4)
-    assert sizes["ps"] == pytest.approx(2 * (2.82 + 0.285), abs=1e-3)
+    assert sizes["as"] == pytest.approx(4.0 * 0.285, abs=1e-4)
+    assert sizes["ps"] == pytest.approx(2 * (4.0 + 0.285), abs=1e-3)
 
 
 def test_a_shared_diffusion_is_split_in_half(or_node):
-    # MA and MB share x, 2.82 um by 0.28 um, and each takes half of its area and perimeter
+    # MA and MB share x, 4 um by 0.28 um, and each takes half of its area and perimeter
     text = description.spice(or_node)
     for name in ("MA", "MB"):
         sizes = _line(text, name)
-        assert sizes["ad"] == pytest.approx(2.82 * 0.28 / 2, abs=1e-4)
-        assert sizes["pd"] == pytest.approx(2.82 + 0.28, abs=1e-3)
+        assert sizes["ad"] == pytest.approx(4.0 * 0.28 / 2, abs=1e-4)
+        assert sizes["pd"] == pytest.approx(4.0 + 0.28, abs=1e-3)
 
 
 def test_a_finger_pair_keeps_its_inner_drain_whole(or_node):
-    # MYP is two fingers of 3.17 um with y between them, 0.28 um long
+    # MYP is two fingers of 3.88 um with y between them, 0.28 um long
     sizes = _line(description.spice(or_node), "MYP")
     assert sizes["nf"] == 2
-    assert sizes["ad"] == pytest.approx(3.17 * 0.28, abs=1e-4)
-    assert sizes["pd"] == pytest.approx(2 * (3.17 + 0.28), abs=1e-3)
+    assert sizes["ad"] == pytest.approx(3.88 * 0.28, abs=1e-4)
+    assert sizes["pd"] == pytest.approx(2 * (3.88 + 0.28), abs=1e-3)
 
 
 def test_a_stepped_series_node(or_node):

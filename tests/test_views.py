@@ -69,11 +69,11 @@ def test_the_height_matches_the_stack_worked_out_by_hand(built, pdk_root):
     outline = [p for p in gds.polygons if (p.layer, p.datatype) == (235, 4)]
     assert len(outline) == 1
 
-    # Tap and margin 0.61 um and 0.27 um to the nMOS row, whose widest finger is MA at 2.82 um. The first track
+    # Tap and margin 0.61 um and 0.27 um to the nMOS row, whose widest finger is MA at 4 um. The first track
     # is 0.295 um above it, the tracks 0.34 um apart, and the pMOS row 0.32 um above the last. Its widest finger
-    # is MYP's 3.17 um half, and 0.27 um, 0.41 um and 0.2 um reach the top.
+    # is MYP's 3.88 um half, and 0.27 um, 0.41 um and 0.2 um reach the top.
     tracks = max(drawn.channel.values()) + 1
-    height = 0.2 + 0.41 + 0.27 + 2.82 + 0.295 + 0.34 * (tracks - 1) + 0.32 + 3.17 + 0.27 + 0.41 + 0.2
+    height = 0.2 + 0.41 + 0.27 + 4.0 + 0.295 + 0.34 * (tracks - 1) + 0.32 + 3.88 + 0.27 + 0.41 + 0.2
     assert (y1 - y0) == pytest.approx(height, abs=1e-6)
     assert outline[0].area() == pytest.approx((x1 - x0) * height, rel=1e-6)
 

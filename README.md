@@ -6,17 +6,17 @@ Each cell is one description in thorn_timer/cells/ (ports, devices, and the diff
 
 thorn_timer/cells/wta_tree.toml is written by `python -m thorn_timer.wta_tree` and committed beside its generator, and the four random arrival orders in benches/tree.sp are printed by `python3 benches/orders.py`. The tests fail when either differs from what its generator writes.
 
-The sizing engine in thorn_timer/engine (the note "Sizing engine") gives a cell its first sizes from hand equations, simulates it over every process, supply and temperature of the locked corners, and lets the worst corner decide. It writes the chosen sizes back into the cell's description. A numpy reference solver in reference/ recomputes the engine's latch tau and trip points from ngspice operating points.
+The sizing engine in thorn_timer/engine (the note "Sizing engine") gives the OR levels of the tree their first sizes from hand equations, then sizes them on what is drawn: each round draws the cells and the tree at the round's sizes, extracts them with `signoff extract`, and simulates the path from a leaf to valid and the head start at the root over every process, supply and temperature of the locked corners, so that the worst corner decides. It writes the chosen sizes back into the cells' descriptions. A numpy reference solver in reference/ recomputes the engine's latch tau and trip points from ngspice operating points.
 
 ## Use
 
 ```
 make          # builds build/spice, build/gds and build/lef for every cell
 make check    # runs the tests, then signoff on what was just built, then prints signoff/pending
-make size     # sizes or_node over the corner grid and writes its sizes (WORKERS=4 for four ngspice runs at once)
+make size     # sizes the tree's OR levels over the corner grid on drawn parasitics and writes their sizes (WORKERS=4 for four ngspice runs at once)
 ```
 
-A sizing run is not part of `make check`. Its figures and run time are in the study "or_node sized by the engine".
+A sizing run is not part of `make check`. Its figures and run time are in the study "The tree sized on drawn parasitics".
 
 `make` sets up its own virtual environment in .venv with the pinned packages of requirements.txt. Nothing under build/ is committed. `make check` is the test command, and CI runs it on a clean clone. A whole CI run took 34.1 minutes on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit 9feb987 beside shared/, with an empty HOME): 4.8 minutes of tests (638 passed, 4 expected failures), 20.3 minutes of signoff's spec check, which runs the tree bench on the extracted wta_tree at seven corners and 20 samples, and 8.6 minutes of its faults check. At both ss corners and sf the extracted tree chooses a wrong winner at 100 ps and 200 ps, so the bisection there stops after its first two steps, and a tree that passes everywhere will take longer.
 

@@ -29,35 +29,39 @@ thorn_timer/engine/batch.py runs jobs on a pool of workers. Each worker has its 
 
 thorn_timer/engine/score.py picks the worst corner: the least margin over every corner and limit, each margin divided by its limit's scale. A tie keeps the first corner of the grid's order. A missing corner, a missing figure or a figure that is not a finite number fails.
 
-The optimiser (thorn_timer/engine/or_node.py, `size`) works in rounds. Each round evaluates the whole grid, adds the corners that decide there (the greatest tau and the least margin of each limit) to an active set, and runs scipy's COBYLA on the active set alone, in the logarithm of each size. COBYLA lowers a merit: the worst tau in ns, plus 100 ns for each unit of margin that a limit misses at its worst corner. The shortfalls of the limits are added, not the largest taken, so that a limit that can be met is not given up to match one that cannot. Each round starts COBYLA afresh from the point it reached, because on the 10 nm grid of sizes it can settle early on a flat step. The rounds end once the corners that decide the grid are all in the set and the last round lowered the merit by less than 1%, or after eight rounds. The result is the point whose whole-grid evaluation has the lowest merit. COBYLA draws no random numbers, so the same command gives the same sizes with any number of workers.
+The optimiser (thorn_timer/engine/or_node.py, `size`) works in rounds, and each round starts by drawing. It draws every cell of wta_tree at the round's sizes and extracts each alone with `signoff extract`, then draws the tree as a block and extracts it whole (thorn_timer/engine/parasitics.py). It then evaluates the whole grid on those parasitics, adds the corners that decide there (the longest path and the least margin of each constraint) to an active set, and runs scipy's COBYLA on the active set alone, in the logarithm of each size, with the round's parasitics held. COBYLA lowers a merit: the worst leaf-to-valid path in ns, plus 100 ns for each unit of margin that a constraint misses at its worst corner. The shortfalls are added, not the largest taken, so that a constraint that can be met is not given up to match one that cannot. Each round starts COBYLA afresh from the point it reached, because on the 10 nm grid of sizes it can settle early on a flat step.
 
-## or_node
+The rounds end once no net's wiring moved by more than 5% from the round before, the corners that decide the grid are all in the set, and the last round lowered the merit by less than 1%; or after the number of rounds asked for (six by default). A net with less than 0.05 fF of wiring is judged against 0.05 fF, so a few aF on a node between two gates cannot keep the rounds going. Where the block router cannot draw the tree at the point that COBYLA reached, the step back to the last drawn point is halved, up to three times, and the rounds stop at the last drawn point if none of those draws; the log says so. The start itself must draw. The result is the point whose whole-grid evaluation, on its own drawing, has the lowest merit. COBYLA draws no random numbers, so the same command gives the same sizes with any number of workers.
 
-The sizing deck is thorn_timer/engine/decks/or_node.sp. The netlist is the schematic, which carries each device's drawn junctions (the note "or_node layout"), because the extracted netlist will have them. It carries no wiring. The wiring inside the drawn or_node turned out to be the larger load. With leaf 0 alone at tt the root's grant of the extracted wta_tree comes at 2.49 ns, against 1.30 ns on the schematic and 1.51 ns on the extracted netlist without its wiring capacitors (the study "Extracted or_node speed").
+## The tree's path
 
-| figure | what is simulated | limit |
-| --- | --- | --- |
-| tau | the latch held at its metastable point, self and cross admittance at 10 MHz (the objective) | lowest |
-| foot skew | delay to y with both inputs rising together, less that with a alone, y loaded by the a input of a parent node | -10 ps to +10 ps |
-| tree path | three a-to-y delays and the a-to-gan delay (gan falling), the latest grant of a four-level tree | 1.7 ns, leaving 0.3 ns of the 2 ns latency for the winner AND, the encoder and their wiring |
-| hold | lowest x over 300 ns with the foot on and both inputs low | above 0.9 vdd |
-| fight | x with a high and the keeper fully on | below 0.1 vdd |
+The netlist of every evaluation is the schematic of wta_tree with each device's drawn junctions, the wiring of each net inside a cell from that cell's own extraction, and the tree's own nets from the tree's extraction (`parasitics.netlist`). A capacitor between two of the tree's nets stays between them, and any other capacitor on a tree net counts to ground. A net's pins inside the cells on it are part of the tree's extraction, so a cell's decks carry the cell's wiring only on its inner nets. Keeping the coupling matters for the head start, because in the late half the two hits of a node and the outputs of sibling nodes rise together and do not load each other. At the engine's sizes and ss, -40 C, 1.0 V the tree deck gives 56.1 ps of head start with the coupling kept and 95.9 ps with it taken to ground, where the extracted tree keeps 57.0 ps in the same deck (`.venv/bin/python doc/studies/tree_engine/coupling.py`).
 
-The root is or_root, whose latch and grant path are drawn as or_node's, so its grant is timed as or_node's.
+Two decks run at each corner, all three temperatures of one process and supply in one run:
 
-The sized devices are the inputs (MA, MB), the foot (MFOOT), the y driver (MYP), the latch pfets (MLPA2, MLPB2), the length of the latch nfets (MLNA2, MLNB2), the NAND inputs (MLNA, MLNB), the filter pfets (MFPA, MFPB) and nfets (MFNA, MFNB), the nfets of the grant inverters (MGAN, MGBN), which pull the active-low grants down, and the keeper length (MKEEP). The first sizing takes the foot from `foot_width_um` for half the skew limit, with the 41 ps a-to-x delay of the hand calculation, and the rest from the description.
+| deck | what is simulated | figure | limit |
+| --- | --- | --- | --- |
+| thorn_timer/engine/decks/tree_path.sp | two trees driven through the tree bench's hit drivers, with the tree bench's patterns s4a (leaf 0, then leaves 8 to 15 100 ps later) and s4b (leaf 15, then leaves 0 to 7), 10 fF on each output | leaf to valid: the later of the two, hit to valid and, for s4b, to the last address bit | 1.7 ns (the objective; the plan's rule 3) |
+| | | head start: the lesser lead of the early root input over the late one | at least 40 ps (the plan's rule 6, the project's own row) |
+| | | wrong address bits at the end of the run | none |
+| | | x skew: the three levels' a-to-x delays with one input less those with two | reported |
+| thorn_timer/engine/decks/nodes.sp | or_root held at its metastable point, both inputs high, self and cross admittance at 10 MHz | root tau | reported |
+| | or_node and or_node_high, lowest x over 300 ns with the foot on and both inputs low | hold | above 0.9 vdd |
+| | or_node and or_node_high, x with a high and the keeper fully on | fight | below 0.1 vdd |
 
-The command writes the chosen sizes into thorn_timer/cells/or_node.toml, so `make` builds the sized cell. `make size` runs it with two workers.
+The sized devices are the dynamic OR of both node cells, which is the same in each (the inputs MA and MB, the foot MFOOT, the y driver MYP and the keeper length MKEEP), the latch pfets (MLPA2, MLPB2) and filter pfets (MFPA, MFPB) of or_node_high, whose filter gives the grants of levels 1 and 3, and the nfets of or_node's grant inverters (MGAN, MGBN), which give the active-low grants of level 2. or_root and the AND-OR gates keep the sizes of the decision path study. The first sizing takes the foot from `foot_width_um` for 5 ps of skew a level, with the 41 ps a-to-x delay of the hand calculation, and the rest from the descriptions.
+
+The foot equation and the tree disagree. `or_node.foot_head_start_ps` takes three levels of the equation's skew from the lead at the hits. At ss, -40 C, 1.0 V with the engine's sizes it leaves 69.5 ps where the tree keeps 56.1 ps, and the x skew that the equation puts at 5.3 ps a level is 0.8 ps over all three levels. The equation sees one pull-down with a step at its gate, while in the tree each input rises with the slope of its child's y. tests/test_engine_or_node.py holds the comparison as an expected failure, listed under thorn:misses:foot_equation.
+
+The command writes the chosen sizes into thorn_timer/cells/or_node.toml and or_node_high.toml, so `make` builds the sized cells. `make size` runs it with two workers.
 
 ```
 .venv/bin/python -m thorn_timer size or_node
 ```
 
-`--corners` takes `grid` (the default), `locked` or corner names joined by commas, `--evaluations` the most COBYLA evaluations in a round, `--rounds` the most rounds, `--workers` the number of ngspice runs at once, `--report FILE` a copy of the printed tables, and `--no-write` leaves the description alone. The figures and the comparison with a typical-only sizing are in the study "or_node sized by the engine".
+`--corners` takes `grid` (the default), `locked` or corner names joined by commas, `--evaluations` the most COBYLA evaluations in a round, `--rounds` the most rounds, `--workers` the number of ngspice runs at once, `--report FILE` a copy of the printed tables, and `--no-write` leaves the descriptions alone. The report gives each round's wiring on x, f, o1, o2, y and the grants of both node cells. The figures and the comparison with a typical-only sizing are in the study "The tree sized on drawn parasitics".
 
-## Tree latency
-
-`thorn_timer.engine.wta_tree.predict(corner, folder)` predicts the latency of wta_tree for one early input. It takes the tree path of or_node from the engine's or_node deck at the corner (three a-to-y delays and one a-to-gan, with 5 fF on each grant) and adds two stages of C (vdd/2) / I: the falling grant gan4_0 of or_root, pulled down by its MGAN, into the part of its load beyond those 5 fF (four oai22 and eight nor2 inputs), and the pull-up of the oai22, two pfets in series, into valid with the 10 fF of a pin. The currents are saturation currents from one operating point of the devices at the corner, and the capacitances come from the drawn sizes. At ss, -40 C, 1.0 V it gives 2.09 ns (1.59 ns of it the or_node path), where the plain schematic of the tree, without junctions or wiring, takes 1.65 ns with an ideal 80 ps edge at leaf 0 (`.venv/bin/python -m pytest tests/test_engine_wta_tree.py -rP`, which prints both).
+`thorn_timer.engine.wta_tree.predict(corners, folder)` gives the engine's latency and head start of the tree at the descriptions' sizes: it draws and extracts as a round does and runs the tree deck.
 
 ## Checks of the engine
 
@@ -69,8 +73,11 @@ The command writes the chosen sizes into thorn_timer/cells/or_node.toml, so `mak
 | the runner: corner marks, seeds, budget, workers' folders, garbled output | tests/test_batch.py |
 | passive corners against the kit's own hh section | tests/test_passive_corners.py |
 | sizes written into a description and nothing else changed | tests/test_sizes.py |
-| the engine deck's delays against benches/or_node.sp, its keeper figures against the keeper deck of the or_node sizing study, its tau against that study's transient fit | tests/test_engine_or_node.py |
-| the engine's tau and trip point against the reference solver at tt 1.2 V 27 C, ss 1.0 V -40 C and ff 1.4 V 125 C | tests/test_reference.py |
-| the gate capacitance of the tree prediction by hand, the root grant's load counted from the description, and the predicted tree latency against a run of wta_tree at ss 1.0 V -40 C, within a factor of 1.33 | tests/test_engine_wta_tree.py |
+| the figures of a corner by hand, unequal values in both orders where a figure is the later, lesser or greater of two, each limit just inside and just outside, the merit | tests/test_engine_or_node.py |
+| the tree deck's latency and head start against a deck of the pattern s4a alone that measures with trig and targ, its keeper figures against the keeper deck of the or_node sizing study, both on the engine's netlist | tests/test_engine_or_node.py |
+| reading the extracted wiring: a missing or garbled netlist and a net the extraction lacks fail; the split of the tree's capacitors into coupling and ground; the 5% stop just either side of it, rising and falling, with the moving net first and last | tests/test_parasitics.py |
+| the rounds: a stand-in optimum, the active set, each round drawn and the last settled, rounds going on while the wiring moves, a step that cannot be drawn halved back, a start that cannot be drawn | tests/test_engine_optimiser.py |
+| the engine's tau of the root's latch and the trip point against the reference solver at tt 1.2 V 27 C, ss 1.0 V -40 C and ff 1.4 V 125 C, within 10% | tests/test_reference.py |
+| the engine's latency and head start against the same deck on the extracted tree at tt 1.2 V 27 C and ss 1.0 V -40 C, within 10% and 10 ps | tests/test_engine_wta_tree.py |
 
-The reference solver reads an ASCII raw file of the operating point with every device parameter of the cell, builds the nodal conductance and capacitance matrices of the cell's inner nodes, and takes tau from the regenerative eigenvalue. For the trip point it interpolates ln(id) of a gate sweep, where the engine fits the EKV law (thorn_timer/engine/ekv.py) and solves it. The tolerances are 10% for tau and 5 mV for the trip point. With the engine's sizes of or_node the engine's tau was within 0.1% of the reference at tt and at ss, -40 C, 1.0 V, and 3.3% under it at ff, 1.4 V, 125 C, where the engine's equation leaves out the filter pfets on the latch nodes (4.0% with the hand sizes). The simulated tau was within 2.6% of the reference, and the engine's trip point 1.5 mV to 3.6 mV below the reference's. These figures come from the calculations of tests/test_reference.py, printed once outside the test.
+The reference solver reads an ASCII raw file of the operating point with every device parameter of the cell, builds the nodal conductance and capacitance matrices of the cell's inner nodes, with the cell's wiring capacitors, and takes tau from the regenerative eigenvalue. For the trip point it interpolates ln(id) of a gate sweep, where the engine fits the EKV law (thorn_timer/engine/ekv.py) and solves it. The tolerances are 10% for tau and 5 mV for the trip point. On the root's latch (or_root, the sense-amplifier arbiter, with its drawn junctions and the wiring of its own extraction) the engine's tau was 0.5% to 1.0% under the reference at the three corners, where the engine's equation leaves out the filter pfets on the latch nodes; the simulated tau was 0.7% under to 3.2% over it. The engine's trip point was 1.6 mV to 3.6 mV below the reference's. These figures are what `.venv/bin/python -m pytest tests/test_reference.py -rP` printed.

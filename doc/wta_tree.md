@@ -35,18 +35,18 @@ The root is or_root, a precharged sense-amplifier arbiter with hold devices (the
 | MTS, MDS | 0.84 / 0.5 | MGNA, MGNB | 4 / 0.15, two fingers |
 | MTYA, MTYB, MDYA, MDYB | 0.84 / 0.15 | | |
 
-The nodes of levels 1 to 3 keep the sizes of the OR levels study and the latch study, except where or_node_high drives the AND-OR straight from its filter (second column of the last rows).
+The dynamic OR of both node cells, or_node_high's latch and filter pfets and or_node's grant nfets are sized by the engine on the drawn tree (the study "The tree sized on drawn parasitics"). The other devices keep the sizes of the OR levels study and the latch study.
 
 | device | W/L (um) | device | W/L (um) |
 | --- | --- | --- | --- |
 | MPRE | 0.84 / 0.35 | MLPA, MLPB | 0.42 / 0.35 |
-| MKEEP | 0.42 / 1.19 | MLPA2, MLPB2 | 3.92 / 0.35 (or_node), 5 / 0.35 (or_node_high) |
-| MA, MB | 2.82 / 0.15 | MLNA2, MLNB2 | 1.18 / 0.27 |
-| MFOOT | 1.26 / 0.15 | MLNA, MLNB | 2.37 / 0.15 |
-| MYP | 6.34 / 0.35 | MFPA, MFPB | 2.94 / 0.35 (or_node), 4.5 / 0.35 (or_node_high) |
+| MKEEP | 0.42 / 1.7 | MLPA2, MLPB2 | 3.92 / 0.35 (or_node), 5.36 / 0.35 (or_node_high) |
+| MA, MB | 4 / 0.15 | MLNA2, MLNB2 | 1.18 / 0.27 |
+| MFOOT | 1.4 / 0.15 | MLNA, MLNB | 2.37 / 0.15 |
+| MYP | 7.76 / 0.35 | MFPA, MFPB | 2.94 / 0.35 (or_node), 5.15 / 0.35 (or_node_high) |
 | MYN | 0.42 / 0.15 | MFNA, MFNB | 0.42 / 0.15 (or_node), 1.26 / 0.15 (or_node_high) |
 | MTS, MDS | 0.84 / 0.5 | MGAP, MGBP (or_node) | 0.84 / 0.35 |
-| MTY, MDY, MTO, MDO | 0.84 / 0.15 | MGAN, MGBN (or_node) | 2.8 / 0.15 |
+| MTY, MDY, MTO, MDO | 0.84 / 0.15 | MGAN, MGBN (or_node) | 4 / 0.15 |
 
 ## Logic
 
@@ -132,34 +132,36 @@ Every crossing is timed only after the trace shows that it starts below half of 
 
 ### Figures
 
-The rows are judged on the netlist that signoff extracts from the layout. The table gives `signoff run signoff/wta16.toml` on the extracted netlist, and `signoff sim signoff/wta16.toml tree --schematic --samples 0 -j 4` on the schematic, which carries the drawn junctions and no wiring, both on the cells of commit a7339b4.
+The rows are judged on the netlist that signoff extracts from the layout. The table gives `signoff run signoff/wta16.toml -j 6` on the extracted netlist, and `signoff sim signoff/wta16.toml tree --schematic --samples 0 -j 2` on the schematic, which carries the drawn junctions and no wiring, both on the cells with the OR levels as the engine sized them (the study "The tree sized on drawn parasitics").
 
 | corner | latency, extracted | resolution, extracted | head start, extracted | setup, extracted | latency, schematic | resolution, schematic | head start, schematic | setup, schematic |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.454 ns | 56.25 ps | 70.2 ps | 83.3 ps | 1.015 ns | 18.75 ps | 89.2 ps | 79.2 ps |
-| ss_1v0_m40 | 10 (3.286 ns) | 10000 | 34.5 ps | -10000 (170.5 ps) | 2.140 ns | 10000 | 67.8 ps | 186.0 ps |
-| ss_1v0_125 | 10 (2.925 ns) | 10000 | 30.2 ps | -10000 (113.6 ps) | 2.038 ns | 10000 | 59.5 ps | 107.7 ps |
-| ff_1v4_m40 | 0.816 ns | 31.25 ps | 82.4 ps | 48.6 ps | 0.566 ns | 12.5 ps | 97.1 ps | 53.8 ps |
-| ff_1v4_125 | 1.019 ns | 37.5 ps | 76.6 ps | 43.3 ps | 0.727 ns | 18.75 ps | 90.2 ps | 45.0 ps |
-| sf_1v0_m40 | 10 (2.868 ns) | 10000 | 41.6 ps | -10000 (208.3 ps) | 1.837 ns | 31.25 ps | 80.9 ps | 233.5 ps |
-| fs_1v0_m40 | 2.516 ns | 10000 | 46.1 ps | 67.2 ps | 1.771 ns | 37.5 ps | 69.1 ps | 67.2 ps |
+| tt | 1.440 ns | 75 ps | 80.1 ps | 141.4 ps | 1.013 ns | 12.5 ps | 96.7 ps | 80.6 ps |
+| ss_1v0_m40 | 10 (3.232 ns) | 10000 | 57.0 ps | -10000 (318.1 ps) | 2.146 ns | 10000 | 91.3 ps | 185.8 ps |
+| ss_1v0_125 | 10 (3.727 ns) | 10000 | 51.6 ps | -10000 (213.9 ps) | 2.038 ns | 10000 | 76.9 ps | 105.2 ps |
+| ff_1v4_m40 | 0.813 ns | 43.75 ps | 85.8 ps | 84.6 ps | 0.570 ns | 6.25 ps | 95.8 ps | 48.9 ps |
+| ff_1v4_125 | 1.015 ns | 43.75 ps | 84.3 ps | 85.9 ps | 0.731 ns | 12.5 ps | 95.2 ps | 44.2 ps |
+| sf_1v0_m40 | 10 (2.845 ns) | 10000 | 52.6 ps | -10000 (388.8 ps) | 1.847 ns | 37.5 ps | 86.3 ps | 237.5 ps |
+| fs_1v0_m40 | 10 (2.632 ns) | 10000 | 66.8 ps | -10000 (134.9 ps) | 1.767 ns | 18.75 ps | 89.9 ps | 66.6 ps |
 
-At both ss corners and sf the extracted tree chooses leaf 1 in s2b at 100 ps, so the bench prints 10 and -10000. The figures in brackets are the worst latency and the least setup over the other patterns of the run. The hit routes inside wta_tree are unequal, 9.52 fF on hit3 against 5.17 fF on hit0, so at ss_1v0_m40 hit3 crosses only 47 ps before hit0 and with a slower edge, and y1_1, the node that leaf 3 alone reaches, rises 41 ps after y1_0, which leaves 0 and 1 both reach (`.venv/bin/python doc/studies/decision_path/tree_probe.py NETLIST --corner ss_1v0_m40 --pattern 3:0,1`). The floorplan of rule 8, with hit routes equal within 10 um, is not built. The 20 Monte Carlo samples at tt give 50 ps to 68.75 ps on the extracted netlist, so time_resolution_mc stays met.
+The head start holds 40 ps at every corner, so the project's own row spec:head_start is met. At both ss corners, sf and fs the extracted tree chooses leaf 1 in s2b at 100 ps, and at ss_1v0_m40 and sf_1v0_m40 also a leaf of the upper half in order3, where leaf 3 leads leaves 6 and 14 by 150 ps. The bench then prints 10 and -10000, and the figures in brackets are the worst latency and the least setup over the patterns that chose right. The hit routes inside wta_tree are unequal. hit2 to hit5 and hit10 to hit13 carry 8.7 fF to 11.7 fF of wiring, the others 4.6 fF to 5.4 fF, and s2b and order3 both start from leaf 3. Before the engine's sizes, with 9.52 fF on hit3 against 5.17 fF on hit0, hit3 crossed only 47 ps before hit0 in s2b at ss_1v0_m40 (`.venv/bin/python doc/studies/decision_path/tree_probe.py NETLIST --corner ss_1v0_m40 --pattern 3:0,1`). The floorplan of rule 8, with hit routes equal within 10 um, is not built. The 20 Monte Carlo samples at tt give 62.5 ps to 81.25 ps on the extracted netlist, so time_resolution_mc stays met.
 
-At ss_1v0_m40 the stand-in of the tree reaches valid 2.64 ns after leaf 15's hit (`.venv/bin/python doc/studies/critical_path/split.py ss_1v0_m40`): 1.15 ns in the three OR levels, 0.71 ns from the root's input to its grant (latch node 193 ps, filter 287 ps, grant 226 ps) and 0.79 ns from the grant to valid. The level-3 result nv3_1 falls 65 ps after the root's grant, so the AND-OR below the root is part of the path, and valid's own gate, kept slow so that the setup holds 30 ps at the ff corners, rises 364 ps after the last address bit.
+The figures before the engine's sizes, with the 1.26 um foot and 2.82 um inputs of the critical-path study, were 1.454 ns, 56.25 ps and 70.2 ps at tt and 34.5 ps of head start at ss_1v0_m40 (`signoff run signoff/wta16.toml` at commit a7339b4).
+
+Before the engine's sizes, at ss_1v0_m40 the stand-in of the tree reached valid 2.64 ns after leaf 15's hit (`.venv/bin/python doc/studies/critical_path/split.py ss_1v0_m40`): 1.15 ns in the three OR levels, 0.71 ns from the root's input to its grant (latch node 193 ps, filter 287 ps, grant 226 ps) and 0.79 ns from the grant to valid. The level-3 result nv3_1 falls 65 ps after the root's grant, so the AND-OR below the root is part of the path, and valid's own gate, kept slow so that the setup holds 30 ps at the ff corners, rises 364 ps after the last address bit.
 
 ## Engine prediction
 
-`thorn_timer.engine.wta_tree.predict` adds to the engine's or_node path (three a-to-y delays and one a-to-gan from the or_node sizing deck, with 5 fF on each grant) two stage delays of the form C·(vdd/2)/I: the root's falling grant into its real load of three oai22 inputs and one oai22_valid input, and the oai22 pull-up into 10 fF. It still takes the or_node latch for the root and the address oai22 for valid, so it knows neither the sense-amplifier root nor valid's weaker gate nor the level-3 results that come after the root's grant. tests/test_engine_wta_tree.py holds its ratio to the schematic of the tree with leaf 0 alone at ss, -40 C, 1.0 V between 0.75 and 1.33, and it passes. Sizing the tree's path on drawn parasitics is the engine's next step.
+The engine now sizes the OR levels on the tree itself. Its path deck runs the tree bench's patterns s4a and s4b on the schematic with drawn junctions, each cell's own extracted wiring and the tree's extracted routes with their coupling (the note "Sizing engine"). At the sizes it chose the deck gives 3.145 ns and 56.1 ps of head start at ss_1v0_m40, where the tree bench on the extracted tree gives 3.161 ns for s4b and 57.0 ps, and 1.401 ns and 78.9 ps at tt against 1.406 ns and 80.1 ps (the study "The tree sized on drawn parasitics"). tests/test_engine_wta_tree.py holds the engine within 10% and 10 ps of the same deck on the extracted tree at tt and ss_1v0_m40.
 
 ## Faults
 
 The two planted faults of the tree are patches in tests/faults, built with `make views` and judged by signoff's faults check.
 
-- latch_shrunk sets the cross-coupled pair of the root's sense-amplifier arbiter (MKA, MKB, MXA and MXB of or_root) to 0.42 um by 2 um, which slows its regeneration. It is judged against spec:time_resolution.
-- foot_oversized makes the foot of or_node and or_node_high ten times wider, 12.6 um. A node with both inputs high then fires much sooner than one with a single input, and the late half of an s4 pattern eats the head start of the early leaf. It is judged against the project's own row spec:head_start. The foot sweep of the study "OR levels and foot" shows the trend on the stand-in schematic at ss, -40 C, 1.0 V: 79 ps of head start at 0.84 um, 46 ps at 1.26 um, 12 ps at 3.5 um and 1 ps at 8 um.
+- latch_shrunk sets the cross-coupled pair of the root's sense-amplifier arbiter (MKA, MKB, MXA and MXB of or_root) to 0.42 um by 1.5 um, which slows its regeneration. It is judged against spec:time_resolution. At 2 um the block router found no track for valid in the tree as now sized, and a fault whose build fails is no catch. tests/test_faults.py now draws the tree with each patch.
+- foot_oversized makes the foot of or_node and or_node_high ten times wider, 14 um. A node with both inputs high then fires much sooner than one with a single input, and the late half of an s4 pattern eats the head start of the early leaf. It is judged against the project's own row spec:head_start. The foot sweep of the study "OR levels and foot" shows the trend on the stand-in schematic at ss, -40 C, 1.0 V: 79 ps of head start at 0.84 um, 46 ps at 1.26 um, 12 ps at 3.5 um and 1 ps at 8 um.
 
-Both rows fail on the extracted tree without any fault, so signoff counts neither fault as caught, and both stay open under wta16:faults in signoff/pending. tests/test_faults.py checks that each patch changes only its devices and that the patched cells still draw.
+spec:head_start holds at every corner at the engine's sizes and fails with foot_oversized, so signoff counts that fault as caught. spec:time_resolution fails without any fault, so latch_shrunk is not caught and stays open under wta16:faults:latch_shrunk in signoff/pending. tests/test_faults.py checks that each patch changes only its devices and that the patched cells and the tree still draw.
 
 ## Crossings
 

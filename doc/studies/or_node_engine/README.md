@@ -1,5 +1,7 @@
 # or_node sized by the engine
 
+This study is of the engine before it sized on drawn parasitics: it sized the NAND-mutex or_node alone, on its schematic with drawn junctions and no wiring, against a tree path made of three a-to-y delays and one grant. The engine now sizes the OR levels of the tree on each round's drawing and extraction (the study "The tree sized on drawn parasitics"). Its decks and its sizes here are no longer those of the repository.
+
 We sized or_node twice with the sizing engine from the same first sizing (the hand sizes, with the foot from the foot equation). One run scored the whole grid of 45 corners, the other the typical corner alone (tt, 1.2 V, 27 C). Both runs simulate the cell with the diffusion that the layout draws and load each y with the input of a parent node. The engine and its figures are described in the note "Sizing engine".
 
 | run | command, from the repository root | report |
