@@ -118,20 +118,25 @@ def test_two_jobs_per_process_and_supply(pdk_root):
 # SECOND SIMULATION
 # The engine's decks set each corner's supply and temperature inside one run, with both patterns in one run. The
 # same figures are taken here from decks that set the corner in their header, on the netlist that the engine
-# simulated: tests/cases/decks/tree_s4a.sp measures the pattern s4a with trig and targ, and the keeper deck of the
-# or_node sizing study measures the hold and the fight of or_node.
+# simulated. tests/cases/decks/tree_s4a.sp measures the pattern s4a and the x of two level-1 nodes with trig and
+# targ, and the keeper deck of the or_node sizing study measures the hold and the fight of or_node.
 
-def test_latency_and_head_start_match_a_deck_of_one_pattern(engine_tree, tmp_path):
+def test_latency_head_start_and_x_match_a_deck_of_one_pattern(engine_tree, tmp_path):
     corner = engine_tree.corners[1]
     assert corner.name == "ss_1v0_m40"
     engine = engine_tree.raw[corner.name]["tree"]
     deck = ngspice.bench((CASES / "decks" / "tree_s4a.sp").read_text(), corner,
                          [engine_tree.netlist, ROOT / "benches" / "hit_driver.sp"])
-    alone = ngspice.run(deck, tmp_path, ("latency", "head_start"))
+    alone = ngspice.run(deck, tmp_path, ("latency", "head_start", "lead", "one_x1", "two_x1"))
     print(f"latency engine {engine['latency_a'] * 1e9:.4f} ns, alone {alone['latency'] * 1e9:.4f} ns; "
-          f"head start engine {engine['head_a'] * 1e12:.2f} ps, alone {alone['head_start'] * 1e12:.2f} ps")
+          f"head start engine {engine['head_a'] * 1e12:.2f} ps, alone {alone['head_start'] * 1e12:.2f} ps; "
+          f"level-1 x with one input {engine['one_x1'] * 1e12:.2f} ps and {alone['one_x1'] * 1e12:.2f} ps, "
+          f"with two {engine['two_x1'] * 1e12:.2f} ps and {alone['two_x1'] * 1e12:.2f} ps")
     assert engine["latency_a"] == pytest.approx(alone["latency"], rel=0.01)
     assert engine["head_a"] == pytest.approx(alone["head_start"], abs=2e-12)
+    assert engine["lead"] == pytest.approx(alone["lead"], abs=1e-12)
+    assert engine["one_x1"] == pytest.approx(alone["one_x1"], abs=1e-12)
+    assert engine["two_x1"] == pytest.approx(alone["two_x1"], abs=1e-12)
 
 
 def test_keeper_figures_match_the_study_deck(engine_tree, tmp_path):

@@ -35,5 +35,8 @@ meas tran supply find v(vdd) at=0.05n
 let half = supply / 2
 meas tran latency trig v(h0) val=$&half rise=1 targ v(valid) val=$&half rise=1
 meas tran head_start trig v(xtree.y3_0) val=$&half rise=1 targ v(xtree.y3_1) val=$&half rise=1
+meas tran lead trig v(h0) val=$&half rise=1 targ v(h8) val=$&half rise=1
+meas tran one_x1 trig v(h0) val=$&half rise=1 targ v(xtree.n1_0_x) val=$&half fall=1
+meas tran two_x1 trig v(h8) val=$&half rise=1 targ v(xtree.n1_4_x) val=$&half fall=1
 .endc
 .end

@@ -74,7 +74,7 @@ The command writes the chosen sizes into thorn_timer/cells/or_node.toml and or_n
 | passive corners against the kit's own hh section | tests/test_passive_corners.py |
 | sizes written into a description and nothing else changed | tests/test_sizes.py |
 | the figures of a corner by hand, unequal values in both orders where a figure is the later, lesser or greater of two, each limit just inside and just outside, the merit | tests/test_engine_or_node.py |
-| the tree deck's latency and head start against a deck of the pattern s4a alone that measures with trig and targ, its keeper figures against the keeper deck of the or_node sizing study, both on the engine's netlist | tests/test_engine_or_node.py |
+| the tree deck's latency, head start, lead and level-1 x delays against a deck of the pattern s4a alone that measures with trig and targ, its keeper figures against the keeper deck of the or_node sizing study, both on the engine's netlist | tests/test_engine_or_node.py |
 | reading the extracted wiring: a missing or garbled netlist and a net the extraction lacks fail; the split of the tree's capacitors into coupling and ground; the 5% stop just either side of it, rising and falling, with the moving net first and last | tests/test_parasitics.py |
 | the rounds: a stand-in optimum, the active set, each round drawn and the last settled, rounds going on while the wiring moves, a step that cannot be drawn halved back, a start that cannot be drawn | tests/test_engine_optimiser.py |
 | the engine's tau of the root's latch and the trip point against the reference solver at tt 1.2 V 27 C, ss 1.0 V -40 C and ff 1.4 V 125 C, within 10% | tests/test_reference.py |
