@@ -51,7 +51,7 @@ Two decks run at each corner, all three temperatures of one process and supply i
 
 The sized devices are the dynamic OR of both node cells, which is the same in each (the inputs MA and MB, the foot MFOOT, the y driver MYP and the keeper length MKEEP), the latch pfets (MLPA2, MLPB2) and filter pfets (MFPA, MFPB) of or_node_high, whose filter gives the grants of levels 1 and 3, and the nfets of or_node's grant inverters (MGAN, MGBN), which give the active-low grants of level 2. or_root and the AND-OR gates keep the sizes of the decision path study. The first sizing takes the foot from `foot_width_um` for 5 ps of skew a level, with the 41 ps a-to-x delay of the hand calculation, and the rest from the descriptions.
 
-The foot equation and the tree disagree. `or_node.foot_head_start_ps` takes three levels of the equation's skew from the lead at the hits. At ss, -40 C, 1.0 V with the engine's sizes it leaves 69.5 ps where the tree keeps 56.1 ps, and the x skew that the equation puts at 5.3 ps a level is 0.8 ps over all three levels. The equation sees one pull-down with a step at its gate, while in the tree each input rises with the slope of its child's y. tests/test_engine_or_node.py holds the comparison as an expected failure, listed under thorn:misses:foot_equation.
+The foot equation and the tree disagree. `or_node.foot_head_start_ps` takes three levels of the equation's skew from the lead at the hits. At ss, -40 C, 1.0 V with the engine's sizes it leaves 69.5 ps where the tree keeps 56.1 ps, and the x skew that the equation puts at 5.3 ps a level is 0.8 ps over all three levels. The equation sees one pull-down with a step at its gate, while in the tree each input rises with the slope of its child's y. tests/test_engine_or_node.py holds the comparison as an expected failure, listed under thorn:misses:foot_equation, and `.venv/bin/python -m pytest tests/test_engine_or_node.py -k foot_equation -s` prints both figures.
 
 The command writes the chosen sizes into thorn_timer/cells/or_node.toml and or_node_high.toml, so `make` builds the sized cells. `make size` runs it with two workers.
 

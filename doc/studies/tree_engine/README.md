@@ -62,8 +62,15 @@ The bench's latency row is not the later of s4a and s4b. At ss_1v0_m40 the slowe
 
 ## The foot equation
 
-The equation predicts the head start badly. With the chosen 1.4 um foot and 4 um inputs it gives 5.3 ps of skew a level on the hand-calculated 41 ps a-to-x delay, so three levels leave 69.5 ps of the 85.4 ps by which the late hits followed the early one at ss_1v0_m40. The tree keeps 56.1 ps there, and the x skew of its three levels is only 0.8 ps. Most of the loss is therefore outside the pull-downs that the equation describes. tests/test_engine_or_node.py holds the comparison at ss_1v0_m40 as an expected failure (thorn:misses:foot_equation).
+The equation predicts the head start badly. With the chosen 1.4 um foot and 4 um inputs it gives 5.3 ps of skew a level on the hand-calculated 41 ps a-to-x delay, so three levels leave 69.5 ps of the 85.4 ps by which the late hits followed the early one at ss_1v0_m40. The tree keeps 56.1 ps there, and the x skew of its three levels is only 0.8 ps. Most of the loss is therefore outside the pull-downs that the equation describes. tests/test_engine_or_node.py holds the comparison at ss_1v0_m40 as an expected failure (thorn:misses:foot_equation), and `.venv/bin/python -m pytest tests/test_engine_or_node.py -k foot_equation -s` prints both head starts. The 5.3 ps and the 85.4 ps lead come from the same figures of the engine (`or_node.foot_head_start_ps` and the tree deck's lead).
 
 ## Run time
 
 The worst-corner sizing took 54.7 minutes on two cores (`taskset -c 0,1`, two workers): 51 evaluations in 558 ngspice runs, four whole-grid evaluations of 30 runs each and 47 evaluations of the active corners in three rounds, with four drawings and extractions of every cell and the tree of about 40 s each. The typical-only sizing took 15.8 minutes (48 evaluations, 96 runs). Its whole-grid evaluation of the chosen sizes, which its report does not count, took about four minutes more by the times of the run's folders.
+
+## Open items
+
+- The path is 3.145 ns at ss_1v0_m40 against the 1.7 ns of rule 3. The sizes of the OR levels do not close it, and the root and the AND-OR gates were not variables of this run.
+- The engine's patterns start from leaves 0 and 15, whose hit routes are the shortest. Until the floorplan of rule 8 makes the hit routes equal, s2b and order3 of the tree bench, which start from leaf 3, choose a wrong winner at the slow corners, and the engine does not see it.
+- The wiring did not settle within three rounds, because the block router moves the tree's routes when a cell's width changes. A run with more rounds was not made.
+- The Monte Carlo of the head start and the crossings were not run at these sizes (thorn:characterise:wta_tree and thorn:crossings:wta_tree in signoff/pending).
