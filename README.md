@@ -18,7 +18,7 @@ make size     # sizes the tree's OR levels over the corner grid on drawn parasit
 
 A sizing run is not part of `make check`. Its figures and run time are in the study "The tree sized on drawn parasitics".
 
-`make` sets up its own virtual environment in .venv with the pinned packages of requirements.txt. Nothing under build/ is committed. `make check` is the test command, and CI runs it on a clean clone. A whole CI run took 34.1 minutes on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit 9feb987 beside shared/, with an empty HOME): 4.8 minutes of tests (638 passed, 4 expected failures), 20.3 minutes of signoff's spec check, which runs the tree bench on the extracted wta_tree at seven corners and 20 samples, and 8.6 minutes of its faults check. At both ss corners and sf the extracted tree chooses a wrong winner at 100 ps and 200 ps, so the bisection there stops after its first two steps, and a tree that passes everywhere will take longer.
+`make` sets up its own virtual environment in .venv with the pinned packages of requirements.txt. Nothing under build/ is committed. `make check` is the test command, and CI runs it on a clean clone. A whole CI run took 42.1 minutes on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit e756174 beside shared/, with an empty HOME): 5.9 minutes of tests (663 passed, 5 expected failures), 25.1 minutes of signoff's spec check, which runs the tree bench on the extracted wta_tree at seven corners and 20 samples, and 10.6 minutes of its faults check. At both ss corners, sf and fs the extracted tree chooses a wrong winner at 100 ps and 200 ps, so the bisection there stops after its first two steps, and a tree that passes everywhere will take longer.
 
 ## What the machine must have
 
