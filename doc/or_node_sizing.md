@@ -2,7 +2,7 @@
 
 or_node is a footed domino OR that drives y, followed by a NAND mutual-exclusion latch that grants the earlier of a and b. A weak pull, gated by the strobe and by y, settles a latch that is still balanced when the strobe rises, and it is the fix for finding R5 in the Design review of the WTA16 plan (section "First review"). The sizing engine chose the sizes for the worst corner of its 45-corner grid, with the diffusion that the layout draws, and wrote them into thorn_timer/cells/or_node.toml (the note "Sizing engine", section "or_node").
 
-The rebuild of the tree changed or_node (the note "wta_tree", section "Levels"). x is now a pin, one inverter after the filter takes the place of the two grant buffers, so the grants gan and gbn are active low, the foot is 1.26 um, and the latch, filter and grant devices take the sizes of the path search of the study "OR levels and foot". The sections from "Circuit" on describe the cell as the engine sized it before that rebuild, at commit e8e63c7. The decks of doc/studies/or_node_sizing other than or_node_keeper.sp and or_node_tau.sp need that commit.
+The rebuild of the tree changed or_node (the note "wta_tree", section "Levels"). x is now a pin, one inverter after the filter takes the place of the two grant buffers, so the grants gan and gbn are active low, and the latch and filter devices take the sizes of the path search of the study "OR levels and foot". The engine has since sized the dynamic OR (now a 1.4 um foot and 4 um inputs) and the grant nfets on the drawn tree (the study "The tree sized on drawn parasitics"). The sections from "Circuit" on describe the cell as the engine sized it before that rebuild, at commit e8e63c7. The decks of doc/studies/or_node_sizing other than or_node_keeper.sp and or_node_tau.sp need that commit.
 
 ## Ports
 
