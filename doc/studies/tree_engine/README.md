@@ -43,7 +43,7 @@ The typical-only sizes fail at ss, -40 C, 1.0 V. The tree chooses the late half 
 | 3 | 3.364 ns at ss_1v0_m40 | 77.6 ps at sf_1v0_m40 | 68.2% (or_node.preb) |
 | 4 (chosen) | 3.145 ns at ss_1v0_m40 | 49.8 ps at ss_1v0_125 | 14.2% (or_node.preb) |
 
-The wiring did not settle within the three rounds asked for, so the run ended on its count of rounds and not on the 5% stop. In the last round every net inside a cell moved by at most 2.8%, but 17 of the tree's 118 nets moved by more than 5% (at most 10.4%, na0_3_1), and so did three port nets of the cells drawn alone (at most 14.2%). The routes move because the block router draws the tree anew from the cells' new widths, and it gives a net a different track when a cell grows. Between the first and the second evaluation only MFPA, MFPB (4.5 to 5.1 um) and MGAN, MGBN (2.8 to 3.17 um) changed, yet the head start at sf_1v0_m40 fell from above 48.8 ps to 11.4 ps, with 64 of the tree's nets moved by more than 5%. On today's floorplan the routes decide the head start as much as the sizes do. The floorplan of the plan's rule 8, with the hit routes equal within 10 um and each level's two y routes equal, is the remedy (wta16:spec:time_resolution). The tables above were computed from the extractions that the run kept in its folder.
+The wiring did not settle within the three rounds asked for, so the run ended on its count of rounds and not on the 5% stop. In the last round every net inside a cell moved by at most 2.8%, but 17 of the tree's 118 nets moved by more than 5% (at most 10.4%, na0_3_1), and so did three port nets of the cells drawn alone (at most 14.2%). The routes move because the block router draws the tree anew from the cells' new widths, and it gives a net a different track when a cell grows. Between the first and the second evaluation only MFPA, MFPB (4.5 to 5.1 um) and MGAN, MGBN (2.8 to 3.17 um) changed, yet the head start at sf_1v0_m40 fell from above 48.8 ps to 11.4 ps, with 64 of the tree's nets moved by more than 5%. On today's floorplan the routes decide the head start as much as the sizes do. The floorplan of the plan's rule 8, with the hit routes equal within 10 um and each level's two y routes equal, is the remedy (wta16:spec:time_resolution). The counts of moved nets come from the extractions that the run kept in its folder (`.venv/bin/python doc/studies/tree_engine/moves.py build/lead/size1`).
 
 The router could not draw the tree at two points that the typical-only run reached, and the engine halved those steps back toward the last drawn point (typical_only.md, rounds 2 and 4).
 
