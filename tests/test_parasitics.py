@@ -104,3 +104,16 @@ def test_the_netlist_puts_cell_wiring_inside_and_the_tree_nets_on_top():
 def test_a_cell_without_wiring_fails():
     with pytest.raises(ParasiticsError, match="no wiring of buffer"):
         parasitics.netlist(CHAIN, Parasitics({}, {"a": 0.6}, {}))
+
+
+def test_a_drawing_is_read_back_from_the_extractions_it_kept(tmp_path):
+    for cell, case in (("buffer", "buffer_extracted.spice"), ("chain", "chain_extracted.spice")):
+        target = tmp_path / cell / "build" / "extracted" / f"{cell}.spice"
+        target.parent.mkdir(parents=True)
+        target.write_text((CASE / case).read_text())
+    drawn = parasitics.read(CHAIN, tmp_path)
+    assert drawn.wiring == {"buffer": pytest.approx({"a": 0.3, "m": 0.7, "y": 0.4})}
+    assert drawn.tree_wiring() == pytest.approx({"a": 0.8, "mid": 2.0, "y": 1.1})
+    (tmp_path / "chain" / "build" / "extracted" / "chain.spice").unlink()
+    with pytest.raises(ParasiticsError, match="no extracted netlist"):
+        parasitics.read(CHAIN, tmp_path)

@@ -59,6 +59,11 @@ schematic = "{folder}/{cell}.spice"
 """
 
 
+def netlist_path(name, folder):
+    """Where `signoff extract` run in folder writes the netlist of the cell name."""
+    return Path(folder).resolve() / "build" / "extracted" / f"{name}.spice"
+
+
 def extract(name, folder):
     """The netlist that `signoff extract` writes for the cell name, whose GDS and schematic are in folder."""
     folder = Path(folder).resolve()
@@ -72,7 +77,7 @@ def extract(name, folder):
         raise ExtractionError(f"signoff extract of {name} ran past 10 minutes") from None
     if run.returncode:
         raise ExtractionError(f"signoff extract of {name} failed: {run.stdout}{run.stderr}")
-    return folder / "build" / "extracted" / f"{name}.spice"
+    return netlist_path(name, folder)
 
 
 def draw_and_extract(cell, folder):

@@ -117,32 +117,36 @@ def copy_cells(folder, sizes=None):
     return folder
 
 
+def read(tree, folder):
+    """Parasitics of the tree from the extractions that draw left in folder: each cell's in a folder of its own
+    name, the tree's in the folder of the tree's name."""
+    folder = Path(folder)
+    wiring = {cell.name: cell_wiring(extracted.netlist_path(cell.name, folder / cell.name), signal_nets(cell))
+              for cell in description.children(tree)}
+    ground, coupling = tree_nets(tree, extracted.netlist_path(tree.name, folder / tree.name))
+    return Parasitics(wiring, ground, coupling)
+
+
 def draw(tree_path, folder):
     """Parasitics of the tree described at tree_path (its cells read beside it): each cell drawn and extracted
     alone, then the tree drawn and extracted whole."""
     folder = Path(folder).resolve()
     tree = description.load(tree_path)
-    wiring = {}
-    for cell in description.children(tree):
-        try:
-            _, netlist = extracted.draw_and_extract(cell, folder / cell.name)
-        except extracted.ExtractionError as error:
-            raise ParasiticsError(str(error)) from None
-        wiring[cell.name] = cell_wiring(netlist, signal_nets(cell))
     place = folder / tree.name
     place.mkdir(parents=True, exist_ok=True)
     try:
-        block = blocks.draw(tree)
-    except blocks.RouteError as error:
-        raise UndrawableError(f"{tree.name} cannot be drawn at these sizes: {error}") from None
-    views.write_block_gds(tree.name, block, place / f"{tree.name}.gds")
-    (place / f"{tree.name}.spice").write_text(description.spice(tree))
-    try:
-        netlist = extracted.extract(tree.name, place)
+        for cell in description.children(tree):
+            extracted.draw_and_extract(cell, folder / cell.name)
+        try:
+            block = blocks.draw(tree)
+        except blocks.RouteError as error:
+            raise UndrawableError(f"{tree.name} cannot be drawn at these sizes: {error}") from None
+        views.write_block_gds(tree.name, block, place / f"{tree.name}.gds")
+        (place / f"{tree.name}.spice").write_text(description.spice(tree))
+        extracted.extract(tree.name, place)
     except extracted.ExtractionError as error:
         raise ParasiticsError(str(error)) from None
-    ground, coupling = tree_nets(tree, netlist)
-    return Parasitics(wiring, ground, coupling)
+    return read(tree, folder)
 
 
 def netlist(tree, parasitics):

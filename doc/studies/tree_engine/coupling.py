@@ -10,11 +10,7 @@ from thorn_timer.engine import batch, corners, or_node, parasitics  # noqa: E402
 
 def grounded(drawn):
     """The same parasitics with every coupling capacitor moved to ground at both of its nets."""
-    ground = dict(drawn.ground)
-    for pair, value in drawn.coupling.items():
-        for net in pair:
-            ground[net] = ground.get(net, 0.0) + value
-    return parasitics.Parasitics(drawn.wiring, ground, {})
+    return parasitics.Parasitics(drawn.wiring, drawn.tree_wiring(), {})
 
 
 def tree_figures(netlist, corner, folder):

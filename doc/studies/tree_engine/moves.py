@@ -10,14 +10,9 @@ LIMIT = parasitics.MOVE_LIMIT
 
 
 def drawing(round_folder):
-    """The parasitics that a round of `thorn-timer size` drew, read back from the extractions it kept."""
+    """The tree and the parasitics that a round of `thorn-timer size` drew, from the extractions it kept."""
     tree = description.load(round_folder / "cells" / "wta_tree.toml")
-    drawn = round_folder / "drawn"
-    wiring = {cell.name: parasitics.cell_wiring(drawn / cell.name / "build" / "extracted" / f"{cell.name}.spice",
-                                                parasitics.signal_nets(cell))
-              for cell in description.children(tree)}
-    ground, coupling = parasitics.tree_nets(tree, drawn / "wta_tree" / "build" / "extracted" / "wta_tree.spice")
-    return tree, parasitics.Parasitics(wiring, ground, coupling)
+    return tree, parasitics.read(tree, round_folder / "drawn")
 
 
 def main(folder):
