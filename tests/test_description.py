@@ -152,3 +152,46 @@ def test_write_spice_puts_the_schematic_under_the_cell_name(tmp_path, pdk_root):
     written = description.write_spice(_write_pair(tmp_path, PAIR), tmp_path / "out")
     assert written == tmp_path / "out" / "pair.spice"
     assert written.read_text() == description.spice(description.load(tmp_path / "pair.toml"))
+
+
+# MIM CELLS
+
+CAP = (CASES / "blocks" / "mim_toy" / "cap5.toml").read_text()
+MOSFET = '\n[[device]]\nname = "MN"\nmodel = "nfet_01v8_lvt"\nw = 0.42\nl = 0.15\nd = "top"\ng = "top"\ns = "bottom"\nb = "bottom"\n'
+SUPPLY = '[[port]]\nname = "vss"\ndirection = "ground"\n\n[[device]]'
+
+# Each case is one edit of the 5 um MIM cell and the words its error must hold.
+GARBLED_CAP = {
+    "with a MOSFET": (("[layout]", MOSFET + "\n[layout]"), "a MIM cell holds exactly one cap_mim_m3_1 and no MOSFET; MOSFET MN"),
+    "two capacitors": (("[layout]", '[[device]]\nname = "C2"\nmodel = "cap_mim_m3_1"\nw = 2\nl = 2\ntop = "top"\n'
+                                    'bottom = "bottom"\n\n[layout]'), "exactly one cap_mim_m3_1"),
+    "with a supply port": (("[[device]]", SUPPLY), "port vss: a MIM cell has no supply ports"),
+    "side under the least": (("w = 5", "w = 0.995"), "w = 0.995 um is under the kit's least capm side of 1.0 um"),
+    "plates on one net": (('bottom = "bottom"', 'bottom = "top"'), "top and bottom are one net"),
+    "port off the plates": (('name = "bottom"\ndirection', 'name = "other"\ndirection'), "ports are exactly its plates"),
+    "input plate": (('direction = "inout"', 'direction = "input"'), "port top: a plate of a MIM cell is inout, not input"),
+    "strip rows": (("[layout]", '[layout]\nnmos = []\npmos = []'), r"\[layout\]: unknown key nmos, pmos"),
+    "no layout": (("[layout]", ""), "top level: missing layout"),
+}
+
+
+def test_a_mim_cell_has_its_plates_as_ports_and_no_supplies(pdk_root):
+    cell = description.parse(CAP, "cap5.toml")
+    assert cell.mim and cell.drawable and cell.supplies == {}
+    assert [(port.name, port.direction) for port in cell.ports] == [("top", "inout"), ("bottom", "inout")]
+    assert description.spice(cell).splitlines() == [".subckt cap5 top bottom",
+                                                   "XC1 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5", ".ends cap5"]
+
+
+def test_a_mim_cell_at_the_least_side_parses(pdk_root):
+    cell = description.parse(CAP.replace("w = 5", "w = 1.0").replace("l = 5", "l = 1.0"), "cap5.toml")
+    assert (cell.instances[0].device.w, cell.instances[0].device.l) == (1.0, 1.0)
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED_CAP))
+def test_a_garbled_mim_cell_fails_clearly(pdk_root, case):
+    (old, new), words = GARBLED_CAP[case]
+    assert old in CAP, f"the case {case} no longer edits the description"
+    with pytest.raises(description.DescriptionError, match="cap5.toml: .*" + words):
+        description.parse(CAP.replace(old, new, 1), "cap5.toml")
+

@@ -5,7 +5,7 @@ import pytest
 
 from thorn_timer import description, ngspice, views
 from thorn_timer.__main__ import main
-from thorn_timer.layout import primitives, rows
+from thorn_timer.layout import mim, primitives, rows
 from conftest import CASES, ROOT
 
 OR_NODE = ROOT / "thorn_timer" / "cells" / "or_node.toml"
@@ -104,3 +104,66 @@ def test_a_cell_without_a_pmos_row_is_refused(pdk_root):
     text = text.replace('nmos = ["MN"]\npmos = ["MP"]', 'nmos = ["MP", "MN"]\npmos = []')
     with pytest.raises(rows.RouteError, match="at least one nMOS and one pMOS"):
         rows.draw(description.parse(text, "two_nmos.toml"))
+
+
+# MIM CELLS
+CAP = CASES / "blocks" / "mim_toy" / "cap5.toml"
+
+
+def mim_cell(w, l):
+    return description.parse(CAP.read_text().replace("w = 5", f"w = {w}").replace("l = 5", f"l = {l}"), "cap5.toml")
+
+
+def _gap(a, b):
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def test_a_14_um_mim_cell_has_the_size_worked_out_by_hand(pdk_root):
+    drawn = mim.draw(mim_cell(14, 14))
+
+    # 14 um of capm, 0.14 um of met3 and 0.2 um of edge on each side. Upward, the pins at 0.47 um, 1.65 um to the
+    # plate, the plate of 14.28 um and 0.2 um of edge.
+    assert (drawn.width, drawn.height) == (14680, 16600)
+    assert drawn.tracks == {"bottom": (300, 340, 7190, 600), "top": (7490, 340, 14380, 600)}
+    assert drawn.rails == {}
+
+
+@pytest.mark.parametrize("w, l", [(1, 1), (5, 5), (6, 4), (14, 14)])
+def test_a_mim_cell_keeps_the_kit_s_rules(pdk_root, w, l):
+    drawn = mim.draw(mim_cell(w, l))
+    rects = drawn.shapes.rects
+    (capm,) = rects["capm"]
+    assert (capm[2] - capm[0], capm[3] - capm[1]) == (w * 1000, l * 1000)
+    plate = next(box for box in rects["met3"] if _gap(box, capm) == 0 and box[0] < capm[0])
+    assert plate == (capm[0] - 140, capm[1] - 140, capm[2] + 140, capm[3] + 140)
+    for box in rects["met3"]:
+        assert _gap(box, plate) == 0 or _gap(box, plate) >= mim.PLATE_SPACE
+    for box in rects["via2"]:
+        assert _gap(box, capm) >= mim.CAPM_VIA2_SPACE
+    for box in rects["via3"]:
+        inside = box[0] >= capm[0] and box[2] <= capm[2] and box[1] >= capm[1] and box[3] <= capm[3]
+        assert (inside and min(box[0] - capm[0], capm[2] - box[2], box[1] - capm[1], capm[3] - box[3]) >= 140
+                or _gap(box, capm) >= 140)
+    everything = [box for layer, boxes in rects.items() if layer != "boundary" for box in boxes]
+    assert all(box[0] >= 0 and box[1] >= 0 and box[2] <= drawn.width and box[3] <= drawn.height for box in everything)
+
+    # A block's branch lands on a pin with a via2 below the plate and keeps 1.2 um from it
+    for pin in drawn.tracks.values():
+        assert pin[2] - pin[0] >= rows.PIN_LENGTH and pin[3] - pin[1] == rows.PIN_WIDTH
+        assert (pin[1] + pin[3]) // 2 + mim.BRANCH_OVERHANG + mim.PLATE_SPACE <= plate[1]
+
+
+def test_the_mim_lef_has_both_plates_on_met2_and_its_metal_under_obs(tmp_path, monkeypatch, pdk_root):
+    monkeypatch.setattr("thorn_timer.__main__.CELLS", CAP.parent)
+    assert main(["build", "--out", str(tmp_path), "cap5"]) == 0
+    text = (tmp_path / "lef" / "cap5.lef").read_text()
+    pins = dict(re.findall(r"PIN (\w+)\n.*?LAYER (\w+) ;", text, re.S))
+    assert pins == {"top": "met2", "bottom": "met2"}
+    assert "USE POWER" not in text and "USE GROUND" not in text
+    obstructions = re.findall(r"LAYER (\w+) ;", text.split("  OBS")[1])
+    assert obstructions == ["met3", "met4"]
+    cell = gdstk.read_gds(str(tmp_path / "gds" / "cap5.gds")).top_level()[0]
+    assert sorted(label.text for label in cell.labels if label.texttype == 16) == ["bottom", "top"]
+    assert (tmp_path / "spice" / "cap5.spice").read_text() == description.spice(description.load(CAP))

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from thorn_timer import description, standin, views, wta_tree
 from thorn_timer.engine import corners as grids
-from thorn_timer.layout import blocks, rows
+from thorn_timer.layout import blocks, mim, rows
 
 CELLS = Path(__file__).parent / "cells"
 
@@ -27,7 +27,7 @@ def build(names, out):
             (out / "lef" / f"{name}.lef").write_text(views.block_lef(cell, block))
             print(f"{name}: {block.width / 1000:.3f} um x {block.height / 1000:.3f} um, {len(block.placed)} cell instances")
             continue
-        drawn = rows.draw(cell)
+        drawn = mim.draw(cell) if cell.mim else rows.draw(cell)
         views.write_gds(name, drawn.shapes, out / "gds" / f"{name}.gds")
         (out / "lef" / f"{name}.lef").write_text(views.lef(cell, drawn))
         print(f"{name}: {drawn.width / 1000:.3f} um x {drawn.height / 1000:.3f} um")

@@ -67,6 +67,7 @@ class Cell:
     nmos_strips: tuple = ()  # diffusion strips, each a tuple of device names
     pmos_strips: tuple = ()
     fingers: dict = field(default_factory=dict)  # device: number of gates it is drawn with
+    mim: bool = False  # one cap_mim_m3_1 drawn alone, its plates on two met2 pins
 
     @property
     def nets(self):
@@ -75,8 +76,8 @@ class Cell:
 
     @property
     def drawable(self):
-        """True for a cell with a layout: two rows of devices, or placed cell instances."""
-        return bool(self.nmos_row) or bool(self.edges)
+        """True for a cell with a layout: two rows of devices, a MIM capacitor, or placed cell instances."""
+        return bool(self.nmos_row) or bool(self.edges) or self.mim
 
     def port(self, name):
         return next(port for port in self.ports if port.name == name)
@@ -144,9 +145,6 @@ def parse(text, source="<description>", sizes=None, library=None):
         if port.name in {p.name for p in ports}:
             _fail(source, where, f"port {port.name} is listed twice")
         ports.append(port)
-    directions = [port.direction for port in ports]
-    if directions.count("power") != 1 or directions.count("ground") != 1:
-        _fail(source, "[[port]]", "needs exactly one power and one ground port")
 
     if not isinstance(data.get("device", []), list) or ("device" in data and not data["device"]):
         _fail(source, "[[device]]", "needs at least one device")
@@ -170,6 +168,14 @@ def parse(text, source="<description>", sizes=None, library=None):
             _fail(source, where, str(error))
         nets = {terminal: _net(source, f"{where} {terminal}", entry[terminal]) for terminal in TERMINALS[kind]}
         instances.append(Instance(entry["name"], device, nets))
+
+    mim = "layout" in data and "instance" not in data and any(i.kind == "cap" for i in instances)
+    if mim:
+        _mim_cell(source, data["layout"], ports, instances)
+        return Cell(name, tuple(ports), tuple(instances), (), (), source, mim=True)
+    directions = [port.direction for port in ports]
+    if directions.count("power") != 1 or directions.count("ground") != 1:
+        _fail(source, "[[port]]", "needs exactly one power and one ground port")
 
     supplies = {p.direction: p.name for p in ports if p.direction in ("power", "ground")}
     cell_instances = _cell_instances(source, data.get("instance", []), library, supplies,
@@ -226,6 +232,27 @@ def parse(text, source="<description>", sizes=None, library=None):
     rows = {row: tuple(name for strip in found for name in strip) for row, found in strips.items()}
     return Cell(name, tuple(ports), tuple(instances), rows["nmos"], rows["pmos"], source,
                 nmos_strips=strips["nmos"], pmos_strips=strips["pmos"], fingers=dict(fingers))
+
+
+def _mim_cell(source, table, ports, instances):
+    """A cell of one MIM capacitor: its two plates are its only ports, both inout, and it has no supplies."""
+    if len(instances) != 1 or instances[0].kind != "cap":
+        mosfets = [i.name for i in instances if i.kind == "mos"]
+        _fail(source, "[[device]]", "a MIM cell holds exactly one cap_mim_m3_1 and no MOSFET"
+              + (f"; MOSFET {', '.join(mosfets)} must go in a strip cell" if mosfets else ""))
+    _keys(source, "[layout]", table, ())
+    capacitor = instances[0]
+    if capacitor.nets["top"] == capacitor.nets["bottom"]:
+        _fail(source, f"device {capacitor.name}", "top and bottom are one net")
+    supplies = [port.name for port in ports if port.direction in ("power", "ground")]
+    if supplies:
+        _fail(source, f"port {supplies[0]}", "a MIM cell has no supply ports; its ports are the two plates")
+    plates = sorted(capacitor.nets.values())
+    if sorted(port.name for port in ports) != plates:
+        _fail(source, "[[port]]", f"a MIM cell's ports are exactly its plates {' and '.join(plates)}")
+    for port in ports:
+        if port.direction != "inout":
+            _fail(source, f"port {port.name}", f"a plate of a MIM cell is inout, not {port.direction}")
 
 
 def _block_layout(source, table, ports, cell_instances):

@@ -28,8 +28,10 @@ def route_capacitance(length):
 
 
 def _subcircuit(cell, routes):
-    ground = cell.supplies["ground"]
     suffixes = description.junctions(cell)
+    if cell.mim:
+        return description.subcircuit(cell, suffixes)
+    ground = cell.supplies["ground"]
     extra = [f"cw_{net} {net} {ground} {CELL_WIRING:g}f" for net in wired_nets(cell)] if cell.instances else []
     extra += [f"cr_{net} {net} {ground} {route_capacitance(length):.4g}f" for net, length in routes.items()]
     return description.subcircuit(cell, suffixes, extra)

@@ -23,19 +23,22 @@ def _rect(box):
 
 
 def lef(cell, drawn):
-    """A LEF abstract: every port's pin on its own metal, and every other metal shape under OBS."""
+    """A LEF abstract: every port's pin on its own metal with the shapes of that metal that overlap it, and every
+    other metal shape under OBS."""
     lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', f"MACRO {cell.name}", "  CLASS BLOCK ;",
              f"  FOREIGN {cell.name} 0 0 ;", "  ORIGIN 0 0 ;", f"  SIZE {_um(drawn.width)} BY {_um(drawn.height)} ;"]
     pinned = {}
     for port in cell.ports:
         layer, box = ("met1", drawn.rails[port.name]) if port.name in drawn.rails else ("met2", drawn.tracks[port.name])
-        pinned.setdefault(layer, []).append(box)
+        boxes = [box] + [other for other in drawn.shapes.rects.get(layer, []) if other != box and _overlap(box, other)]
+        pinned.setdefault(layer, []).extend(boxes)
         direction = {"power": "INOUT", "ground": "INOUT"}.get(port.direction, port.direction.upper())
         use = {"power": "POWER", "ground": "GROUND"}.get(port.direction, "SIGNAL")
         lines += [f"  PIN {port.name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", f"      LAYER {LEF_NAMES[layer]} ;", f"        {_rect(box)}", "    END", f"  END {port.name}"]
+        lines += ["    PORT", f"      LAYER {LEF_NAMES[layer]} ;", *(f"        {_rect(each)}" for each in boxes), "    END",
+                  f"  END {port.name}"]
     lines.append("  OBS")
     for layer in ("li", "met1", "met2", "met3", "met4"):
         boxes = [box for box in drawn.shapes.rects.get(layer, []) if box not in pinned.get(layer, [])]
@@ -44,6 +47,10 @@ def lef(cell, drawn):
             lines += [f"      {_rect(box)}" for box in boxes]
     lines += ["  END", f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
+
+
+def _overlap(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
 
 
 def _gds_cell(library, name, shapes, made):

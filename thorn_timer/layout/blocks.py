@@ -1,5 +1,6 @@
 from dataclasses import dataclass, field
 
+from thorn_timer.layout import mim
 from thorn_timer.layout import primitives as p
 from thorn_timer.layout import rows
 
@@ -82,7 +83,12 @@ def draw_child(cell, cache):
     if not cell.drawable:
         raise RouteError(f"cell {cell.name} has no [layout], so no block can place it")
     if cell.name not in cache:
-        cache[cell.name] = draw(cell, cache) if cell.cell_instances else rows.draw(cell)
+        if cell.cell_instances:
+            cache[cell.name] = draw(cell, cache)
+        elif cell.mim:
+            cache[cell.name] = mim.draw(cell)
+        else:
+            cache[cell.name] = rows.draw(cell)
     return cache[cell.name]
 
 
