@@ -279,3 +279,17 @@ def test_the_longest_leaf_route_alone_has_the_capacitance_of_its_length(tmp_path
     ratio = sum(extracted.values()) / hand
     print(f"path from {longest}: Magic {sum(extracted.values()):.0f} aF against {hand:.0f} aF by hand")
     assert 0.7 < ratio < 1.4, f"Magic {sum(extracted.values()):.0f} aF against {hand:.0f} aF by hand"
+
+
+# KEEP-OUTS
+@pytest.mark.parametrize("side, grow", [(2995, 0), (3000, 100)])
+def test_a_wide_shape_keeps_the_wider_spacing(side, grow):
+    box = (0, 0, side, 5000)
+    assert blocks.keep_out("met4", box, []) == (-grow, -grow, side + grow, 5000 + grow)
+    assert blocks.keep_out("met3", box, [(9000, 0, 10000, 1000)]) == (-grow, -grow, side + grow, 5000 + grow)
+
+
+def test_a_bottom_plate_keeps_met3_1_2_um_away():
+    capm = (140, 140, 1140, 1140)
+    assert blocks.keep_out("met3", (0, 0, 1280, 1280), [capm]) == (-900, -900, 2180, 2180)
+    assert blocks.keep_out("met4", (140, 140, 1140, 1140), [capm]) == (140, 140, 1140, 1140)

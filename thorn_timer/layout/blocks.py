@@ -22,6 +22,8 @@ BRANCH_HALF = VIA2_MET3 // 2  # as wide as the via2 pad, so no notch opens betwe
 REACH = 190  # a branch or spine runs this far past its outermost via
 SIDE_REACH = VIA2_MET2[0] // 2  # a via2 stays this far inside the ends of a met2 pin
 RAIL_REACH = 250
+WIDE = 3000  # a side from which m3.3cd and m4.5ab ask for the wider spacing
+WIDE_SPACE = 400
 
 
 class RouteError(ValueError):
@@ -90,6 +92,21 @@ def draw_child(cell, cache):
         else:
             cache[cell.name] = rows.draw(cell)
     return cache[cell.name]
+
+
+def keep_out(layer, box, capm):
+    """The box that a child's met3 or met4 shape keeps routes out of. A MIM's bottom plate keeps every met3
+    that does not touch it 1.2 um away (capm.2b_a), and a shape 3 um wide keeps 0.4 um."""
+    grow = 0
+    if layer == "met3" and any(_overlap(box, plate) for plate in capm):
+        grow = mim.PLATE_SPACE - SPACE[layer]
+    elif min(box[2] - box[0], box[3] - box[1]) >= WIDE:
+        grow = WIDE_SPACE - SPACE[layer]
+    return (box[0] - grow, box[1] - grow, box[2] + grow, box[3] + grow)
+
+
+def _overlap(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
 
 
 # PLACEMENT
@@ -368,16 +385,20 @@ def draw(cell, cache=None):
 
     # PINS AND OBSTRUCTIONS
     pins = _child_pins(placed)
-    obstructions = []
+    obstructions, kept = [], []
     for item in placed:
         own = {box for layer, box, _, owner, _ in pins if owner is item}
+        capm = [item.place(box) for box in item.drawn.shapes.rects.get("capm", [])]
         for layer in ("met2", "met3", "met4"):
             for box in item.drawn.shapes.rects.get(layer, []):
                 placed_box = item.place(box)
                 if placed_box not in own:
                     obstructions.append((layer, placed_box, None, item.name))
                     if layer in ("met3", "met4"):
-                        grid.block(layer, placed_box)
+                        grown = keep_out(layer, placed_box, capm)
+                        grid.block(layer, grown)
+                        if grown != placed_box:
+                            kept.append((layer, grown, None, "keep-out"))
     _refuse_shorts([(layer, box, net, item.name) for layer, box, net, item, _ in pins], "where the placed cells meet")
     for row in {item.row for item in placed}:
         members = sorted((item for item in placed if item.row == row), key=lambda item: item.x)
@@ -459,6 +480,7 @@ def draw(cell, cache=None):
     routed = [(layer, box, net, "route") for layer, box, net in block.wires]
     _refuse_shorts(routed + obstructions + [(layer, box, net, item.name) for layer, box, net, item, _ in pins],
                    "after routing")
+    _refuse_shorts(routed + kept, "after routing, against the wider spacing of a plate or a wide shape")
     for layer, box, _ in block.wires:
         block.shapes.add(layer, *box)
     block.shapes.add("boundary", 0, 0, width, height)
