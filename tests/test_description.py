@@ -195,3 +195,33 @@ def test_a_garbled_mim_cell_fails_clearly(pdk_root, case):
     with pytest.raises(description.DescriptionError, match="cap5.toml: .*" + words):
         description.parse(CAP.replace(old, new, 1), "cap5.toml")
 
+
+# WELL NETS
+
+WELL = PAIR.replace('nets = { a = "mid", y = "y", vdd = "vdd", vss = "vss" }',
+                    'nets = { a = "mid", y = "y", vdd = "tw", vss = "vss" }\nwell = true')
+
+# Each case is one edit of the pair whose second inverter holds its n-well on tw, and the words its error must hold.
+GARBLED_WELL = {
+    "marker on the power": (('vdd = "tw"', 'vdd = "vdd"'), "instance SECOND: well = true puts inverter's power port vdd on a "
+                                                       "net of its own, not on vdd"),
+    "second terminal": (('vdd = "tw"', 'vdd = "mid"'), "net mid: is the well net of SECOND and must reach no other terminal"),
+    "on a port": (('vdd = "tw"', 'vdd = "y"'), "instance SECOND: well net y is a port of pair"),
+    "no marker": (("\nwell = true", ""), r"instance SECOND: inverter's power port vdd must be on vdd \(or on a well net"),
+    "marker as text": (("well = true", 'well = "yes"'), "instance SECOND: well must be true or false"),
+    "ground moved": (('vss = "vss" }\nwell', 'vss = "tw" }\nwell'), "inverter's ground port vss must be on vss"),
+}
+
+
+def test_a_well_net_reaches_one_power_port(tmp_path, pdk_root):
+    cell = description.load(_write_pair(tmp_path, WELL))
+    assert cell.wells == {"tw"}
+    assert "XSECOND mid y tw vss inverter" in description.spice(cell).splitlines()
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED_WELL))
+def test_a_garbled_well_net_fails_clearly(tmp_path, pdk_root, case):
+    (old, new), words = GARBLED_WELL[case]
+    assert old in WELL, f"the case {case} no longer edits the description"
+    with pytest.raises(description.DescriptionError, match="pair.toml: .*" + words):
+        description.load(_write_pair(tmp_path, WELL.replace(old, new, 1)))

@@ -47,6 +47,7 @@ class CellInstance:
     mirror: str = ""
     column: int = 0
     shift: int = 0  # nm
+    well: bool = False  # the power port holds an n-well on a net of its own
 
     def spice(self):
         return f"X{self.name} {' '.join(self.nets[port.name] for port in self.cell.ports)} {self.cell.name}"
@@ -85,6 +86,11 @@ class Cell:
     @property
     def supplies(self):
         return {port.direction: port.name for port in self.ports if port.direction in ("power", "ground")}
+
+    @property
+    def wells(self):
+        """Nets of the cell that only hold the n-well of one instance."""
+        return {instance.nets[instance.cell.supplies["power"]] for instance in self.cell_instances if instance.well}
 
 
 def _fail(source, where, problem):
@@ -192,11 +198,17 @@ def parse(text, source="<description>", sizes=None, library=None):
         if instance.nets["b"] != bulk:
             _fail(source, f"device {instance.name}", f"bulk must be {bulk}, the {'substrate' if bulk == supplies['ground'] else 'n-well'} tie")
     left_open = {instance.nets[port] for instance in cell_instances for port in instance.open}
+    wells = {instance.nets[instance.cell.supplies["power"]]: instance.name for instance in cell_instances if instance.well}
+    for net, owner in sorted(wells.items()):
+        if net in {port.name for port in ports}:
+            _fail(source, f"instance {owner}", f"well net {net} is a port of {name}, and a well net stays inside the block")
     for net in sorted(used - {port.name for port in ports}):
         count = sum(list(instance.nets.values()).count(net) for instance in instances + cell_instances)
         if net in left_open and count > 1:
             _fail(source, f"net {net}", "is the net of an open port and must not be used elsewhere")
-        if net not in left_open and count < 2:
+        if net in wells and count > 1:
+            _fail(source, f"net {net}", f"is the well net of {wells[net]} and must reach no other terminal")
+        if net not in left_open and net not in wells and count < 2:
             _fail(source, f"net {net}", "reaches only one terminal")
 
     if "layout" not in data:
@@ -323,7 +335,7 @@ def _cell_instances(source, entries, library, supplies, device_names, drawn=Fals
     placed = []
     for index, entry in enumerate(entries):
         where = f"instance {entry.get('name', index + 1) if isinstance(entry, dict) else index + 1}"
-        _keys(source, where, entry, ("name", "cell", "nets"), ("open", "row", "order", "mirror", "column", "shift"))
+        _keys(source, where, entry, ("name", "cell", "nets"), ("open", "row", "order", "mirror", "column", "shift", "well"))
         if not isinstance(entry["name"], str) or not re.fullmatch(r"[A-Z][A-Z0-9_]*", entry["name"]):
             _fail(source, where, "instance names are upper case letters, digits and _")
         if entry["name"] in device_names or entry["name"] in {i.name for i in placed}:
@@ -354,10 +366,22 @@ def _cell_instances(source, entries, library, supplies, device_names, drawn=Fals
                 _fail(source, where, f"port {port} of {child.name} is an {child.port(port).direction}, which must not be left open")
         nets = {port: _net(source, f"{where} {port}", entry["nets"][port]) for port in names if port in entry["nets"]}
         nets.update({port: f"{entry['name'].lower()}_{port}" for port in left_open})
+        well = entry.get("well", False)
+        if not isinstance(well, bool):
+            _fail(source, where, "well must be true or false")
+        if well and "power" not in child.supplies:
+            _fail(source, where, f"well = true, but {child.name} has no power port to hold an n-well")
+        if well and nets[child.supplies["power"]] == supplies["power"]:
+            _fail(source, where, f"well = true puts {child.name}'s power port {child.supplies['power']} on a net of "
+                  f"its own, not on {supplies['power']}, the block's power")
         for direction, net in child.supplies.items():
+            if direction == "power" and well:
+                continue
             if nets[net] != supplies[direction]:
-                _fail(source, where, f"{child.name}'s {direction} port {net} must be on {supplies[direction]}")
-        placed.append(CellInstance(entry["name"], child, nets, tuple(left_open), **_placement(source, where, entry, drawn)))
+                hint = " (or on a well net of its own, with well = true)" if direction == "power" else ""
+                _fail(source, where, f"{child.name}'s {direction} port {net} must be on {supplies[direction]}{hint}")
+        placed.append(CellInstance(entry["name"], child, nets, tuple(left_open), well=well,
+                                   **_placement(source, where, entry, drawn)))
     return placed
 
 

@@ -423,6 +423,9 @@ def draw(cell, cache=None):
         edge = cell.edges[port.name]
         terminals.setdefault(port.name, []).append(Terminal(port.name, port.name, "edge", MARGIN, width - MARGIN,
                                                             0 if edge == "bottom" else height, edge))
+    # A well net only holds the n-well of one child, so it is left unrouted.
+    for net in cell.wells:
+        terminals.pop(net, None)
     for net, found in terminals.items():
         if len(found) < 2:
             raise RouteError(f"net {net}: only {found[0].owner} reaches it")
