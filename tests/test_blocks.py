@@ -293,3 +293,63 @@ def test_a_bottom_plate_keeps_met3_1_2_um_away():
     capm = (140, 140, 1140, 1140)
     assert blocks.keep_out("met3", (0, 0, 1280, 1280), [capm]) == (-900, -900, 2180, 2180)
     assert blocks.keep_out("met4", (140, 140, 1140, 1140), [capm]) == (140, 140, 1140, 1140)
+
+
+# MIM CELLS AND WELL NETS
+TOY = CASES / "blocks" / "mim_toy"
+
+
+def _gap(a, b):
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def test_the_toy_block_routes_to_the_mim_pins_and_leaves_the_well_net_alone(pdk_root):
+    cell = description.load(TOY / "mim_toy.toml")
+    block = blocks.draw(cell)
+    assert blocks.shorts([(layer, box, net, "route") for layer, box, net in block.wires]) is None
+    assert {"C1.top", "B1.y", "y"} <= set(block.branches["y"]) and {"C1.bottom", "I1.y", "B1.a"} <= set(block.branches["m"])
+    assert "B1.vh" in block.branches["vdd"]
+    assert "tw" not in block.trunks and "tw" not in block.branches
+    assert all(net != "tw" for _, _, net in block.wires)
+
+
+def test_the_toy_block_keeps_its_routes_off_the_mim_plates(pdk_root):
+    block = blocks.draw(description.load(TOY / "mim_toy.toml"))
+    capacitor = next(item for item in block.placed if item.name == "C1")
+    (capm,) = [capacitor.place(box) for box in capacitor.drawn.shapes.rects["capm"]]
+    bottom = next(capacitor.place(box) for box in capacitor.drawn.shapes.rects["met3"]
+                  if _gap(capacitor.place(box), capm) == 0 and capacitor.place(box)[0] < capm[0])
+    top = next(capacitor.place(box) for box in capacitor.drawn.shapes.rects["met4"] if capacitor.place(box) == capm)
+    routed = [(layer, box) for layer, box, _ in block.wires]
+    assert min(_gap(box, bottom) for layer, box in routed if layer == "met3") >= 1200
+    assert min(_gap(box, top) for layer, box in routed if layer == "met4") >= blocks.WIDE_SPACE
+
+
+def test_a_well_net_without_its_marker_stops_the_build(tmp_path, monkeypatch, capsys, pdk_root):
+    for path in TOY.glob("*.toml"):
+        shutil.copy(path, tmp_path / path.name)
+    text = (TOY / "mim_toy.toml").read_text()
+    assert "well = true\n" in text
+    (tmp_path / "mim_toy.toml").write_text(text.replace("well = true\n", ""))
+    monkeypatch.setattr("thorn_timer.__main__.CELLS", tmp_path)
+    assert main(["build", "--out", str(tmp_path / "out"), "mim_toy"]) == 1
+    assert "boot's power port t must be on vdd" in capsys.readouterr().err
+
+
+def test_a_well_marker_on_a_mim_cell_is_refused(tmp_path, pdk_root):
+    for path in TOY.glob("*.toml"):
+        shutil.copy(path, tmp_path / path.name)
+    text = (TOY / "mim_toy.toml").read_text().replace('nets = { top = "y", bottom = "m" }', 'nets = { top = "y", bottom = "m" }\nwell = true')
+    (tmp_path / "mim_toy.toml").write_text(text)
+    with pytest.raises(description.DescriptionError, match="instance C1: well = true, but cap5 has no power port"):
+        description.load(tmp_path / "mim_toy.toml")
+
+
+def test_the_router_still_refuses_a_lone_terminal_that_is_no_well(tmp_path, pdk_root):
+    cell = description.load(TOY / "mim_toy.toml")
+    changed = description.Cell(**{**cell.__dict__, "cell_instances": tuple(
+        description.CellInstance(**{**instance.__dict__, "well": False}) for instance in cell.cell_instances)})
+    with pytest.raises(blocks.RouteError, match="net tw: only B1.t reaches it"):
+        blocks.draw(changed)
