@@ -2,7 +2,7 @@
 
 thorn-timer sizes and draws SKY130 time-domain blocks (arbiters, dynamic ORs, comparators and starved delay cells) for the worst corner of a 1.0 V to 1.4 V supply and a -40 C to 125 C range, not for the typical corner alone. Its proof is WTA16, a 16-input voltage-to-time winner-take-all tile with an OR-tree and a latch beside each node. The specification of WTA16 is the locked limits file, signoff/wta16.limits.toml.
 
-Each cell is one description in thorn_timer/cells/ (ports, devices, and the diffusion strips they are drawn in). From it the generator writes the schematic as a SPICE subcircuit that carries each device's drawn junctions, the layout as GDS drawn with the project's own primitives, and a LEF abstract. Device sizes are checked against the kit's model bins when the description is read, so a size with no model is refused before any simulation. A description may also instantiate other cells, as wta_tree does with or_node, or_root and its gates, and place them in rows. `make` also writes a stand-in schematic of every cell into build/standin, with the drawn junctions, 3 fF of wiring on each wired net of a cell and the routes of the floorplan (thorn_timer/standin.py), for path runs before a block is drawn. The block generator (the note "Blocks of cell instances") draws such a cell and routes its nets over the cells on met3 and met4.
+Each cell is one description in thorn_timer/cells/ (ports, devices, and the diffusion strips they are drawn in). From it the generator writes the schematic as a SPICE subcircuit that carries each device's drawn junctions, the layout as GDS drawn with the project's own primitives, and a LEF abstract. Device sizes are checked against the kit's model bins when the description is read, so a size with no model is refused before any simulation. A description may also instantiate other cells, as wta_tree does with or_node, or_root and its gates, and place them in rows. A description of one MIM capacitor is drawn as a cell of its own, which a block places like a strip cell. `make` also writes a stand-in schematic of every cell into build/standin, with the drawn junctions, 3 fF of wiring on each wired net of a cell and the routes of the floorplan (thorn_timer/standin.py), for path runs before a block is drawn. The block generator (the note "Blocks of cell instances") draws such a cell and routes its nets over the cells on met3 and met4.
 
 thorn_timer/cells/wta_tree.toml is written by `python -m thorn_timer.wta_tree` and committed beside its generator, and the four random arrival orders in benches/tree.sp are printed by `python3 benches/orders.py`. The tests fail when either differs from what its generator writes.
 

@@ -41,9 +41,80 @@ Supplies are routed first, then nets by the number of rows they reach and their 
 - two nets whose metal would touch or lie closer than the spacing of its layer (checked on the children's pins as placed, and again on every routed shape against the pins and metal of the children),
 - two cells closer than the gap between cells,
 - an instance port left out of its `nets` table, from the description.
+- a child's power port on a net other than the block's power without `well = true`, and a well net that reaches a second terminal or is a port of the block.
 
 tests/test_blocks.py has a case for each, among them a row of 40 inverters whose 20 nested nets need more tracks than the row has.
 
 ## Views
 
 The GDS holds one cell for each child and a reference to it for each instance, with the block's own routes and pins in the top cell. The LEF has the met3 pin of every port, the routed met3 and met4 under OBS, and one OBS box over the whole block on li, met1 and met2, which the children fill.
+
+## MIM cells
+
+A description with exactly one `cap_mim_m3_1`, no MOSFET and an empty `[layout]` table is drawn as a MIM cell (thorn_timer/layout/mim.py). Its ports are the two plates, both `inout`, and it has no supply ports. w is the capm width along x and l its height, as Magic extracts them.
+
+```toml
+[cell]
+name = "cap5"
+
+[[port]]
+name = "top"
+direction = "inout"
+
+[[port]]
+name = "bottom"
+direction = "inout"
+
+[[device]]
+name = "C1"
+model = "cap_mim_m3_1"
+w = 5
+l = 5
+top = "top"
+bottom = "bottom"
+
+[layout]
+```
+
+The capacitor is drawn with `primitives.mim_capacitor`: a met3 bottom plate 0.14 um around capm, a via3 array inside capm and a met4 top plate over it. Both plates come down to met2 pins on one line along the bottom edge, the bottom plate's on the left and the top plate's on the right, each 0.26 um high (PIN_WIDTH of rows.py) and at least 1.8 um long. The bottom plate reaches its pin through a met3 tab and a via2, and the top plate through a met4 lead and a via3 and via2 stack on the pin. The cell is w + 0.68 um wide, but at least 4.5 um for the two pins, and l + 2.6 um high. A 14 um x 14 um capacitor gives a cell of 14.68 um x 16.6 um with its pins from x = 0.3 um to 7.19 um (bottom) and from 7.49 um to 14.38 um (top), both centred 0.47 um above the bottom edge. The LEF lists each pin on met2 with the met2 pad of its via2, and the met3 and met4 under OBS.
+
+| rule | value | how it is kept |
+| --- | --- | --- |
+| capm.1 | least side 1.0 um | the description refuses a smaller w or l |
+| capm.3, capm.4 | met3 around capm and capm around via3, 0.14 um | `mim_capacitor` |
+| capm.2b_a (Magic's capm.11 at 1.34 um from capm) | 1.2 um from the bottom plate to any met3 that does not touch it | the pins lie 1.65 um below the plate, so the via stack's met3 and a block branch that runs 0.45 um past its via2 both stay clear |
+| capm.8 | via2 0.1 um from capm | both via2 sit on the pins |
+| m3.3cd, m4.5ab | 0.4 um from metal 3 um wide | block routes keep off the top plate |
+
+In a block the MIM cell's met3 and met4 are obstructions like any child's, but the router keeps its met3 1.2 um from a bottom plate and 0.4 um from any met3 or met4 at least 3 um wide. A MIM cell is therefore a wall on both route layers. We place it with its pins facing the row gap toward the cells they meet (mirror "x" turns them upward), and no port goes on an edge whose columns all lie across the MIM cell. A block with a 14 um MIM cell as wide as the block in its bottom row found no column for a bottom-edge port until the ports moved to the top edge.
+
+## Well nets
+
+A strip cell whose pMOS sit in an n-well other than vdd (a bootstrapped switch whose well is the boosted node) has that well as its power port. An instance of it may put the power port on a net of the block other than the block's power when the instance carries `well = true`.
+
+```toml
+[[instance]]
+name = "B1"
+cell = "boot"
+nets = { a = "m", y = "y", vh = "vdd", t = "tw", vss = "vss" }
+well = true
+row = 0
+order = 1
+```
+
+The description refuses the marker on a child without a power port or with its power port on the block's power, and refuses a well net that reaches any other terminal or is a port of the block. The ground port stays on the block's ground. The router leaves a well net unrouted, since the child's n-tap rail is all it needs. A pMOS source of such a cell is on a signal port (vh above), which the block wires to vdd like any other pin.
+
+## Sign-off of the MIM toy block
+
+tests/cases/blocks/mim_toy holds a block of an inverter, the well cell boot with its n-well on tw, and a 5 um x 5 um MIM cell between m and y. We built it at commit f3cf69f with `python -m thorn_timer build` pointed at that folder, together with MIM cells of 14 um x 14 um and 6 um x 4 um and a second block (mim_flip) with the 14 um cell mirrored in its bottom row. The scratch configuration had its own `[library]` of these cells and included signoff/wta16.limits.toml. `signoff run CONFIG --only drc,lvs,pex,lef` from the worktree's root passed all four checks for every cell (SIGNOFF PARTIAL, as `--only` leaves the other checks out).
+
+| cell | drc | lvs | pex wiring (fF) | lef |
+| --- | --- | --- | --- | --- |
+| cap5 | pass | 1 device, 2 ports | 5.10 | pass |
+| cap14 | pass | 1 device, 2 ports | 25.55 | pass |
+| cap64 | pass | 1 device, 2 ports | 5.08 | pass |
+| boot | pass | 2 devices, 5 ports | 3.09 | pass |
+| mim_toy | pass | 5 devices, 4 ports | 18.38 | pass |
+| mim_flip | pass | 5 devices, 4 ports | 38.63 | pass |
+
+Magic extracts the capacitor as `sky130_fd_pr__cap_mim_m3_1 l=4 w=6` for cap64 and keeps tw as a node of its own in mim_toy. The LVS check compares a MIM by its area, so a schematic of w = 5, l = 4 against the 6 um x 4 um drawing fails, while one with w and l exchanged passes. Two changes to the generator were each caught by DRC (KLayout's capm.2b_a and Magic's capm.11): pin centres 0.9 um below the plate instead of 1.65 um, and block routes without the 1.2 um keep-out, which brought a branch in mim_toy to 0.835 um from the plate.
