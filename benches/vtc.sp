@@ -71,10 +71,10 @@ foreach k 1 3 6
   meas tran held find v(xdut.n1) at=$&t0+102.8e-9
   meas tran plate find v(xdut.p) at=$&t0+102.8e-9
   let level = held
-  meas tran cross when v(xdut.n1)=$&level rise=1 from=$&t0+104.5e-9 to=$&t0+310e-9
+  meas tran cross when v(xdut.n1)=$&level rise=1 from=$&t0+106e-9 to=$&t0+310e-9
   let at_cross = cross
   meas tran plate_at_cross find v(xdut.p) at=$&at_cross
-  meas tran low min v(xdut.n1) from=$&t0+104.5e-9 to=$&at_cross
+  meas tran low min v(xdut.n1) from=$&t0+104e-9 to=$&at_cross
   let crosses[$k] = cross
   let lows[$k] = low
   let moved[$k] = plate_at_cross - plate
@@ -86,10 +86,8 @@ let cross_mv_090 = errors[3]
 let delay_ps_010 = (hit1 - crosses[1]) * 1e12
 let delay_ps_050 = (hit6 - crosses[6]) * 1e12
 let delay_ps_090 = (hit3 - crosses[3]) * 1e12
-let az_error_mv = abs(errors[2] - errors[3])
-if abs(errors[4] - errors[1]) gt az_error_mv
-  let az_error_mv = abs(errors[4] - errors[1])
-end
+let az_up_mv = abs(errors[2] - errors[3])
+let az_down_mv = abs(errors[4] - errors[1])
 let n1_min_v = lows[3]
 let lost_fc = c1_f * moved[3] * 1e15
 echo "cross_mv_010 = $&cross_mv_010"
@@ -98,7 +96,8 @@ echo "cross_mv_090 = $&cross_mv_090"
 echo "delay_ps_010 = $&delay_ps_010"
 echo "delay_ps_050 = $&delay_ps_050"
 echo "delay_ps_090 = $&delay_ps_090"
-echo "az_error_mv = $&az_error_mv"
+echo "az_up_mv = $&az_up_mv"
+echo "az_down_mv = $&az_down_mv"
 echo "n1_min_v = $&n1_min_v"
 echo "lost_fc = $&lost_fc"
 echo "early = $&early"
