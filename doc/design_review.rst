@@ -36,17 +36,23 @@ First review
      - Stages 1 and 2 are biased from copies of ibias, about 1 uA each. The engine models settling as C/gm plus
        R_on C.
      - The engine's settling equation (C/gm plus R_on C, with slewing at the stage current) against a hand
-       calculation in tests/test_equations.py. The cell is not built yet: the vtc bench (settling after a 0.8 V
-       step, mismatch at ss and sf at -40 C, 1.0 V) and search.wrong. Open as wta16:spec:resolution. The second
-       review found that 1 uA is itself too little for a full-span step (case 1 below).
+       calculation in tests/test_equations.py. vtc is built with 2 uA stages from copies of the ibias reference,
+       and its own rows vtc_az_step_up and vtc_az_step_down hold the settling after a 0.8 V step each way within
+       0.8 mV at the seven corners on the extracted netlist (0.08 mV at most). The Monte Carlo of
+       ``make characterise`` at ss and sf, -40 C, 1.0 V finds 2.26 mV sigma of crossing error, mostly delay
+       mismatch (the vtc note, section "Monte Carlo"). Open as wta16:spec:resolution and
+       thorn:characterise:vtc.
    * - R3
      - For vin = 0.90 V at sf, -40 C, 1.0 V node 1 starts the ramp near -0.31 V. An NMOS auto-zero switch with its
        gate at vss then leaks and moves the crossing of a top-of-span input by up to 0.2 V.
      - high
      - Node 1 carries no n+ junction. S_az1 is an lvt PMOS in an n-well at vdd, with its gate taken below vss
        during auto-zero.
-     - Not built yet. The vtc bench prints the minimum of node 1 and the charge lost before the crossing. Open as
-       wta16:spec:resolution until vtc adds its own rows.
+     - Built in vtc. S_az1 is also a T-switch whose middle is grounded during the ramp, since a single pMOS with
+       its gate at vdd leaks 0.6 uA to 1.5 uA into node 1 at ff, 125 C, 1.4 V (the vtc switch study). The vtc
+       bench prints the minimum of node 1 (-0.24 V to -0.35 V at vin = 0.90 V over the seven corners) and the
+       charge lost before the crossing, and the rows vtc_after_crossing_010 to _090 hold that hit rises only after
+       the ramp has passed vin.
    * - R4
      - The leaf latch and the OR foot were armed when az fell, while stage 2 still sat at its trip point, so the
        injection of S_az2 could set hit before the ramp and the tree saw a wide tie.
@@ -54,8 +60,11 @@ First review
      - The leaf latch clear and the OR foot enable are released at clamp release, and stage 3 is skewed toward the
        not-crossed side. or_node has its own evaluate input (eval), apart from its precharge (preb), so the tile can
        release the foot at the start of the ramp.
-     - The or_node tests drive eval apart from preb (tests/test_or_node.py). The release at clamp release and the
-       count of early hits as wrong searches come with wta16 and the search bench. Open as wta16:spec:resolution.
+     - The or_node tests drive eval apart from preb (tests/test_or_node.py). In vtc the leaf latch is a NOR latch
+       whose clear dominates, released at clamp release, and the row vtc_early_hit counts the searches of the vtc
+       bench whose hit rises before the ramp (none at the seven corners and in 80 mismatch samples). The foot
+       release and the count of early hits as wrong searches of the tile come with wta16 and the search bench.
+       Open as wta16:spec:resolution.
    * - R5
      - A strobe that pulls every node toward a reports leaf 0 with valid high when no comparator fired, and a leaf
        that arrives 1 ns before the strobe loses the root to an empty half.
@@ -80,9 +89,11 @@ First review
      - The plan held az high for 1 us after power-up. The second review (case 4 below) showed that this does not
        charge the boost capacitors either, and the sequence is now az and ramp_en low for 1 us, then az high for
        1 us, then the first ramp.
-     - Not built yet. The first search from a vdd ramp comes with wta16 and its search bench, which follows the
-       power-up sequence of case 4 below. There is no ``make characterise`` target yet. Open as
-       wta16:spec:resolution.
+     - For vtc alone, doc/studies/vtc_power_up runs the sequence of case 4 on the extracted cell at the seven
+       corners. No hit rises before the ramp, and the first search crosses later than the next one by nearly the
+       same amount at every input, more than 0.8 mV at some corners (the vtc note, section "First search after
+       power-up"). Open as thorn:characterise:vtc_power_up. The first search of the tile comes with wta16 and its
+       search bench. Open as wta16:spec:resolution.
    * - R8
      - The bench forms needed about 376 tile searches a run, over 71 minutes on two cores for the searches alone.
      - high
@@ -101,7 +112,8 @@ First review
      - medium
      - C1 is 400 fF and the budget carries a noise line at 3 sigma. S_ramp is sized for about 1 kohm. The second
        review (case 2 below) adds the comparator's own noise.
-     - Not built yet. C1 and S_ramp are sized with vtc, whose datasheet states the error rate. Open as
+     - C1 is 14 um x 14 um (400 fF). S_ramp is 4/0.15 with its gate bootstrapped, 0.51 kohm with 2.6% sigma at
+       ss, -40 C, 1.0 V (the vtc switch study). The datasheet with the error rate is not built. Open as
        wta16:spec:resolution.
 
 Second review
@@ -133,8 +145,10 @@ figures are for the stand-in and not for the real vtc cell. Each rule below bind
        so about 10 uA. The engine's settling model adds the slewing time C1 times 0.8 V over the stage current to
        C/gm. 32 stages at 10 uA add about 130 pJ to the plan's 80 pJ, within the 0.5 nJ limit.
      - The slewing term of the engine's settling model, against a hand calculation in tests/test_equations.py
-       (437 ns for the 1 uA case, within the stand-in's 420 ns to 442 ns). The cell is not built yet (vtc). The
-       search bench must run back-to-back searches with full-span input steps in both directions. Open as
+       (437 ns for the 1 uA case, within the stand-in's 420 ns to 442 ns). vtc answers with 2 uA stages and a reset
+       that takes node 1 above its trip point at the start of auto-zero, so it always settles downward through
+       the input device. The vtc bench runs a 0.8 V step each way, held by vtc_az_step_up and vtc_az_step_down.
+       The search bench must run back-to-back searches with full-span input steps in both directions. Open as
        wta16:spec:resolution.
    * - 2
      - The budget carried only the sampled kT/C noise. The kit's noise model gives 47 nV/rtHz to 50 nV/rtHz at the
@@ -145,7 +159,8 @@ figures are for the stand-in and not for the real vtc cell. Each rule below bind
      - The noise line combines the noise sampled at the end of auto-zero with the decision noise of both stages,
        taken from a transient-noise run of the real comparator at ss and ff, 125 C. The stage currents and C1 are
        then set so that the total fits, or the shortfall is reported as unmet.
-     - Not built yet (vtc). Open as wta16:spec:resolution.
+     - vtc is built, but no transient-noise run of it was made. Its delay mismatch alone (thorn:characterise:vtc)
+       is already past the budget. Open as wta16:spec:resolution.
    * - 3
      - The ramp bus is fed from the middle of the row, but every close pair is of neighbours ((0,1), (7,8),
        (14,15)), so the lag between an end channel and a centre channel is never tested. A 0.5 ns lag would break
@@ -163,7 +178,10 @@ figures are for the stand-in and not for the real vtc cell. Each rule below bind
      - Every boosted switch of vtc is open while az and ramp_en are both low, power-up included. After vdd is
        stable the controller holds az and ramp_en low for 1 us, then az high for 1 us, then starts the first ramp.
        Every bench follows this sequence without preset capacitor voltages.
-     - Not built yet (vtc and every tile bench). Open as wta16:spec:resolution.
+     - In vtc only S_in and S_ramp are bootstrapped. S_az1 and S_az2 are kicked below vss at every auto-zero and
+       hold no charge from one search to the next. doc/studies/vtc_power_up follows the sequence on the extracted
+       vtc (open as thorn:characterise:vtc_power_up). An earlier form of the same script, which closed S_in at power-up, fired
+       at clamp release at five corners. The tile benches are not built yet. Open as wta16:spec:resolution.
    * - 5
      - The DLL fixes I/C of its own stages, which are loaded by gates and wiring, while the ramp slope is I/C_f with
        a MIM C_f. The kit's MIM model moves a 2 pF C_f from 1.769 pF to 2.243 pF between the cap corners, so the

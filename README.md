@@ -14,9 +14,10 @@ The sizing engine in thorn_timer/engine (the note "Sizing engine") gives the OR 
 make          # builds build/spice, build/gds and build/lef for every cell
 make check    # runs the tests, then signoff on what was just built, then prints signoff/pending
 make size     # sizes the tree's OR levels over the corner grid on drawn parasitics and writes their sizes (WORKERS=4 for four ngspice runs at once)
+make characterise  # Monte Carlo of the comparator channel vtc at the cold corners, 40 samples each (JOBS=3 for three runs at once)
 ```
 
-A sizing run is not part of `make check`. Its figures and run time are in the study "The tree sized on drawn parasitics".
+A sizing run is not part of `make check`, nor is `make characterise`. The sizing run's figures and run time are in the study "The tree sized on drawn parasitics", and the Monte Carlo's in the vtc note.
 
 `make` sets up its own virtual environment in .venv with the pinned packages of requirements.txt. Nothing under build/ is committed. `make check` is the test command, and CI runs it on a clean clone. A whole CI run took 42.1 minutes on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit e756174 beside shared/, with an empty HOME): 5.9 minutes of tests (663 passed, 5 expected failures), 25.1 minutes of signoff's spec check, which runs the tree bench on the extracted wta_tree at seven corners and 20 samples, and 10.6 minutes of its faults check. At both ss corners, sf and fs the extracted tree chooses a wrong winner at 100 ps and 200 ps, so the bisection there stops after its first two steps, and a tree that passes everywhere will take longer.
 
