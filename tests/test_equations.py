@@ -114,6 +114,151 @@ def test_the_residual_refuses(time, current):
         equations.autozero_residual_v(time, 400e-15, 20e-6, current, 0.8)
 
 
+
+def test_settling_tau_with_part_of_the_capacitance_behind_the_switch():
+    # 600 fF / 40 uS = 15 ns, plus 20 kohm x 480 fF = 9.6 ns
+    assert equations.settling_tau_s(600e-15, 40e-6, 20e3, 480e-15) == pytest.approx(24.6e-9, rel=1e-9)
+    assert equations.settling_tau_s(600e-15, 40e-6, 20e3, 600e-15) == pytest.approx(27e-9, rel=1e-9)
+    for through in (601e-15, 0, -1e-15):
+        with pytest.raises(EquationError):
+            equations.settling_tau_s(600e-15, 40e-6, 20e3, through)
+
+
+# LEAST STAGE CURRENT FOR AUTO-ZERO
+
+VT_M40 = 8.617333262e-5 * 233.15   # 20.091 mV
+
+
+def test_weak_inversion_gm_per_a():
+    # 1 / (1.3 x 20.091 mV) = 38.287 /V
+    assert equations.weak_inversion_gm_per_a(1.3, -40) == pytest.approx(1 / (1.3 * VT_M40), rel=1e-6)
+    assert equations.weak_inversion_gm_per_a(1.3, -40) == pytest.approx(38.287, rel=1e-4)
+    for slope, temp in ((0, -40), (-1.3, -40), (1.3, -273.15), (float("nan"), -40), ("1.3", -40)):
+        with pytest.raises(EquationError):
+            equations.weak_inversion_gm_per_a(slope, temp)
+
+
+def test_least_bias_current():
+    # n Vt = 26.119 mV, ln(26.119 mV / 0.1 mV) = 5.5653, 12 kohm x 400 fF x 5.5653 = 26.713 ns of R_on C.
+    # 400 fF x (400 - 26.119 + 26.119 x 5.5653) mV = 207.70 fC in the 78 - 26.713 = 51.287 ns left: 4.0497 uA
+    gm_per_a = equations.weak_inversion_gm_per_a(1.3, -40)
+    current = equations.least_bias_current_a(400e-15, 78e-9, 0.4, gm_per_a, 12e3)
+    assert current == pytest.approx(4.0497e-6, rel=1e-4)
+    assert equations.least_bias_current_a(400e-15, 78e-9, -0.4, gm_per_a, 12e3) == pytest.approx(current, rel=1e-12)
+
+
+@pytest.mark.parametrize("step, resistance, through, error", [
+    (0.4, 12e3, None, 1e-4), (0.02, 12e3, None, 1e-4), (0.4, 0.0, None, 1e-4), (0.4, 20e3, 300e-15, 1e-4),
+    (0.4, 12e3, None, 0.05)])
+def test_the_least_current_settles_in_exactly_the_time(step, resistance, through, error):
+    gm_per_a = equations.weak_inversion_gm_per_a(1.3, -40)
+    current = equations.least_bias_current_a(400e-15, 78e-9, step, gm_per_a, resistance, error, through)
+    time = equations.autozero_settling_s(400e-15, gm_per_a * current, current, step, resistance, error, through)
+    assert time == pytest.approx(78e-9, rel=1e-9)
+
+
+def test_no_current_beats_the_switch():
+    # 26.713 ns of R_on C: just over it takes a large current, at it or under no current will do
+    gm_per_a = equations.weak_inversion_gm_per_a(1.3, -40)
+    floor = 12e3 * 400e-15 * math.log(1 / (gm_per_a * 1e-4))
+    assert floor == pytest.approx(26.713e-9, rel=1e-4)
+    assert equations.least_bias_current_a(400e-15, floor * 1.001, 0.4, gm_per_a, 12e3) > 1e-3
+    for time in (floor, floor * 0.999):
+        with pytest.raises(EquationError, match="no current"):
+            equations.least_bias_current_a(400e-15, time, 0.4, gm_per_a, 12e3)
+
+
+def test_a_step_within_the_error_needs_no_current():
+    assert equations.least_bias_current_a(400e-15, 78e-9, 1e-4, 38.0, 12e3) == 0.0
+    assert equations.least_bias_current_a(400e-15, 78e-9, 1.001e-4, 38.0, 12e3) > 0.0
+
+
+@pytest.mark.parametrize("arguments", [
+    (0, 78e-9, 0.4, 38.0, 12e3), (400e-15, 0, 0.4, 38.0, 12e3), (400e-15, 78e-9, 0.4, 0, 12e3),
+    (400e-15, 78e-9, 0.4, 38.0, -1.0), (400e-15, 78e-9, float("nan"), 38.0, 12e3),
+    (400e-15, 78e-9, "0.4", 38.0, 12e3), (400e-15, float("inf"), 0.4, 38.0, 12e3), (400e-15, 78e-9, 0.4, None, 12e3),
+    (400e-15, 78e-9, 0.4, 38.0, 12e3, 0), (400e-15, 78e-9, 0.4, 38.0, 12e3, 1e-4, 401e-15),
+    (400e-15, 78e-9, 0.4, True, 12e3)])
+def test_the_least_current_refuses_garbled_input(arguments):
+    with pytest.raises(EquationError):
+        equations.least_bias_current_a(*arguments)
+
+
+# SAMPLED NOISE
+
+def test_capacitance_for_the_noise_of_a_pair():
+    # kT at 398.15 K = 5.4971e-21 J, 2 x 9 x 5.4971e-21 / (0.5 mV)^2 = 395.79 fF
+    assert equations.sampled_noise_capacitance_f(0.5e-3, 125) == pytest.approx(395.79e-15, rel=1e-4)
+    # one sample alone at 1 sigma: 5.4971e-21 / (0.5 mV)^2 = 21.988 fF
+    assert equations.sampled_noise_capacitance_f(0.5e-3, 125, 1, 1) == pytest.approx(21.988e-15, rel=1e-4)
+
+
+def test_noise_just_either_side_of_the_line():
+    # 400 fF gives sqrt(9.8947e-20 / 400 fF) = 0.4974 mV, 351.6 fF gives 0.5305 mV
+    least = equations.sampled_noise_capacitance_f(0.5e-3, 125)
+    assert equations.sampled_noise_v(least, 125) == pytest.approx(0.5e-3, rel=1e-12)
+    assert equations.sampled_noise_v(least * 1.001, 125) < 0.5e-3 < equations.sampled_noise_v(least * 0.999, 125)
+    assert equations.sampled_noise_v(400e-15, 125) == pytest.approx(0.4974e-3, rel=1e-3)
+    assert equations.sampled_noise_v(351.6e-15, 125) == pytest.approx(0.5305e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("noise, temp, sigmas, samples", [
+    (0, 125, 3, 2), (-0.5e-3, 125, 3, 2), (float("nan"), 125, 3, 2), ("0.5m", 125, 3, 2), (0.5e-3, -273.15, 3, 2),
+    (0.5e-3, None, 3, 2), (0.5e-3, 125, 0, 2), (0.5e-3, 125, 3, 0), (0.5e-3, 125, 3, 1.5), (0.5e-3, 125, 3, True)])
+def test_the_noise_capacitance_refuses_garbled_input(noise, temp, sigmas, samples):
+    with pytest.raises(EquationError):
+        equations.sampled_noise_capacitance_f(noise, temp, sigmas, samples)
+
+
+def test_mim_side():
+    # low capacitor corner: (2 - 0.22) fF/um2 and (0.15 - 0.095) um, sqrt(395.79 / 1.78) - 0.055 = 14.856 um
+    assert equations.mim_side_um(395.79e-15, 1.78e-15, 0.055) == pytest.approx(14.856, rel=1e-4)
+    # nominal: 2 fF/um2 x (14 + 0.15)^2 = 400.45 fF
+    assert equations.mim_side_um(400.445e-15, 2e-15, 0.15) == pytest.approx(14.0, rel=1e-6)
+    edge = 1.78e-15 * 0.055 ** 2
+    assert equations.mim_side_um(edge * 1.01, 1.78e-15, 0.055) > 0
+    for arguments in ((edge, 1.78e-15, 0.055), (0, 1.78e-15, 0.055), (400e-15, 0, 0.15), (400e-15, 2e-15, "0.15")):
+        with pytest.raises(EquationError):
+            equations.mim_side_um(*arguments)
+
+
+# SWITCHES, BOOTSTRAP AND COUPLING
+
+def test_switch_width_for_a_lag():
+    # 2.03 kohm um x 452.5 fF / 0.4 ns = 2.2964 um
+    assert equations.switch_width_um(2.03e3, 452.5e-15, 0.4e-9) == pytest.approx(2.2964, rel=1e-4)
+    assert equations.switch_width_um(2.03e3, 452.5e-15, 1e-15) == pytest.approx(918.6e3, rel=1e-4)
+    for arguments in ((2.03e3, 452.5e-15, 0), (0, 452.5e-15, 0.4e-9), (2.03e3, -1e-15, 0.4e-9),
+                      (float("inf"), 452.5e-15, 0.4e-9), (2.03e3, 452.5e-15, "0.4n")):
+        with pytest.raises(EquationError):
+            equations.switch_width_um(*arguments)
+
+
+def test_boot_capacitance():
+    # 10 fF x 0.8 / 0.2 = 40 fF; 0.999 of vdd takes 999 times the gate
+    assert equations.boot_capacitance_f(10e-15, 0.8) == pytest.approx(40e-15, rel=1e-12)
+    assert equations.boot_capacitance_f(10e-15, 0.999) == pytest.approx(9.99e-12, rel=1e-9)
+    assert equations.boot_capacitance_f(10e-15, 0.001) == pytest.approx(10.01e-18, rel=1e-3)
+
+
+@pytest.mark.parametrize("gate, fraction", [
+    (10e-15, 1.0), (10e-15, 0.0), (10e-15, 1.2), (10e-15, -0.1), (10e-15, float("nan")), (0, 0.8), (-1e-15, 0.8),
+    ("10f", 0.8), (10e-15, None)])
+def test_boot_capacitance_refuses(gate, fraction):
+    with pytest.raises(EquationError):
+        equations.boot_capacitance_f(gate, fraction)
+
+
+def test_coupling_capacitance():
+    # 16 fF x 0.85 / 0.15 = 90.667 fF
+    assert equations.coupling_capacitance_f(16e-15, 0.85) == pytest.approx(90.667e-15, rel=1e-4)
+    assert equations.coupling_capacitance_f(16e-15, 0.9999) == pytest.approx(159.98e-12, rel=1e-4)
+    for other, ratio in ((16e-15, 1.0), (16e-15, 0.0), (16e-15, 1.0001), (0, 0.85), (16e-15, float("inf")),
+                         (16e-15, "0.85")):
+        with pytest.raises(EquationError):
+            equations.coupling_capacitance_f(other, ratio)
+
+
 # LATCH
 
 def test_latch_tau():
