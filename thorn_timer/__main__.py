@@ -43,12 +43,47 @@ def choose(text):
     return tuple(grids.by_name(grid, name) for name in text.split(","))
 
 
+def size_vtc(arguments, argv=None):
+    from thorn_timer.engine import sizes, vtc
+
+    chosen = choose(arguments.corners or "locked")
+    folder = Path(arguments.folder or tempfile.mkdtemp(prefix="thorn-size-")).resolve()
+    candidates = vtc.points()
+    print(f"sizing vtc over {len(chosen)} corners, {len(candidates)} drawn points, {arguments.workers} workers, "
+          f"seed {arguments.seed}, runs in {folder}")
+    outcome = vtc.size(chosen, folder, arguments.workers, arguments.seed, candidates)
+    chosen_text = "no point passes" if outcome.chosen is None else (
+        f"MP1 W = {outcome.chosen.point.mp1_w_um:g} um ({outcome.chosen.current_a * 1e6:.1f} uA), "
+        f"C2 {outcome.chosen.point.c2_side_um:g} x {outcome.chosen.point.c2_side_um:g} um")
+    text = "\n\n".join([
+        f"First sizing from the equations, with the figures of the point deck and the hand design's wiring:\n"
+        f"{vtc.first_table(outcome.first, outcome.cold, outcome.hot, outcome.hand)}",
+        f"Drawn points over {len(chosen)} corners, {outcome.runs} ngspice runs in {outcome.seconds / 60:.1f} minutes "
+        f"(az_error within {vtc.AZ_LIMIT_MV:g} mV and early 0 to pass):\n{vtc.points_table(outcome.judged, outcome.chosen)}",
+        f"Chosen: {chosen_text}"])
+    print(text)
+    if arguments.report:
+        command = " ".join(["thorn-timer", *(argv if argv is not None else sys.argv[1:])])
+        Path(arguments.report).write_text(f"Written by `{command}`, which printed the same.\n\n{text}\n")
+    if outcome.chosen is None:
+        print("thorn-timer: no drawn point of vtc passes, so nothing is written", file=sys.stderr)
+        return 1
+    if arguments.write:
+        for cell, chosen_sizes in outcome.chosen.point.sizes().items():
+            path = CELLS / f"{cell}.toml"
+            sizes.write(path, chosen_sizes)
+            print(f"wrote the sizes into {path}")
+    return 0
+
+
 def size(arguments, argv=None):
     from thorn_timer.engine import or_node, report, sizes
 
+    if arguments.cell == "vtc":
+        return size_vtc(arguments, argv)
     if arguments.cell != "or_node":
-        raise ValueError(f"no sizing problem is written for {arguments.cell}; thorn-timer sizes or_node")
-    grid = choose(arguments.corners)
+        raise ValueError(f"no sizing problem is written for {arguments.cell}; thorn-timer sizes or_node and vtc")
+    grid = choose(arguments.corners or "grid")
     full = grids.grid()
     folder = Path(arguments.folder or tempfile.mkdtemp(prefix="thorn-size-")).resolve()
     print(f"sizing or_node in the tree over {len(grid)} corners, at most {arguments.evaluations} evaluations a round, "
@@ -89,12 +124,14 @@ def main(argv=None):
     builder.add_argument("--out", type=Path, default=Path("build"))
     sizer = commands.add_parser("size", help="size a cell for the worst corner and write its sizes into its description")
     sizer.add_argument("cell")
-    sizer.add_argument("--corners", default="grid", help="'grid' (default), 'locked' or corner names joined by commas")
+    sizer.add_argument("--corners", help="'grid' (default for or_node), 'locked' (default for vtc) or corner names "
+                                          "joined by commas")
     sizer.add_argument("--evaluations", type=int, default=40, help="most optimiser evaluations in one round")
     sizer.add_argument("--rounds", type=int, default=6, help="most rounds, each drawing the tree and evaluating the whole grid")
     sizer.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
     sizer.add_argument("--seed", type=int, default=1)
-    sizer.add_argument("--folder", type=Path, help="where the runs go (default: a new temporary folder)")
+    sizer.add_argument("--folder", "--out", dest="folder", type=Path,
+                       help="where the runs go (default: a new temporary folder)")
     sizer.add_argument("--report", type=Path, help="also write the printed tables to this file")
     sizer.add_argument("--no-write", dest="write", action="store_false", help="leave the description as it is")
     arguments = parser.parse_args(argv)
