@@ -58,6 +58,8 @@ def size_vtc(arguments, argv=None):
     text = "\n\n".join([
         f"First sizing from the equations, with the figures of the point deck and the hand design's wiring:\n"
         f"{vtc.first_table(outcome.first, outcome.cold, outcome.hot, outcome.hand)}",
+        f"Point deck at each corner, and the stage 1 current that the settling equation asks there with the first "
+        f"sizing's C1 and C2:\n{vtc.corner_table(outcome.figures, outcome.first, outcome.wiring)}",
         f"Drawn points over {len(chosen)} corners, {outcome.runs} ngspice runs in {outcome.seconds / 60:.1f} minutes "
         f"(az_error within {vtc.AZ_LIMIT_MV:g} mV and early 0 to pass):\n{vtc.points_table(outcome.judged, outcome.chosen)}",
         f"Chosen: {chosen_text}"])

@@ -28,7 +28,7 @@ LAG_S = 0.4e-9               # 1 kohm on 400 fF, where the plan puts S_ramp's la
 BOOST_FRACTION = 0.9
 COUPLING_RATIO = 0.85
 SPAN_TOP_V = 0.9
-AZ1_GATE_V = -0.34           # g1 while kicked, ss_1v0_m40, extracted hand design (doc/studies/vtc_sizing/levels.py)
+AZ1_GATE_V = -0.32           # g1 while kicked, ss_1v0_m40, extracted hand design (doc/studies/vtc_sizing/levels.py)
 MIM_SIDES_UM = (10.0, 20.0)
 COLD = "ss_1v0_m40"
 
@@ -168,6 +168,19 @@ class FirstSizing:
     mcb_l_um: float
 
 
+def autozero_loop_f(figures, c1_side_um, c2_side_um, drawn_wiring):
+    """(all of the auto-zero loop's capacitance, the part of it on n1 behind S_az1) at a corner."""
+    behind = figures.mim.capacitance_f(c1_side_um) + drawn_wiring.n1_f + figures.n1_gate_f
+    return behind + figures.mim.capacitance_f(c2_side_um) + drawn_wiring.o1_f, behind
+
+
+def least_current_a(figures, c1_side_um, c2_side_um, drawn_wiring):
+    """Stage 1 current that settles from the reset to SETTLED_V in the time left of auto-zero at a corner."""
+    loop, behind = autozero_loop_f(figures, c1_side_um, c2_side_um, drawn_wiring)
+    return equations.least_bias_current_a(loop, AUTOZERO_S - RESET_END_S, figures.vdd_v - figures.trip_v,
+                                          figures.gm_per_a, figures.az1_ohm, SETTLED_V, behind)
+
+
 def first_sizing(cold, hot, drawn_wiring, drawn):
     """Sizes from the equations: gm, R_on and the loop at the cold corner, kT/C and the MIM sides at the hot one.
 
@@ -180,11 +193,8 @@ def first_sizing(cold, hot, drawn_wiring, drawn):
     c2_side = up(hot.mim.side_um(c2))
 
     # AUTO-ZERO FROM THE RESET
-    behind = cold.mim.capacitance_f(c1_side) + drawn_wiring.n1_f + cold.n1_gate_f
-    loop = behind + cold.mim.capacitance_f(c2_side) + drawn_wiring.o1_f
-    step = cold.vdd_v - cold.trip_v
-    settle = AUTOZERO_S - RESET_END_S
-    bias = equations.least_bias_current_a(loop, settle, step, cold.gm_per_a, cold.az1_ohm, SETTLED_V, behind)
+    loop, behind = autozero_loop_f(cold, c1_side, c2_side, drawn_wiring)
+    bias = least_current_a(cold, c1_side, c2_side, drawn_wiring)
     mp1_w = up(bias / reference_a_per_um(drawn["vtc_core", "MP1"].l))
 
     # S_IN AND S_RAMP
@@ -194,16 +204,15 @@ def first_sizing(cold, hot, drawn_wiring, drawn):
     mcb_l = drawn["vtc_boot", "MCB"].l
     mcb_w = up(boot / cold.boot_f_per_um2 / mcb_l)
 
-    return FirstSizing(c1_least, c1_side, c2, c2_side, loop, behind, step, settle, bias, mp1_w, switch_w, gate, boot,
-                       mcb_w, mcb_l)
+    return FirstSizing(c1_least, c1_side, c2, c2_side, loop, behind, cold.vdd_v - cold.trip_v, AUTOZERO_S - RESET_END_S,
+                       bias, mp1_w, switch_w, gate, boot, mcb_w, mcb_l)
 
 
 def hand_checks(cold, hot, drawn_wiring, drawn):
     """The same equations run the other way on the hand design: {name: (value, unit)}."""
     c1_side = drawn["vtc_c1", "C1"].w
     c2_side = drawn["vtc_c2", "C1"].w
-    behind = cold.mim.capacitance_f(c1_side) + drawn_wiring.n1_f + cold.n1_gate_f
-    loop = behind + cold.mim.capacitance_f(c2_side) + drawn_wiring.o1_f
+    loop, behind = autozero_loop_f(cold, c1_side, c2_side, drawn_wiring)
     mp1 = drawn["vtc_core", "MP1"]
     bias = mp1.w * reference_a_per_um(mp1.l)
     settle = equations.autozero_settling_s(loop, cold.gm_per_a * bias, bias, cold.vdd_v - cold.trip_v, cold.az1_ohm,
@@ -361,6 +370,7 @@ def choose(judged):
 
 @dataclass
 class Outcome:
+    figures: dict            # {corner: CornerFigures}
     cold: CornerFigures
     hot: CornerFigures
     wiring: Wiring
@@ -392,6 +402,7 @@ def size(chosen, folder, workers=2, seed=batch.SEED, candidates=None, log=print)
     first = first_sizing(cold, hot, drawn_wiring, drawn)
     hand = hand_checks(cold, hot, drawn_wiring, drawn)
     log(first_table(first, cold, hot, hand))
+    log(corner_table(figures, first, drawn_wiring))
 
     # POINTS ON DRAWN PARASITICS
     per_um = reference_a_per_um(drawn["vtc_core", "MP1"].l)
@@ -408,7 +419,7 @@ def size(chosen, folder, workers=2, seed=batch.SEED, candidates=None, log=print)
             entry = Judged(point, point.mp1_w_um * per_um, error=str(error))
         judged.append(entry)
         log(point_line(entry))
-    return Outcome(cold, hot, drawn_wiring, first, hand, judged, choose(judged), budget.spent,
+    return Outcome(figures, cold, hot, drawn_wiring, first, hand, judged, choose(judged), budget.spent,
                    time.monotonic() - began)
 
 
@@ -435,6 +446,22 @@ def first_table(first, cold, hot, hand):
     lines += [f"| {name} | {value} | {source} |" for name, value, source in rows]
     lines += ["", "| hand design | value |", "|---|---|"]
     lines += [f"| {name} | {f'{value:.4g} {unit}'.strip()} |" for name, (value, unit) in hand.items()]
+    return "\n".join(lines)
+
+
+def corner_table(figures, first, drawn_wiring):
+    """The point deck's figures at each corner, and the current that the settling equation asks there with the
+    first sizing's C1 and C2."""
+    lines = ["| corner | trip (V) | gm/I (/V) | S_az1 (kohm) | S_ramp (kohm um) | MIM (fF/um2) | MIM edge (um) "
+             "| stage 1 current (uA) |", "|---|---|---|---|---|---|---|---|"]
+    for name, each in figures.items():
+        try:
+            current = f"{least_current_a(each, first.c1_side_um, first.c2_side_um, drawn_wiring) * 1e6:.2f}"
+        except equations.EquationError as error:
+            current = f"none, {error}"
+        lines.append(f"| {name} | {each.trip_v:.3f} | {each.gm_per_a:.1f} | {each.az1_ohm / 1e3:.1f} | "
+                     f"{each.switch_ohm_um / 1e3:.2f} | {each.mim.area_f_per_um2 * 1e15:.3f} | {each.mim.edge_um:.3f} | "
+                     f"{current} |")
     return "\n".join(lines)
 
 
