@@ -176,12 +176,192 @@ S_az1 off, output and n-well at vdd, current into n1 and its drift on 400 fF in 
 - S_az1 with its gate at vdd is not off at ff_1v4_125. It passes 0.86 uA (W = 1 um) to 1.5 uA (W = 2 um) into n1 at -0.3 V and 0.6 uA to 1.0 uA with n1 at 0.4 V. n1 floats during the ramp, and at these currents a 400 fF node moves by 300 mV to 750 mV in 200 ns. At ss_1v0_m40 the same switch leaks at most 1.1 pA.
 - Lifting the off gate 0.4 V above vdd brings the leak at ff_1v4_125 down to 0.87 nA to 3.6 nA, or 0.4 mV to 1.8 mV in 200 ns. With n1 at -0.3 V that puts 2.1 V between the gate and n1, which is more than the 1.8 V devices are rated for. We did not run the spread of the leak. For scale, 1% of 300 mV is about one LSB. The S_az1 device or its off drive has to change before the comparator is drawn, and this study does not choose between the options (a longer channel, a standard-threshold pfet_01v8, or a lifted off level).
 
+## In the cell
+
+In the channel as built (thorn_timer/cells/vtc.toml) S_in and S_ramp are the instances BIN and BRAMP of vtc_boot, each an nfet_01v8_lvt of 4/0.15 with its own bootstrap. S_az1 is a T-switch of two pfet_01v8_lvt of 2/0.35, and S_az2 is one pfet_01v8_lvt of 0.42/1. Their gates g1 and g2 are pulled to 0 V by MPD and MPE (nfet_01v8_lvt 0.42/0.15 in series) when az1 and az2 rise at 1 ns, and are kicked below vss through a 6 um x 6 um MIM when azk1 and azk2 rise at 8 ns.
+
+The middle node of S_az1 (mid) is pulled to vss by MAZ1G while rmp is high. During the ramp the outer half, between o1 and mid, is the one that leaks, and its current goes to vss instead of into n1. The inner half only sees the few hundred mV between n1 and vss. This is what cuts the leak of the single S_az1 at ff_1v4_125 in the leakage section above, and the last table below checks it.
+
+### Testbench
+
+cell.py runs benches/vtc.sp as it stands on the extracted netlist (build/extracted/vtc.spice, capacitance only) at the seven locked corners of `thorn_timer.engine.corners.locked()`. After the title line it places `Corner.header()`, which holds the corner's models with its resistor and capacitor corners, and an `.include` of the netlist. Before `.endc` it adds a `wrdata` of every net of the cell, and it takes its own figures from those waveforms in Python. The bench's own figures (lost_fc, n1_min_v, az_up_mv, az_down_mv) are read from its output. Each corner runs in its own folder, pinned to cores 6 and 7, one thread each, two at a time. All seven took about 1.5 min.
+
+The netlist is rebuilt while other work goes on, so the script copies it into the run folder before the first corner starts and prints its sha256. The figures below are from the netlist with MC of vtc_boot at 0.84/0.5 um (commit e84018b), sha256 211421a17ec44036..., made by
+
+```
+.venv/bin/python doc/studies/vtc_switches/cell.py --out /work/runs/switches_cell
+```
+
+It prints the tables and writes them to tables.md, with every figure in figures.json, in the `--out` folder. `--report-only` measures the saved waveforms again. Searches 1, 6 and 3 (0.1 V, 0.5 V and 0.9 V) each follow a search at the same input, and the tables use these unless they say "worst of 7". Search 0 starts from the operating point.
+
+### Boosted gate
+
+Gate minus source of S_in (gate minus vin, 21 ns to 103 ns) and of S_ramp (gate minus rampb, 107 ns to 302 ns, before the bus falls back), in V:
+
+| corner | vdd (V) | vin (V) | S_in least | S_in greatest | S_ramp least | S_ramp greatest |
+|---|---|---|---|---|---|---|
+| tt | 1.2 | 0.1 | 1.050 | 1.052 | 0.977 | 1.061 |
+| tt | 1.2 | 0.5 | 1.013 | 1.016 | 0.972 | 1.056 |
+| tt | 1.2 | 0.9 | 0.977 | 0.980 | 0.968 | 1.052 |
+| ss_1v0_m40 | 1 | 0.1 | 0.891 | 0.893 | 0.796 | 0.901 |
+| ss_1v0_m40 | 1 | 0.5 | 0.850 | 0.853 | 0.790 | 0.896 |
+| ss_1v0_m40 | 1 | 0.9 | 0.803 | 0.814 | 0.782 | 0.890 |
+| ss_1v0_125 | 1 | 0.1 | 0.871 | 0.873 | 0.788 | 0.881 |
+| ss_1v0_125 | 1 | 0.5 | 0.831 | 0.835 | 0.784 | 0.876 |
+| ss_1v0_125 | 1 | 0.9 | 0.791 | 0.796 | 0.779 | 0.871 |
+| ff_1v4_m40 | 1.4 | 0.1 | 1.224 | 1.226 | 1.152 | 1.234 |
+| ff_1v4_m40 | 1.4 | 0.5 | 1.188 | 1.190 | 1.148 | 1.230 |
+| ff_1v4_m40 | 1.4 | 0.9 | 1.152 | 1.155 | 1.143 | 1.225 |
+| ff_1v4_125 | 1.4 | 0.1 | 1.225 | 1.264 | 1.078 | 1.250 |
+| ff_1v4_125 | 1.4 | 0.5 | 1.110 | 1.157 | 1.075 | 1.249 |
+| ff_1v4_125 | 1.4 | 0.9 | 1.057 | 1.120 | 1.074 | 1.247 |
+| sf_1v0_m40 | 1 | 0.1 | 0.892 | 0.894 | 0.812 | 0.903 |
+| sf_1v0_m40 | 1 | 0.5 | 0.853 | 0.855 | 0.807 | 0.898 |
+| sf_1v0_m40 | 1 | 0.9 | 0.813 | 0.816 | 0.803 | 0.892 |
+| fs_1v0_m40 | 1 | 0.1 | 0.876 | 0.879 | 0.763 | 0.887 |
+| fs_1v0_m40 | 1 | 0.5 | 0.834 | 0.840 | 0.756 | 0.882 |
+| fs_1v0_m40 | 1 | 0.9 | 0.766 | 0.801 | 0.744 | 0.877 |
+
+- The boost falls short of vdd, and more so at a higher source level, as expected when the boot capacitor shares its charge with the gate's parasitics. At ss_1v0_m40 S_in gets 0.89 V at 0.1 V and 0.80 V at 0.9 V. The least of all corners is 0.766 V for S_in (fs_1v0_m40, 0.9 V) and 0.744 V for S_ramp near the top of the ramp (fs_1v0_m40).
+- The sections above drove the boosted gate at the source plus vdd, so the cell's on-resistance is higher than their boosted figures. We did not measure it in the cell.
+- At ff_1v4_125 the S_in gate-source voltage moves by up to 63 mV during the sample phase (1.120 V to 1.057 V at 0.9 V).
+
+Greatest gate to terminal voltage in searches 1 to 6, to drain or source and to bulk (the n-well at vdd for S_az1 and S_az2), in V:
+
+| corner | vdd (V) | S_in d/s | S_in bulk | S_ramp d/s | S_ramp bulk | S_az1 d/s | S_az1 well | S_az2 d/s | S_az2 well | worst device of the cell | its greatest |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 | 1.258 | 1.884 | 1.254 | 1.928 | 1.606 | 1.938 | 1.577 | 1.940 | X33, g2 to vdd | 1.940 |
+| ss_1v0_m40 | 1 | 1.072 | 1.714 | 1.073 | 1.759 | 1.344 | 1.365 | 1.223 | 1.381 | X47, tramp to vss | 1.759 |
+| ss_1v0_125 | 1 | 1.064 | 1.704 | 1.065 | 1.743 | 1.402 | 1.440 | 1.281 | 1.455 | X47, tramp to vss | 1.743 |
+| ff_1v4_m40 | 1.4 | 1.458 | 2.058 | 1.457 | 2.102 | 1.755 | 2.218 | 1.670 | 2.226 | X33, g2 to vdd | 2.226 |
+| ff_1v4_125 | 1.4 | 1.436 | 2.033 | 1.435 | 2.060 | 1.804 | 2.094 | 1.591 | 2.098 | X33, g2 to vdd | 2.098 |
+| sf_1v0_m40 | 1 | 1.067 | 1.719 | 1.067 | 1.763 | 1.540 | 1.605 | 1.336 | 1.610 | X47, tramp to vss | 1.763 |
+| fs_1v0_m40 | 1 | 1.067 | 1.701 | 1.123 | 1.743 | 1.309 | 1.416 | 1.267 | 1.433 | X47, tramp to vss | 1.743 |
+
+X33 is MAZ2 (S_az2) and X47 is the MOS boot capacitor of BRAMP, whose gate tramp sits at the bus plus the boost over the substrate. Search 0 is left out because it starts from the operating point, where g2 reaches 1.99 V to n2 at tt.
+
+- Gate to drain or source stays at 1.46 V or less for S_in and S_ramp. It reaches 1.80 V for S_az1 at ff_1v4_125, with g1 at vdd (off) and n1 below vss after the ramp.
+- Gate to bulk exceeds 1.8 V at tt and at the 1.4 V corners. The worst is 2.23 V from g2 to its n-well at ff_1v4_m40 just after the kick, and the S_in and S_ramp gates reach 2.06 V and 2.10 V above the substrate at the same corner. At the 1.0 V corners everything stays below 1.8 V.
+
+### Settling of the bootstrap
+
+Time from the phase edge (smp rising at 1 ns for S_in, rmp rising at 104 ns for S_ramp) until the gate stays within 5% of its level 20 ns after the edge, in ns. For S_in the source is constant, so gate and gate minus vin settle alike:
+
+| corner | S_in 0.1 V | S_in 0.5 V | S_in 0.9 V | S_in, worst of 7 | S_ramp gate - bus, worst of 7 | S_ramp gate alone, worst of 7 |
+|---|---|---|---|---|---|---|
+| tt | 0.94 | 1.20 | 1.50 | 1.50 | 0.92 | 9.91 |
+| ss_1v0_m40 | 1.97 | 3.88 | 9.81 | 11.23 | 1.90 | 11.22 |
+| ss_1v0_125 | 1.79 | 2.98 | 5.05 | 5.07 | 1.67 | 11.46 |
+| ff_1v4_m40 | 0.59 | 0.69 | 0.79 | 0.79 | 0.59 | 8.42 |
+| ff_1v4_125 | 0.78 | 0.81 | 0.92 | 0.92 | 0.85 | 10.05 |
+| sf_1v0_m40 | 1.72 | 2.27 | 3.11 | 3.12 | 1.75 | 11.24 |
+| fs_1v0_m40 | 1.68 | 4.74 | 14.21 | 15.02 | 1.50 | 11.33 |
+
+- S_in settles in 15.0 ns at worst (fs_1v0_m40, a 0.9 V search), long before it opens at 103 ns.
+- S_ramp's gate minus bus settles in 1.90 ns at worst (ss_1v0_m40), before the ramp starts 3 ns after rmp. The gate alone takes 8 ns to 12 ns only because the bus starts to move at 107 ns and the gate follows it.
+- Every boot capacitor is recharged before every search. At the phase edge tin and tramp are within 8 mV of vdd at every corner (1.392 V at ff_1v4_125), and every search of every corner has its hit.
+
+### Negative gate drive
+
+g1 (S_az1) and g2 (S_az2) in the 0.5 V search: the level when azk rises at 8 ns and at 20 ns, 50 ns and 99 ns, the gate-source voltage of MPE at 50 ns, the spread of the three levels over the seven searches, the time from the kick until the gate stays within 20 mV of its 50 ns level (worst of 7) and the lowest level (worst of 7). Levels in V:
+
+| corner | gate | at the kick | 20 ns | 50 ns | 99 ns | MPE gate-source at 50 ns | spread (mV) | settling (ns) | lowest |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | g1 | 0.013 | -0.500 | -0.459 | -0.421 | 0.459 | 23.4 | 29.51 | -0.738 |
+| tt | g2 | 0.013 | -0.506 | -0.443 | -0.412 | 0.443 | 6.8 | 28.69 | -0.740 |
+| ss_1v0_m40 | g1 | 0.464 | -0.317 | -0.335 | -0.336 | 0.335 | 14.2 | 6.74 | -0.365 |
+| ss_1v0_m40 | g2 | 0.463 | -0.360 | -0.364 | -0.364 | 0.364 | 18.6 | 5.63 | -0.383 |
+| ss_1v0_125 | g1 | 0.380 | -0.361 | -0.365 | -0.343 | 0.365 | 7.8 | 15.58 | -0.440 |
+| ss_1v0_125 | g2 | 0.373 | -0.410 | -0.376 | -0.344 | 0.376 | 8.1 | 28.80 | -0.455 |
+| ff_1v4_m40 | g1 | 0.000 | -0.471 | -0.448 | -0.416 | 0.448 | 33.9 | 28.84 | -0.818 |
+| ff_1v4_m40 | g2 | 0.000 | -0.482 | -0.430 | -0.406 | 0.430 | 4.9 | 28.27 | -0.826 |
+| ff_1v4_125 | g1 | 0.001 | -0.380 | -0.335 | -0.280 | 0.337 | 31.8 | 32.79 | -0.694 |
+| ff_1v4_125 | g2 | 0.002 | -0.395 | -0.311 | -0.265 | 0.314 | 6.9 | 32.37 | -0.698 |
+| sf_1v0_m40 | g1 | 0.054 | -0.443 | -0.409 | -0.381 | 0.409 | 13.1 | 25.51 | -0.605 |
+| sf_1v0_m40 | g2 | 0.056 | -0.447 | -0.403 | -0.377 | 0.403 | 7.8 | 25.05 | -0.610 |
+| fs_1v0_m40 | g1 | 0.444 | -0.330 | -0.354 | -0.355 | 0.354 | 8.5 | 14.54 | -0.416 |
+| fs_1v0_m40 | g2 | 0.438 | -0.404 | -0.409 | -0.408 | 0.409 | 12.2 | 3.14 | -0.433 |
+
+- At ss_1v0_m40 and fs_1v0_m40 g1 and g2 are still at 0.44 V to 0.46 V when the kick comes, and at 0.37 V to 0.38 V at ss_1v0_125. MPD and MPE have not discharged the kick capacitor in the 7 ns since az1 rose. The kick then ends at -0.37 V to -0.42 V and g1 holds -0.34 V (ss_1v0_m40) and -0.36 V (fs_1v0_m40) to the end of the phase. This is close to the -0.3 V that the sections above assumed at ss_1v0_m40.
+- Where the gate starts from near 0 V it reaches -0.61 V to -0.83 V, and then rises through the whole phase. At ff_1v4_125 g1 is -0.335 V at 50 ns and -0.280 V at 99 ns, against the -0.8 V assumed above. With g1 below vss, MPD holds d1 at g1, so MPE (its gate on k1 at 0 V) sees -g1 between gate and source and conducts. With a standard-threshold MPE (below) the 99 ns level only moves from -0.280 V to -0.308 V, so part of the current presumably flows through the forward-biased n+ junctions on g1 and d1. We did not separate the currents.
+- The auto-zero settles at every corner all the same. The bench's az_up_mv and az_down_mv are 0.082 mV or less (last table).
+
+The bootstrap settles within the 100 ns auto-zero at every corner, at worst in 15.0 ns (S_in at fs_1v0_m40). The negative gate drive also comes within 20 mV of its 50 ns level inside the phase, at worst 32.8 ns after the kick (g1 at ff_1v4_125), but it is not held there and rises by another 55 mV until 99 ns. At ss_1v0_m40 and fs_1v0_m40 it settles within 7 ns and 15 ns, but only to about -0.35 V, because the pull-down has not finished before the kick.
+
+We propose to widen MPD1, MPE1, MPD2 and MPE2 to 0.84 um. This is margin, not a fix: the auto-zero settles without it. We ran three what-ifs on copies of the netlist (only W, L or the model changes, the extracted junctions stay) and one with the kick moved in the bench:
+
+```
+.venv/bin/python doc/studies/vtc_switches/cell.py --size MPD=0.84/0.15 --size MPE=0.84/0.15 --out /work/runs/switches_cell/pulldown_0v84
+.venv/bin/python doc/studies/vtc_switches/cell.py --kick 20 --out /work/runs/switches_cell/kick_20
+.venv/bin/python doc/studies/vtc_switches/cell.py --svt MPE --out /work/runs/switches_cell/mpe_svt
+```
+
+g1 at the kick and at 99 ns in the 0.5 V search, its lowest level of the seven searches (V), and the bench's auto-zero figures (mV):
+
+| case | corner | at the kick | 99 ns | lowest | az_up_mv | az_down_mv |
+|---|---|---|---|---|---|---|
+| as drawn | ss_1v0_m40 | 0.464 | -0.336 | -0.365 | 0.082 | 0.043 |
+| as drawn | fs_1v0_m40 | 0.444 | -0.355 | -0.416 | 0.082 | 0.017 |
+| as drawn | ff_1v4_125 | 0.001 | -0.280 | -0.694 | 0.007 | 0.053 |
+| MPD, MPE 0.84/0.15 | ss_1v0_m40 | 0.207 | -0.475 | -0.563 | 0.001 | 0.035 |
+| MPD, MPE 0.84/0.15 | fs_1v0_m40 | 0.061 | -0.499 | -0.636 | 0.130 | 0.076 |
+| MPD, MPE 0.84/0.15 | ff_1v4_125 | 0.000 | -0.252 | -0.591 | 0.004 | 0.044 |
+| kick at 20 ns | ss_1v0_m40 | 0.015 | -0.520 | -0.685 | 0.016 | 27.566 |
+| kick at 20 ns | fs_1v0_m40 | 0.005 | -0.549 | -0.703 | 0.112 | 0.037 |
+| kick at 20 ns | ff_1v4_125 | 0.000 | -0.284 | -0.681 | 0.002 | 0.002 |
+| MPE standard-threshold | ss_1v0_m40 | 0.728 | -0.126 | -0.156 | 4.776 | 1.683 |
+| MPE standard-threshold | fs_1v0_m40 | 0.793 | -0.052 | -0.080 | 0.004 | 0.016 |
+| MPE standard-threshold | ff_1v4_125 | 0.002 | -0.308 | -0.695 | 0.003 | 0.045 |
+
+- The wider pull-down brings g1 to -0.475 V and -0.499 V at the cold corners, 0.14 V deeper, and costs 28 mV at ff_1v4_125. Its lowest level at ff_1v4_125 is 0.1 V less negative, and the S_az gate to well voltage drops to 2.04 V at ff_1v4_m40 and 1.99 V at ff_1v4_125 (tables.md of that run). There, however, the worst device at ff_1v4_125 is MPU1 (X31) with 2.18 V from az1 to m1, which we did not examine. The auto-zero figures stay at 0.13 mV or less.
+- A later kick lets g1 reach 0 V at every corner, but S_az1 is then weak while rst (10 ns to 22 ns) pulls o1 up, and az_down_mv grows to 27.6 mV at ss_1v0_m40. The kick has to stay ahead of rst.
+- A standard-threshold MPE cannot pull g1 down before the kick at the cold corners and makes things worse there.
+
+### S_ramp over the ramp
+
+S_ramp gate minus bus in the 0.5 V search at 110 ns, at 261 ns (the bus reaches 0.95 V at 260.2 ns) and at 300 ns, in V, and the droop:
+
+| corner | 110 ns | 261 ns | 300 ns | droop 110 to 300 ns (mV) | of which 261 to 300 ns (mV) | droop 110 to 300 ns, worst of 7 (mV) |
+|---|---|---|---|---|---|---|
+| tt | 1.055 | 0.973 | 0.973 | 81.5 | 0.1 | 81.5 |
+| ss_1v0_m40 | 0.894 | 0.793 | 0.804 | 90.7 | -11.2 | 90.9 |
+| ss_1v0_125 | 0.875 | 0.786 | 0.787 | 87.8 | -1.3 | 87.8 |
+| ff_1v4_m40 | 1.229 | 1.148 | 1.148 | 80.9 | 0.1 | 80.9 |
+| ff_1v4_125 | 1.235 | 1.107 | 1.077 | 157.8 | 30.5 | 157.8 |
+| sf_1v0_m40 | 0.897 | 0.808 | 0.808 | 88.3 | -0.2 | 88.4 |
+| fs_1v0_m40 | 0.879 | 0.759 | 0.788 | 91.4 | -29.5 | 91.8 |
+
+- At every corner but ff_1v4_125 the gate loses 81 mV to 91 mV while the bus rises and no more once it stops. We take this to be the charge sharing of the boost with the gate's parasitics. At ss_1v0_m40 and fs_1v0_m40 the gate still catches up with the bus after 261 ns.
+- At ff_1v4_125 the droop is 158 mV, and 30.5 mV of it comes at the top of the ramp, which is leakage off the boosted node. With MC at 0.84/0.35 um (`--size MC=0.84/0.35`, the length before commit e84018b) the droop is 440.5 mV, 108.9 mV of it at the top, so MC's off current was most of it. With MXU at 0.42/0.35 um (`--size MXU=0.42/0.35`) it grows to 682.5 mV. We did not identify the rest.
+
+### Node 1 during the ramp
+
+The bench's figures for the 0.9 V search and the auto-zero, with the largest |mid| of S_az1 from 107 ns to 302 ns of the 0.9 V search:
+
+| corner | lost_fc (fC) | n1_min_v (V) | az_up_mv | az_down_mv | mid (mV) |
+|---|---|---|---|---|---|
+| tt | -1.521 | -0.314 | 0.005 | 0.011 | 0.16 |
+| ss_1v0_m40 | -0.920 | -0.257 | 0.082 | 0.043 | 0.19 |
+| ss_1v0_125 | -0.963 | -0.340 | 0.056 | 0.017 | 1.40 |
+| ff_1v4_m40 | -2.205 | -0.315 | 0.004 | 0.033 | 0.08 |
+| ff_1v4_125 | -2.003 | -0.349 | 0.007 | 0.053 | 1.99 |
+| sf_1v0_m40 | -1.141 | -0.319 | 0.004 | 0.007 | 0.11 |
+| fs_1v0_m40 | -0.984 | -0.238 | 0.082 | 0.017 | 0.26 |
+
+- mid stays within 2 mV of vss during the ramp at every corner.
+- lost_fc is C1 times how far the plate has moved between the hold (102.8 ns) and node 1's return to its held level. At ff_1v4_125 it is -2.00 fC. For scale, the 1.0 uA to 1.5 uA that a single S_az1 of W = 2 um leaked at ff_1v4_125 would take about 150 fC to 220 fC off node 1 in the 149 ns from the hold to the 0.9 V crossing.
+- lost_fc is -2.21 fC at ff_1v4_m40 and -0.92 fC at ss_1v0_m40, where the switches leak little, so leakage is not the main part of it at ff_1v4_125 either. We did not split it further.
+
 ## What was not run
 
-- The cell's bootstrap, its settling and the first search with empty boost capacitors (R7). The boosted gate here is ideal.
-- S_az2, the comparator loop, the auto-zero settling of R2 and the node 1 range of R3. We ran no sf or fs corner, so the sf, -40 C, 1.0 V case of R3 is not covered. The S_az1 leakage with n1 at -0.3 V stands in for it at the two corners that were run.
-- Any corner other than ss_1v0_m40 and ff_1v4_125, any gate edge other than 10 ns, and the charge drawn when a switch closes.
+- The first search with empty boost capacitors (R7), which doc/studies/vtc_power_up covers. In the sections before "In the cell" the boosted gate is ideal.
+- S_az2 alone (its on-resistance, injection and leakage), and the judgement of R2 and R3. The cell runs give the bench's auto-zero and node 1 figures at all seven locked corners, sf_1v0_m40 included, but this study does not weigh them against those findings.
+- For the switches alone, any corner other than ss_1v0_m40 and ff_1v4_125 and any gate edge other than 10 ns. The charge drawn when a switch closes was not measured on its own. In the cell it is part of the bench's figures.
+- The on-resistance, injection and leakage of the switches at the cell's own gate levels, which are below the ideal ones (see "Boosted gate" and "Negative gate drive").
+- The currents that discharge g1 and g2 after the kick, the device that leaks the S_ramp gate at ff_1v4_125, and the parts of lost_fc.
+- Mismatch in the cell, and wiring resistance. The extracted netlist holds capacitance only, and the bus and vin are ideal sources.
+- Any of the what-if changes drawn and extracted. The what-ifs keep the junctions of the drawn devices.
 - n1 above vdd after the crossing, where the p+ diffusion of S_az1 in its n-well at vdd is forward biased.
 - Leakage mismatch, and any mismatch other than the kit's threshold and MIM area terms.
 - S_az1 with a longer channel or a standard-threshold device.
-- Layout. The junctions are estimates from W, with no wiring.
+- Layout for the switches alone. Their junctions are estimates from W, with no wiring.
