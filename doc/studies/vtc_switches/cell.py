@@ -384,7 +384,7 @@ def report(results, kick):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--netlist", default=str(NETLIST))
-    parser.add_argument("--out", default="/work/runs/switches_cell")
+    parser.add_argument("--out", default="build/runs/switches_cell")
     parser.add_argument("--only", nargs="*", help="corner names")
     parser.add_argument("--report-only", action="store_true", help="measure the saved waveforms again")
     parser.add_argument("--size", action="append", default=[], metavar="ROLE=W/L",

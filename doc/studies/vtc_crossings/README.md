@@ -4,7 +4,7 @@ Before the corners of vtc count as closed, we ran its bench once at the crossing
 
 ```
 signoff extract signoff/wta16.toml vtc
-.venv/bin/python doc/studies/vtc_crossings/run.py --out /work/runs/vtc/crossings3 --workers 1
+.venv/bin/python doc/studies/vtc_crossings/run.py --out build/runs/vtc/crossings3 --workers 1
 ```
 
 The last column judges the run against the project's own rows of vtc (settling after a step each way, no early hit, hit only after the ramp has passed vin). The script exits with 1 when a crossing misses one.

@@ -4,7 +4,7 @@ We ramp vdd from 0 V to its corner value in 1 us, keep every switch of vtc open 
 
 ```
 signoff extract signoff/wta16.toml vtc
-.venv/bin/python doc/studies/vtc_power_up/run.py --netlist build/extracted/vtc.spice --out /work/runs/vtc/power_up4 --workers 2
+.venv/bin/python doc/studies/vtc_power_up/run.py --netlist build/extracted/vtc.spice --out build/runs/vtc/power_up4 --workers 2
 ```
 
 The crossing error is the bus level above vin when hit rises, as in the vtc bench (delay included). The last column is the highest level of hit between the end of the supply ramp and the start of the first ramp.

@@ -78,13 +78,13 @@ Each point writes MP1's width and C2's side into copies of the descriptions, dra
 The search ran once, from the worktree's root, on cores 3 and 4 with two ngspice runs at a time. It took 12.1 minutes for 63 ngspice runs (seven point-deck runs and 56 bench runs), counted against a budget of 63. A bench run on the extracted netlist took 15 s to 36 s (21 s median).
 
 ```
-taskset -c 3,4 .venv/bin/python -m thorn_timer size vtc --workers 2 --no-write --out /work/runs/engine/search2 --report /work/runs/engine/search2_report.md
+taskset -c 3,4 .venv/bin/python -m thorn_timer size vtc --workers 2 --no-write --out build/runs/engine/search2 --report build/runs/engine/search2_report.md
 ```
 
 The S_az1 gate level and the boost of both switches were taken from one run of the bench on the extracted hand design at ss_1v0_m40 (25 s).
 
 ```
-taskset -c 3,4 .venv/bin/python doc/studies/vtc_sizing/levels.py --out /work/runs/engine/levels
+taskset -c 3,4 .venv/bin/python doc/studies/vtc_sizing/levels.py --out build/runs/engine/levels
 ```
 
 | search input (V) | g1 while stage 1 settles (V) | S_in boost (of vdd) | S_ramp boost (of vdd) |

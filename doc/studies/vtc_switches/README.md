@@ -31,10 +31,10 @@ switches.sp holds the devices and C1. Every diffusion is drawn as one contacted 
 All figures below were made by one command, run from the repository root. It took 15 s on three cores for all eight ngspice runs, so the Monte Carlo was not reduced.
 
 ```
-.venv/bin/python doc/studies/vtc_switches/study.py --out /work/runs/switches
+.venv/bin/python doc/studies/vtc_switches/study.py --out build/runs/switches
 ```
 
-It prints the tables and writes them to tables.md, with every figure in figures.json, in the `--out` folder. `--report-only` prints the tables again from figures.json. To check the draw we repeated the run with `--seed 2 --out /work/runs/switches/seed2`, and a second run with seed 1 gave identical figures.
+It prints the tables and writes them to tables.md, with every figure in figures.json, in the `--out` folder. `--report-only` prints the tables again from figures.json. To check the draw we repeated the run with `--seed 2 --out build/runs/switches/seed2`, and a second run with seed 1 gave identical figures.
 
 ## On-resistance
 
@@ -189,7 +189,7 @@ cell.py runs benches/vtc.sp as it stands on the extracted netlist (build/extract
 The netlist is rebuilt while other work goes on, so the script copies it into the run folder before the first corner starts and prints its sha256. The figures below are from the netlist with MC of vtc_boot at 0.84/0.5 um (commit e84018b), sha256 211421a17ec44036..., made by
 
 ```
-.venv/bin/python doc/studies/vtc_switches/cell.py --out /work/runs/switches_cell
+.venv/bin/python doc/studies/vtc_switches/cell.py --out build/runs/switches_cell
 ```
 
 It prints the tables and writes them to tables.md, with every figure in figures.json, in the `--out` folder. `--report-only` measures the saved waveforms again. Searches 1, 6 and 3 (0.1 V, 0.5 V and 0.9 V) each follow a search at the same input, and the tables use these unless they say "worst of 7". Search 0 starts from the operating point.
@@ -291,9 +291,9 @@ The bootstrap settles within the 100 ns auto-zero at every corner, at worst in 1
 We propose to widen MPD1, MPE1, MPD2 and MPE2 to 0.84 um. This is margin, not a fix: the auto-zero settles without it. We ran three what-ifs on copies of the netlist (only W, L or the model changes, the extracted junctions stay) and one with the kick moved in the bench:
 
 ```
-.venv/bin/python doc/studies/vtc_switches/cell.py --size MPD=0.84/0.15 --size MPE=0.84/0.15 --out /work/runs/switches_cell/pulldown_0v84
-.venv/bin/python doc/studies/vtc_switches/cell.py --kick 20 --out /work/runs/switches_cell/kick_20
-.venv/bin/python doc/studies/vtc_switches/cell.py --svt MPE --out /work/runs/switches_cell/mpe_svt
+.venv/bin/python doc/studies/vtc_switches/cell.py --size MPD=0.84/0.15 --size MPE=0.84/0.15 --out build/runs/switches_cell/pulldown_0v84
+.venv/bin/python doc/studies/vtc_switches/cell.py --kick 20 --out build/runs/switches_cell/kick_20
+.venv/bin/python doc/studies/vtc_switches/cell.py --svt MPE --out build/runs/switches_cell/mpe_svt
 ```
 
 g1 at the kick and at 99 ns in the 0.5 V search, its lowest level of the seven searches (V), and the bench's auto-zero figures (mV):
