@@ -103,7 +103,7 @@ The crossing error is almost all delay: 10.6 ns to 13.3 ns from node 1's return 
 
 ## Monte Carlo
 
-`make characterise JOBS=3` runs 40 mismatch samples of the bench on the extracted vtc at ss_1v0_m40 and sf_1v0_m40:
+`make characterise JOBS=3` runs 40 mismatch samples of the bench on the extracted vtc at ss_1v0_m40 and sf_1v0_m40. The table is from the run at commit f4d14f4, whose bootstrap had its charging pMOS at 0.84/0.35:
 
 | corner | cross_mv_050 (least to greatest, sigma) | delay_ps_050 (sigma) | az settling (greatest) | n1_min_v | early |
 | --- | --- | --- | --- | --- | --- |
@@ -111,6 +111,8 @@ The crossing error is almost all delay: 10.6 ns to 13.3 ns from node 1's return 
 | sf_1v0_m40 | 69.84 to 77.57 mV, 2.05 mV | 334 ps | 0.030 mV | -0.328 V to -0.306 V | 0 |
 
 The budget gives the comparator 0.8 mV of auto-zero residual and 0.4 mV (65 ps) of delay mismatch for a pair. The delay mismatch alone is 367 ps sigma for one channel, so a pair differs by about 520 ps sigma, eight times the whole line, and every sample but those within 0.4 mV of the mean misses. The comparator as built cannot hold 3.125 mV at 1.0 V and -40 C. The auto-zero settling holds in every sample. This run used the bench before its settling figure was split into az_up_mv and az_down_mv, so its settling column is the greater of the two. It stands in signoff/pending as thorn:characterise:vtc.
+
+On the cell as now drawn (charging pMOS 0.84/0.5) the same target stopped at ss_1v0_m40: in 6 of the 40 samples hit never rose in the searches at 0.9 V and 0.5 V that follow a search at the same input. Sample 11, run alone from its deck, hits, so we could not reproduce signoff's draw, and the cause is open. The 20-sample stretch row at tt gives a delay sigma of 334.6 ps (signoff run of commit a096cbb).
 
 The delay is slewing. At the crossing o1 must leave its rail, and n2 must come back to stage 2's trip point, at a current that grows only with the overdrive of node 1, which the ramp raises by 5 mV/ns. A shorter, better matched delay needs stage outputs that do not rail (clamped or resistive-loaded preamplifier stages) or more current, which the energy line does not allow at 1 uA per stage. Each channel now draws 4 uA.
 
