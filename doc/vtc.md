@@ -112,7 +112,7 @@ The crossing error is almost all delay: 10.6 ns to 13.3 ns from node 1's return 
 
 The budget gives the comparator 0.8 mV of auto-zero residual and 0.4 mV (65 ps) of delay mismatch for a pair. The delay mismatch alone is 367 ps sigma for one channel, so a pair differs by about 520 ps sigma, eight times the whole line, and every sample but those within 0.4 mV of the mean misses. The comparator as built cannot hold 3.125 mV at 1.0 V and -40 C. The auto-zero settling holds in every sample. This run used the bench before its settling figure was split into az_up_mv and az_down_mv, so its settling column is the greater of the two. It stands in signoff/pending as thorn:characterise:vtc.
 
-On the cell as now drawn (charging pMOS 0.84/0.5) the same target stopped at ss_1v0_m40: in 6 of the 40 samples hit never rose in the searches at 0.9 V and 0.5 V that follow a search at the same input. Sample 11, run alone from its deck, hits, so we could not reproduce signoff's draw, and the cause is open. The 20-sample stretch row at tt gives a delay sigma of 334.6 ps (signoff run of commit a096cbb).
+On the cell as now drawn (charging pMOS 0.84/0.5) the same target stopped at ss_1v0_m40: in 6 of the 40 samples hit never rose in the searches at 0.9 V and 0.5 V that follow a search at the same input. Sample 11, run alone from its deck, hits, so we could not reproduce signoff's draw, and the cause is open. The 20-sample stretch row at tt gives a delay sigma of 334.6 ps (`signoff run signoff/wta16.toml -j 4` on the tree of commit f22c349).
 
 The delay is slewing. At the crossing o1 must leave its rail, and n2 must come back to stage 2's trip point, at a current that grows only with the overdrive of node 1, which the ramp raises by 5 mV/ns. A shorter, better matched delay needs stage outputs that do not rail (clamped or resistive-loaded preamplifier stages) or more current, which the energy line does not allow at 1 uA per stage. Each channel now draws 4 uA.
 
