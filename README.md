@@ -19,7 +19,7 @@ make characterise  # Monte Carlo of the comparator channel vtc at the cold corne
 
 A sizing run is not part of `make check`, nor is `make characterise`. The sizing run's figures and run time are in the study "The tree sized on drawn parasitics", and the Monte Carlo's in the vtc note.
 
-`make` sets up its own virtual environment in .venv with the pinned packages of requirements.txt. Nothing under build/ is committed. `make check` is the test command, and CI runs it on a clean clone. A whole CI run took 42.1 minutes on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit e756174 beside shared/, with an empty HOME): 5.9 minutes of tests (663 passed, 5 expected failures), 25.1 minutes of signoff's spec check, which runs the tree bench on the extracted wta_tree at seven corners and 20 samples, and 10.6 minutes of its faults check. At both ss corners, sf and fs the extracted tree chooses a wrong winner at 100 ps and 200 ps, so the bisection there stops after its first two steps, and a tree that passes everywhere will take longer.
+`make` sets up its own virtual environment in .venv with the pinned packages of requirements.txt. Nothing under build/ is committed. `make check` is the test command, and CI runs it on a clean clone. A whole CI run took 40.6 minutes on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit b8fb284 beside shared/, with an empty HOME): 6.4 minutes of tests (793 passed, 5 expected failures), 23.9 minutes of signoff's spec check, which runs the tree bench on the extracted wta_tree at seven corners and 20 samples and the vtc bench on the extracted vtc at seven corners, one crossing and 20 samples, and 9.6 minutes of its faults check. At both ss corners, sf and fs the extracted tree chooses a wrong winner at 100 ps and 200 ps, so the bisection there stops after its first two steps, and a tree that passes everywhere will take longer.
 
 ## What the machine must have
 
