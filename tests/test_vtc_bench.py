@@ -16,10 +16,10 @@ PROBES = ("v(hit)", "v(xdut.n1)", "v(xdut.p)")
 
 
 def _deck(corner, netlist, waves=None):
-    title, _, body = BENCH.read_text().partition("\n")
+    text = BENCH.read_text()
     if waves:
-        body = body.replace(".endc", f"wrdata {waves} {' '.join(PROBES)}\n.endc")
-    return f'{title}\n{corner.header()}.include "{netlist}"\n{body}'
+        text = text.replace(".endc", f"wrdata {waves} {' '.join(PROBES)}\n.endc")
+    return ngspice.bench(text, corner, (netlist,))
 
 
 def _crossing(time, wave, level, start, stop, rising=True):

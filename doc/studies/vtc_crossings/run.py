@@ -43,8 +43,7 @@ def misses(figures):
 
 
 def deck(corner, netlist):
-    title, _, body = BENCH.read_text().partition("\n")
-    return f'{title}\n{corner.header()}.include "{netlist}"\n{body}'
+    return ngspice.bench(BENCH.read_text(), corner, (netlist,))
 
 
 def main(argv=None):

@@ -80,13 +80,13 @@ def deck(corner, netlist, vin):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--netlist", default=str(ROOT / "build/signoff/wta16/netlists/vtc.spice"))
+    parser.add_argument("--netlist", default=str(ROOT / "build/extracted/vtc.spice"))
     parser.add_argument("--out", required=True)
     parser.add_argument("--workers", type=int, default=2)
     arguments = parser.parse_args(argv)
     netlist = Path(arguments.netlist).resolve()
     if not netlist.is_file():
-        raise SystemExit(f"{netlist}: no extracted netlist; run signoff first")
+        raise SystemExit(f"{netlist}: no extracted netlist; run signoff extract first")
     jobs = [(corner, vin) for corner in grids.locked() for vin in (0.1, 0.5, 0.9)]
 
     def run(job):

@@ -117,14 +117,14 @@ def kicked(body, kick):
 
 
 def deck(corner, netlist, nets, kick):
-    title, _, body = BENCH.read_text().partition("\n")
+    text = BENCH.read_text()
     saving = ["set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {' '.join(probe(net) for net in nets)}"]
-    if body.count(".endc") != 1:
+    if text.count(".endc") != 1:
         raise SystemExit(f"{BENCH}: expected one .endc")
-    body = body.replace(".endc", "\n".join(saving) + "\n.endc")
+    text = text.replace(".endc", "\n".join(saving) + "\n.endc")
     if kick != KICK_EDGE:
-        body = kicked(body, kick)
-    return f'{title}\n{corner.header()}.include "{netlist}"\n{body}'
+        text = kicked(text, kick)
+    return ngspice.bench(text, corner, (netlist,))
 
 
 def simulate(text, folder):
