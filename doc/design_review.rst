@@ -190,7 +190,9 @@ figures are for the stand-in and not for the real vtc cell. Each rule below bind
      - C_f and the loads of the dll16 stages are built from one MIM unit, with at least 90% of each stage load in
        MIM, and the stage swing varies less than 2% from 1.0 V to 1.4 V. The study reports the capacitor ratio,
        swing and mirror terms apart.
-     - Not built yet (dll16, next release). Open as thorn:dll16.
+     - Not built yet (dll16, next release). Open as thorn:dll16. At 4.46 mV/ns the bus stays below 0.90 V to
+       the end of the ramp phase of the vtc phase table, so the top of the span gets no hit (the vtc note, section
+       "Figures").
 
 The same study found that the tt, ss, ff, sf and fs sections of the kit's combined library all load the nominal MIM
 values. Cap corners come only with the ll, hh, hl and lh sections, which use typical transistors. signoff swaps in the cap

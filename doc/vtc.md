@@ -31,7 +31,7 @@ Every phase comes from the tile's phase generator, which is not built yet. The b
 | 103.2 | smp falls | S_in opens last (bottom-plate sampling) |
 | 104 | rmp rises | S_ramp closes with the bus clamped at 0 V |
 | 107 | clr falls | clamp release, the ramp starts and the leaf latch is armed |
-| 300 to 302 | bus back to 0 V, clr rises | |
+| 300 to 302 | bus back to 0 V, clr rises | end of the ramp phase, long enough only for a slope of about 5 mV/ns or more from 0 V (section "Figures") |
 | 310 | rmp falls | S_ramp opens only after the bus is at 0 V |
 
 At power-up every switch stays open while az and ramp_en are low (second review, case 4), so that the boot capacitors charge. The phase generator must hold smp, az1 and az2 low then.
@@ -45,7 +45,7 @@ The cell is a block (the note "Blocks of cell instances") of seven instances: vt
 - **Negative gate drive.** During auto-zero MPD and MPE pull the gate to 0 V, then the kick inverter takes the bottom of the 6 um x 6 um MIM from vdd to 0 V. The gate goes to about -0.5 V. It stops where the pull-down stack, whose lower device then conducts backwards, clamps it at about one threshold below vss. MPU, with its cascode MPC whose gate is at vss, returns the gate to vdd, and MPC keeps MPU's oxide within vdd. MPU is 1/1. In our first design runs, on a hand-written netlist that is not kept, a 0.42/0.35 MPU leaked enough at ff_1v4_125 to lift the kicked gate above 0 V within the auto-zero.
 - **S_az2** is a pMOS (0.42/1) with the same kind of gate drive, so that stage 2's trip point need not be low.
 - **Reset.** A 1 uA stage can only raise node 1 through its load, and after a 0.8 V downward step of vin node 1 starts 0.7 V below its trip point. That takes about 300 ns to slew, three times the auto-zero phase. MR (4/0.35) pulls stage 1's output, and through S_az1 node 1, above the trip point for 12 ns, so that node 1 always settles from above through MN1. In the same design runs the reset with a 1 uA stage still left about 1 mV after the downward step at sf_1v0_m40, so stage 1 carries 2 uA.
-- **S_in and S_ramp** are vtc_boot cells. The switch MS (4/0.15) has its gate on the top of an nMOS boot capacitor (5/3, about 130 fF) whose bottom tracks the switch's source. The pMOS that connect the capacitor's top to the gate, and that charge it to vdd while the switch is open, sit in an n-well on the boosted node itself (the cell's power port t, a well net of the block), so no p+ junction is forward biased when the gate rises above vdd. The gate pull-down is cascoded, so no oxide sees more than vdd. The charging pMOS MC is 0.84/0.5, long enough that its leak at ff, 125 C, 1.0 V does not let S_in's gate droop during auto-zero and short enough to recharge the capacitor at ss, -40 C (doc/studies/vtc_crossings).
+- **S_in and S_ramp** are vtc_boot cells. The switch MS (4/0.15) has its gate on the top of an nMOS boot capacitor (5/3, about 130 fF) whose bottom tracks the switch's source. The pMOS that connect the capacitor's top to the gate, and that charge it to vdd while the switch is open, sit in an n-well on the boosted node itself (the cell's power port t, a well net of the block), so no p+ junction is forward biased when the gate rises above vdd. The gate pull-down is cascoded, so no oxide sees more than vdd. The charging pMOS MC is 0.84/0.5, long enough that its leak at ff, 125 C, 1.0 V does not let S_in's gate droop during auto-zero (the study "vtc: crossings").
 - **Stage 3 and the leaf latch.** Stage 3 (0.42/0.5 nMOS against a 1/0.35 pMOS) trips above stage 2's auto-zero level. It sets a NOR latch whose clear (clr) dominates, so hit cannot rise before the ramp starts whatever stage 2 does.
 - Node 1 carries no n+ junction. It reaches MN1's gate, the p+ of S_az1 and the top plate of C1.
 
@@ -99,7 +99,7 @@ On the extracted vtc (`signoff sim signoff/wta16.toml vtc --samples 0 -j 4`):
 | sf_1v0_m40 | 73.652 | 73.587 | 73.716 | 12328 | 0.00248 | 0.00868 | -0.319 | -1.169 | 0 |
 | fs_1v0_m40 | 63.481 | 64.491 | 70.3 | 10733 | 0.1085 | 0.01302 | -0.238 | -1.033 | 0 |
 
-The crossing error is almost all delay: 10.6 ns to 13.3 ns from node 1's return to hit. On the schematic the delay is 6.1 ns at tt. After S_az1 opens, stage 1 runs open loop and its output drifts, and the kick of S_az2's gate couples into o1 and n2 through the extracted wiring (0.48 fF from k2 to o1). At tt n2 is left 112 mV above stage 2's trip point just after S_az2 opens, and o1 must slew from its rail that much further at the crossing. The delay is common to every channel and moves the crossing of a 0.9 V input to about 158 ns after the ramp starts, inside the 193 ns window.
+The crossing error is almost all delay: 10.6 ns to 13.3 ns from node 1's return to hit. On the schematic the delay is 6.1 ns at tt. After S_az1 opens, stage 1 runs open loop and its output drifts, and the kick of S_az2's gate couples into o1 and n2 through the extracted wiring (0.48 fF from k2 to o1). At tt n2 is left 112 mV above stage 2's trip point just after S_az2 opens, and o1 must slew from its rail that much further at the crossing. The delay is common to every channel. With the bench's 6.2 mV/ns ramp it moves the crossing of a 0.9 V input to about 158 ns after the ramp starts, inside the 193 ns window from clamp release to the bus's return at 300 ns. The phase table therefore holds only for a slope that carries the bus past 0.90 V plus the crossing error (the slope times a delay of 10.6 ns to 13.3 ns) before 300 ns. From 0 V at clamp release that is 0.90 V over 193 ns less the delay, about 5 mV/ns at every corner. A slower ramp needs a longer ramp phase. At 4.46 mV/ns, the low end of the slope range in the design review (second review, case 5), the bus stays below 0.90 V to the end of the window, so the top of the span gets no hit.
 
 ## Monte Carlo
 
